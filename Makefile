@@ -1,0 +1,35 @@
+# ROWEL channel: builds, benches and tests
+
+SIGNOFF ?= signoff
+CONFIG := signoff/rowel.toml
+PYTHON ?= python3
+
+.PHONY: all rtl frame test pytest signoff logic clean
+
+all: rtl
+
+rtl: build/rowel_timing_cosim
+
+build/rowel_timing_cosim: rtl/rowel_timing_cosim.sv rtl/rowel_timing.sv
+	mkdir -p build
+	iverilog -g2012 -s rowel_timing_cosim -o $@ rtl/rowel_timing_cosim.sv rtl/rowel_timing.sv
+
+# main job: the whole channel over a frame at typical
+frame: rtl
+	$(SIGNOFF) sim $(CONFIG) frame --corner tt
+
+logic:
+	bash scripts/logic_bench.sh
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: rtl
+	$(SIGNOFF) run $(CONFIG)
+
+test: pytest signoff
+	@echo "open items (signoff/pending):"
+	@cat signoff/pending
+
+clean:
+	rm -rf build spec

@@ -1,0 +1,44 @@
+* Shared stimulus of the channel benches: clock, frame timing, logic, bias and pins
+
+* supplies
+VDD vdd 0 {vdd}
+VCORE vdd_core 0 {vdd_core}
+
+* 250 kHz clock with rising edges at multiples of 4 us
+VCLK clk_src 0 pulse(0 {vdd_core} 0 5n 5n 1.995u 4u)
+RCLK clk_src clk 1k
+
+* INT rises 20 ns after the rising edge at 32 us, high for 40.5 clocks of a 215-clock frame
+VINT int_src 0 pulse(0 {vdd_core} 32.02u 5n 5n 161.995u 860u)
+RINT int_src int 1k
+
+* RST_P released 22 us before the first INT rise
+VRSTP rst_p_src 0 pwl(0 {vdd_core} 10u {vdd_core} 10.005u 0)
+RRSTP rst_p_src rst_p 1k
+
+* mode pins
+VNDR ndr_src 0 {ndr*vdd_core}
+RNDR ndr_src ndr 1k
+VTEST test_src 0 {test*vdd_core}
+RTEST test_src test 1k
+
+* timing generator RTL
+XLOGIC int clk rst_p ndr test intrst_l sh_l inj_l vdd_core 0 rowel_timing_logic
+
+* reference current, bias code and tester pins
+IREF vdd iref 1u
+VX2 x2_src 0 {(code == 2) ? vdd : 0}
+RX2 x2_src x2 1k
+VX4 x4_src 0 {(code == 4) ? vdd : 0}
+RX4 x4_src x4 1k
+VTESTH vtesth_src 0 2.4
+RTESTH vtesth_src vtesth 1k
+VTESTL vtestl_src 0 {vtestl}
+RTESTL vtestl_src vtestl 1k
+VREF vref_src 0 1.45
+RREF vref_src vref 1k
+
+* channel periphery
+XCHAN intrst_l sh_l inj_l iref x2 x4 vtestl vtesth intrst intrst_b sh sh_b vinj
++ vbp vbpc vbnc vbn col out vdd vdd_core 0 rowel_channel
+COUT out 0 2p

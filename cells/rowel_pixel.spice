@@ -1,0 +1,38 @@
+* rowel_pixel: CTIA pixel with reset T-switch, two ranges, test capacitor, S/H and follower
+.subckt rowel_pixel in out vref vinj intrst intrst_b sh sh_b sel range5 vbp vbpc vbnc vbn vdd vss
+
+* amplifier
+XOTA vref in ctia vbp vbpc vbnc vbn vdd vss rowel_ota
+
+* integration capacitors, two 2.5 fF units each, top plates on the input node
+XCA1 in ctia cap_cmim w=1.24u l=1.24u
+XCA2 in ctia cap_cmim w=1.24u l=1.24u
+XCB1 in cb cap_cmim w=1.24u l=1.24u
+XCB2 in cb cap_cmim w=1.24u l=1.24u
+
+* range switches: RANGE5 high opens Cint_b and parks it on VREF
+XRS ctia range5 cb vdd sg13_hv_pmos w=1u l=0.5u          $ series switch, on with its gate at 0 V across the whole output swing
+XRP cb range5 vref vss sg13_hv_nmos w=0.5u l=0.6u        $ shunt, only holds the floating plate
+
+* test capacitor, one unit from the plate line
+XCT in vinj cap_cmim w=1.24u l=1.24u
+
+* reset T-switch: input gate, half-size dummies on the input side, output gate, clamp of the middle node
+XR1N in intrst mid vss sg13_hv_nmos w=0.3u l=0.6u        $ small, since most of its channel charge lands on the input node
+XR1P in intrst_b mid vdd sg13_hv_pmos w=1.5u l=0.5u      $ wider than the NMOS so that their channel charges cancel on the input node
+XD1N in intrst_b in vss sg13_hv_nmos w=0.15u l=0.6u      $ half-size dummy, driven in antiphase
+XD1P in intrst in vdd sg13_hv_pmos w=0.75u l=0.5u
+XR2N mid intrst ctia vss sg13_hv_nmos w=0.3u l=0.6u      $ the input gate still conducts while this one opens, so its charge is balanced too
+XR2P mid intrst_b ctia vdd sg13_hv_pmos w=1u l=0.5u
+XKN mid intrst_b vref vss sg13_hv_nmos w=0.3u l=0.6u     $ clamp, keeps only the OTA offset across the input gate while open
+XKP mid intrst vref vdd sg13_hv_pmos w=0.3u l=0.5u
+
+* sample and hold
+XSN ctia sh hold vss sg13_hv_nmos w=0.6u l=0.6u
+XSP ctia sh_b hold vdd sg13_hv_pmos w=0.6u l=0.5u
+XCSH hold vss cap_cmim w=23.04u l=23.04u                 $ 800 fF sets the sampled CTIA noise, F kT / (beta C)
+
+* pixel follower and row select
+XSF vdd hold source vss sg13_hv_nmos w=4u l=1u           $ 2 uA from the column sink, wide enough to keep the dark column level near 0.35 V cold
+XSEL source sel out vss sg13_hv_nmos w=2u l=0.6u         $ gate at 3.3 V from the row driver
+.ends rowel_pixel

@@ -1,0 +1,1 @@
+"""ROWEL channel: measurements on bench output and the channel model."""
