@@ -1,4 +1,4 @@
-* Shared stimulus of the channel benches: clock, frame timing, logic, bias and pins
+* Stimulus shared by the channel benches
 
 * supplies
 VDD vdd 0 {vdd}
@@ -25,8 +25,7 @@ RTEST test_src test 1k
 * timing generator RTL
 XLOGIC int clk rst_p ndr test intrst_l sh_l inj_l vdd_core 0 rowel_timing_logic
 
-* reference current, bias code and tester pins
-IREF vdd iref 1u
+* bias code and tester pins
 VX2 x2_src 0 {(code == 2) ? vdd : 0}
 RX2 x2_src x2 1k
 VX4 x4_src 0 {(code == 4) ? vdd : 0}
@@ -38,7 +37,9 @@ RTESTL vtestl_src vtestl 1k
 VREF vref_src 0 1.45
 RREF vref_src vref 1k
 
-* channel periphery
-XCHAN intrst_l sh_l inj_l iref x2 x4 vtestl vtesth intrst intrst_b sh sh_b vinj
-+ vbp vbpc vbnc vbn col out vdd vdd_core 0 rowel_channel
-COUT out 0 2p
+* detector: 500 fF || 1.5 Tohm at zero bias, photocurrent out of the input node
+.subckt rowel_detector in vref iph=0
+CDET in vref 500f
+RDET in vref 1.5T
+IPH in 0 {iph}
+.ends rowel_detector

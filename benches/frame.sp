@@ -5,13 +5,14 @@ ROWEL frame: six pixels at 0 to 10 pA on one column, with the timing RTL, over a
 .include cells/rowel_channel.spice
 .include benches/channel_stimulus.spice
 
-* pixels in the 10 fF range, detector 500 fF || 1.5 Tohm at zero bias
+* column periphery, reference current from the bench, 2 pF on the output
+IREF vdd iref 1u
+XCHAN intrst_l sh_l inj_l iref x2 x4 vtestl vtesth intrst intrst_b sh sh_b vinj
++ vbp vbpc vbnc vbn col out vdd vdd_core 0 rowel_channel
+COUT out 0 2p
+
+* pixels in the 10 fF range
 VRANGE5 range5 0 0
-.subckt rowel_detector in vref iph=0
-CDET in vref 500f
-RDET in vref 1.5T
-IPH in 0 {iph}
-.ends rowel_detector
 XDET1 in1 vref rowel_detector iph=0
 XDET2 in2 vref rowel_detector iph=2p
 XDET3 in3 vref rowel_detector iph=4p

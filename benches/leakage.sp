@@ -1,0 +1,39 @@
+ROWEL leakage: CTIA drift under NDR with no photocurrent, detector at zero bias, 10 fF range
+
+.param code=1 ndr=1 test=0 vtestl=0.8
+.include benches/rowel_timing_logic.spice
+.include cells/rowel_channel.spice
+.include benches/channel_stimulus.spice
+
+IREF vdd iref 1u
+XCHAN intrst_l sh_l inj_l iref x2 x4 vtestl vtesth intrst intrst_b sh sh_b vinj
++ vbp vbpc vbnc vbn col out vdd vdd_core 0 rowel_channel
+COUT out 0 2p
+
+VRANGE5 range5 0 0
+VSEL sel 0 0
+XDET in vref rowel_detector iph=0
+XPIX in col vref vinj intrst intrst_b sh sh_b sel range5 vbp vbpc vbnc vbn vdd 0 rowel_pixel
+.ic v(in)=1.45 v(xpix.ctia)=1.45 v(xpix.hold)=1.45
+
+.control
+set num_threads=1
+save v(xpix.ctia) v(intrst)
+tran 0.5u 1700u
+
+* NDR is held, so only the first frame resets (INTRST falls at 196 us). The slope
+* is taken in the second frame after SH has fallen at 996 us, from 1000 us to 1700 us.
+meas tran intrst_max_v max v(intrst) from=860u to=1700u
+meas tran ctia_start_v find v(xpix.ctia) at=1000u
+meas tran ctia_end_v find v(xpix.ctia) at=1700u
+let leakage_signed_pa = 10e-15*(ctia_end_v - ctia_start_v)/700e-6*1e12
+let leakage_pa = abs(leakage_signed_pa)
+
+* a reset in the second frame would spoil the slope, so the figure is left out
+if intrst_max_v < 1.5
+  print leakage_signed_pa leakage_pa
+else
+  echo "leakage void: INTRST rose in the second frame under NDR"
+end
+.endc
+.end

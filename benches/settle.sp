@@ -1,0 +1,42 @@
+ROWEL settle: column output after a row change between a dark and a full-scale pixel, code x1
+
+.include cells/rowel_channel.spice
+
+VDD vdd 0 {vdd}
+VCORE vdd_core 0 {vdd_core}
+IREF vdd iref 1u
+VREF vref_src 0 1.45
+RREF vref_src vref 1k
+
+* controls idle: reset and S/H open, as during readout
+VLOGIC idle_src 0 0
+RLOGIC idle_src idle 1k
+VX x_src 0 0
+RX x_src xcode 1k
+XCHAN idle idle idle iref xcode xcode vref vref intrst intrst_b sh sh_b vinj
++ vbp vbpc vbnc vbn col out vdd vdd_core 0 rowel_channel
+COUT out 0 2p
+
+* two rows holding a dark and a full-scale sample (0.8 V above the dark level)
+VRANGE5 range5 0 0
+CDET1 in1 vref 500f
+CDET2 in2 vref 500f
+XPIX1 in1 col vref vinj intrst intrst_b sh sh_b sel1 range5 vbp vbpc vbnc vbn vdd 0 rowel_pixel
+XPIX2 in2 col vref vinj intrst intrst_b sh sh_b sel2 range5 vbp vbpc vbnc vbn vdd 0 rowel_pixel
+.ic v(in1)=1.45 v(xpix1.ctia)=1.45 v(xpix1.hold)=1.45
+.ic v(in2)=1.45 v(xpix2.ctia)=1.45 v(xpix2.hold)=2.25
+
+* dark row, full-scale row, dark row, 10 us each so that the final value is plain
+VSEL1 sel1 0 pwl(0 {vdd} 9.99u {vdd} 10.01u 0 20u 0 20.02u {vdd})
+VSEL2 sel2 0 pwl(0 0 10.01u 0 10.03u {vdd} 19.99u {vdd} 20.01u 0)
+
+.control
+set num_threads=1
+save v(out) v(sel1) v(sel2)
+tran 1n 30u 0 5n
+linearize v(out) v(sel1) v(sel2)
+set wr_singlescale
+set wr_vecnames
+wrdata settle.txt v(out) v(sel1) v(sel2)
+.endc
+.end

@@ -1,0 +1,61 @@
+"""Column settling after a row change, from the settle bench's waveforms."""
+
+import os
+import sys
+
+import numpy as np
+
+from rowel.measure import MeasurementError, settling_time
+
+BAND_V = 2e-3
+
+
+def crossing(times, signal, level, rising):
+    """First time the signal crosses level in the given direction."""
+    above = signal > level
+    edges = np.nonzero(above[1:] & ~above[:-1] if rising else ~above[1:] & above[:-1])[0]
+    if edges.size == 0:
+        raise MeasurementError("a row select never switched")
+    i = edges[0]
+    return times[i] + (level - signal[i]) / (signal[i + 1] - signal[i]) * (times[i + 1] - times[i])
+
+
+def figures(table):
+    """Settling of OUT from each SEL2 edge to the end of that row."""
+    if table.ndim != 2 or table.shape[1] != 4 or table.shape[0] < 100:
+        raise MeasurementError("settle data must have columns time, out, sel1, sel2")
+    time, out, sel1, sel2 = table.T
+    level = 0.5 * max(sel2.max(), sel1.max())
+    to_full = crossing(time, sel2, level, rising=True)
+    to_dark = crossing(time, sel2, level, rising=False)
+    if not to_full < to_dark:
+        raise MeasurementError("the rows were selected out of order")
+
+    window = time <= to_dark
+    rise = settling_time(time[window], out[window], to_full, BAND_V)
+    fall = settling_time(time, out, to_dark, BAND_V)
+    return {
+        "settle_us": 1e6 * max(rise, fall),
+        "settle_to_full_us": 1e6 * rise,
+        "settle_to_dark_us": 1e6 * fall,
+        "out_dark_v": float(out[-1]),
+        "out_full_v": float(np.interp(to_dark, time, out)),
+    }
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    path = argv[0] if argv else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "settle.txt")
+    try:
+        table = np.loadtxt(path, skiprows=1, ndmin=2)
+        result = figures(table)
+    except (OSError, ValueError) as error:
+        print(f"settle: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
