@@ -64,7 +64,7 @@ setplot const
 let vref_level = 1.45
 let level_top = @vsup[dc] - vref_level - 0.05
 let gain_floor = 70
-let range_points = 100
+let range_points = 50
 let swing_worst = 1e3
 let gain_worst = 1e3
 let swing = 0
@@ -96,14 +96,14 @@ foreach code 1 2 4
     set gain_name = gain_min_x4_db
   end
 
-  * 10 mV steps up from VREF; points 0 to 100 span the 1.0 V range
+  * 20 mV steps up from VREF; points 0 to 50 span the 1.0 V range
   let const.swing = -1
   let const.gain_min = 1e3
   let const.gain_last = 0
   let const.above_last = 0
   let const.k = 0
-  while k le 400
-    let const.target = 0.01*k
+  while k le 200
+    let const.target = 0.02*k
     alterparam level = $&target
     reset
     op

@@ -1,0 +1,35 @@
+ROWEL follower: DC sweep of the hold node through pixel follower, select, column sink and buffer
+
+.include cells/rowel_channel.spice
+
+VDD vdd 0 {vdd}
+VCORE vdd_core 0 {vdd_core}
+IREF vdd iref 1u
+VREF vref_src 0 1.45
+RREF vref_src vref 1k
+VLOGIC idle_src 0 0
+RLOGIC idle_src idle 1k
+VRESET reset_src 0 {vdd_core}
+RRESET reset_src reset 1k
+VX x_src 0 0
+RX x_src xcode 1k
+XCHAN reset idle idle iref xcode xcode vref vref intrst intrst_b sh sh_b vinj
++ vbp vbpc vbnc vbn col out vdd vdd_core 0 rowel_channel
+COUT out 0 2p
+
+VRANGE5 range5 0 0
+VSEL sel 0 {vdd}
+CDET in vref 500f
+XPIX in col vref vinj intrst intrst_b sh sh_b sel range5 vbp vbpc vbnc vbn vdd 0 rowel_pixel
+* The reset is closed and the S/H open, so a bench source sets the held level,
+* from dark to 0.8 V above it.
+VHOLD xpix.hold 0 1.45
+
+.control
+set num_threads=1
+dc vhold 1.45 2.25 0.16
+set wr_singlescale
+set wr_vecnames
+wrdata follower.txt v(col) v(out)
+.endc
+.end

@@ -1,0 +1,80 @@
+Design notes
+============
+
+These notes keep each design failure met while the first cut of the channel
+was built, with its cause and the fix. Figures come from schematic runs of the
+named bench (``signoff sim signoff/rowel.toml BENCH --corner C``) unless a note
+says otherwise.
+
+Simulator leakage from gmin
+---------------------------
+
+The first pixel run at tt integrated 10 pA with no photocurrent at all.
+ngspice puts its default gmin of 1 pS across every junction, and the input node
+sits at 1.45 V, so each device terminal on it drew about 1.5 pA. We run every
+bench with ``gmin=1e-15`` (set once in the ``[spice]`` options of
+signoff/rowel.toml). The leakage bench then reads 1.7 fA at tt.
+
+Reset pedestal of 215 mV
+------------------------
+
+The first reset switch (input gate 0.6/0.6 um NMOS and PMOS, output gate
+1/0.6 um) gave a 215 mV pedestal with half-size dummies in place. Removing
+parts one at a time showed two causes. The output gate's channel charge lands
+on the middle node while the input gate still conducts, so it flows into the
+545 fF input node, and the dummies never see it. The input gate's own charge
+does not split in half either, because the input node is the low-impedance
+side. We now balance the NMOS and PMOS charge of both gates (input gate
+0.3 um NMOS with 0.5 um PMOS, output gate 0.3 um NMOS with 1 um PMOS). The
+pedestal is 6.9 mV at tt with the real shifter edges.
+
+Junction leakage into the input node at 105 C
+---------------------------------------------
+
+With the input-side PMOS (reset gate and its dummy) in the n-well at vdd,
+``leakage`` read 8.2 pA at ff_hot against 0.5 pA. A single-device run put
+1.7 pA and 3.1 pA on the two PMOS drains, which see 2.15 V of reverse bias.
+Those two devices now sit in an n-well of their own at VREF, where their
+junctions see only the OTA offset. The leakage is 8 fA at ff_hot. Without body
+effect the PMOS carries more channel charge, so the pedestal went to -98 mV at
+ff_hot, and the reset PMOS was narrowed from 1.5 um to 0.5 um (pedestal -4 to
+-6 mV at the three corners in a width sweep).
+
+Operating point at power-up
+---------------------------
+
+RST_P holds INTRST low, so at time zero every pixel is in the integrate
+configuration and its input, CTIA output and hold node have no DC path. The
+first frame run stopped with "timestep too small", with every node NaN. The
+channel benches now start those three nodes at VREF with ``.ic``, as if a
+reset had just been made.
+
+Output headroom at code x4
+--------------------------
+
+A review case asked for the OTA gain at code x4 at 3.0 V, ss_cold. The first
+PMOS cascode bias, a 1/8 um diode, put the mirror 0.63 V below vdd at x4, and
+the gain at 2.45 V fell to 65 dB (82 dB at x1). A 2/4 um diode tracks the
+mirror's own saturation voltage better. With it the gain at 2.45 V is 91 dB
+at x4 and 83 dB at x1, ss_cold, and 89 dB at x4, ff_hot (stand-alone
+servo run of the OTA with ideal bias replicas, outside CI).
+
+Bias mirrors without cascodes
+-----------------------------
+
+The plan asked for cascoded mirrors. A stacked cascode needs two gate
+voltages of headroom, about 2.2 V at x4 cold, and that leaves too little for
+the code units at 3.0 V. The generator uses simple mirrors with L of 16 um
+instead, where a 1 V drain change moves the current by 0.1 to 0.5 %. The
+bias rows hold at every corner (worst of 30 mismatch samples 4.0 % at
+ff_hot against 5 %). The generator draws 11 uA at x1 against the plan's
+3 uA, because each replica runs at its load's own current. The power at tt is
+64 uW against 130 uW.
+
+Leakage window
+--------------
+
+The first leakage window (900 to 1300 us) started while SH was tracking, so
+it took the CTIA's recovery from the hold capacitor's charge sharing as
+leakage (0.11 pA at tt). The slope is now taken from 1000 to 1700 us, after
+SH has fallen.

@@ -1,0 +1,43 @@
+"""Share of the nonlinearity from the pixel follower and column buffer, from a DC sweep."""
+
+import os
+import sys
+
+import numpy as np
+
+from rowel.measure import MeasurementError, nonlinearity
+
+
+def figures(table):
+    """Columns: held level, column line, OUT, with the held level rising."""
+    if table.ndim != 2 or table.shape[1] != 3 or table.shape[0] < 3:
+        raise MeasurementError("follower data must have columns hold, col, out over three or more points")
+    hold, column, out = table.T
+    least_squares, end_point = nonlinearity(hold, out)
+    column_share, _ = nonlinearity(hold, column)
+    return {
+        "follower_nonlinearity_pct": abs(least_squares),
+        "follower_nonlinearity_signed_pct": least_squares,
+        "follower_nonlinearity_endpoint_pct": abs(end_point),
+        "column_line_nonlinearity_pct": abs(column_share),
+        "chain_gain": (out[-1] - out[0]) / (hold[-1] - hold[0]),
+        "column_dark_v": float(column[0]),
+        "out_dark_v": float(out[0]),
+    }
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    path = argv[0] if argv else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "follower.txt")
+    try:
+        result = figures(np.loadtxt(path, skiprows=1, ndmin=2))
+    except (OSError, ValueError) as error:
+        print(f"follower: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
