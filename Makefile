@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/rowel.toml
 PYTHON ?= python3
 
-.PHONY: all rtl frame test pytest signoff logic clean
+.PHONY: all rtl frame test pytest signoff logic results clean
 
 all: rtl
 
@@ -30,6 +30,10 @@ signoff: rtl
 test: pytest signoff
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
+
+# README results table from the last signoff run
+results:
+	$(PYTHON) scripts/results_table.py build/signoff/rowel/spec/values.csv
 
 clean:
 	rm -rf build spec

@@ -3,15 +3,14 @@ ROWEL OTA DC gain across the CTIA output swing, pixel load, codes x1 x2 x4
 .include ../cells/rowel_ota.spice
 .include ../cells/rowel_bias.spice
 .include ../cells/rowel_pixel.spice
-
-.param level=0 code2=0 code4=0
+.include ../cells/rowel_column.spice
 
 * supply and bias
 vsup vdd 0 {vdd}
 iref vdd iref 1u
-vx2 x2_drive 0 {code2*vdd}
+vx2 x2_drive 0 0
 rx2 x2_drive x2 1k
-vx4 x4_drive 0 {code4*vdd}
+vx4 x4_drive 0 0
 rx4 x4_drive x4 1k
 xbias iref x2 x4 vbp vbpc vbnc vbn vbcol vbbuf vdd 0 rowel_bias
 
@@ -39,16 +38,17 @@ rrange range_drive range5 1k
 cdet in vref 500f
 rdet in vref 1.5T
 
-xpix in out vref vinj intrst intrst_b sh sh_b sel range5 vbp vbpc vbnc vbn vdd 0 rowel_pixel
+xpix in col vref vinj intrst intrst_b sh sh_b sel range5 vbp vbpc vbnc vbn vdd 0 rowel_pixel
 
-* column line; the column cell is not written yet, so a bench sink stands in
-isink out 0 2u
-cline out 0 1.3p
+* column sink and buffer, with the line's estimated load and the output load
+xcol col out vbcol vbbuf vdd 0 rowel_column
+cline col 0 1.3p
+cout out 0 2p
 
-* Bench-only servo. At DC the inductor closes in = ctia - level, so the OTA
-* holds ctia at VREF + level with both inputs at VREF. At 1 Hz the inductor is
-* open and the 1 F capacitor drives in from vac, so the loop is broken.
-vlevel xpix.ctia servo {level}
+* Bench-only servo. At DC the inductor makes in = ctia - vlevel, so the OTA
+* holds its output at VREF + vlevel with both inputs at VREF. At 1 Hz the
+* inductor is open and the 1 F capacitor drives in from vac, which breaks the loop.
+vlevel xpix.ctia servo 0
 lservo servo in 1e12
 cservo in ac_drive 1
 vac ac_drive 0 dc 0 ac 1
@@ -56,60 +56,59 @@ vac ac_drive 0 dc 0 ac 1
 .control
 set num_threads=1
 
-* Results live in the const plot, which every analysis plot can read.
-* A reset before each point clears the last AC solution, which the next
-* operating point would otherwise start from, slowly or not at all.
-* Every vector is made here in const; later writes name const explicitly.
+* Results live in the const plot, which every analysis plot can read. Every
+* vector is made here while const is current, and later writes name const.
 setplot const
-let vref_level = 1.45
-let level_top = @vsup[dc] - vref_level - 0.05
+let vdd_level = @vsup[dc]
+let level_top = vdd_level - 1.45 - 0.05
 let gain_floor = 70
-let range_points = 50
+let range_points = 20
 let swing_worst = 1e3
 let gain_worst = 1e3
 let swing = 0
 let gain_min = 0
-let gain_last = 0
-let above_last = 0
+let lo = 0
+let hi = 0
+let gain_lo = 0
+let gain_hi = 0
 let k = 0
 let target = 0
-let above = 0
 let gain = 0
 
 foreach code 1 2 4
   if $code eq 1
-    alterparam code2=0
-    alterparam code4=0
+    alter vx2 dc = 0
+    alter vx4 dc = 0
     set swing_name = swing_x1_v
     set gain_name = gain_min_x1_db
   end
   if $code eq 2
-    alterparam code2=1
-    alterparam code4=0
+    alter vx2 dc = $&vdd_level
+    alter vx4 dc = 0
     set swing_name = swing_x2_v
     set gain_name = gain_min_x2_db
   end
   if $code eq 4
-    alterparam code2=0
-    alterparam code4=1
+    alter vx2 dc = 0
+    alter vx4 dc = $&vdd_level
     set swing_name = swing_x4_v
     set gain_name = gain_min_x4_db
   end
 
-  * 20 mV steps up from VREF; points 0 to 50 span the 1.0 V range
-  let const.swing = -1
+  * 50 mV steps up from VREF, points 0 to 20 spanning the 1.0 V range, then
+  * on until the gain first falls below the floor. The level is the servo
+  * target, within a millivolt of the output wherever the gain is high.
   let const.gain_min = 1e3
-  let const.gain_last = 0
-  let const.above_last = 0
+  let const.lo = 0
+  let const.gain_lo = 0
+  let const.hi = -1
   let const.k = 0
-  while k le 200
-    let const.target = 0.02*k
-    alterparam level = $&target
-    reset
-    op
-    let const.above = v(xpix.ctia) - v(vref)
+  while k le 80
+    let const.target = 0.05*k
+    alter vlevel dc = $&target
     ac lin 1 1 1
     let const.gain = db(v(xpix.ctia)/(v(in) - v(vref)))
+    destroy all
 
     * written so that a NaN gain counts as a failing point
     if k le range_points
@@ -118,20 +117,17 @@ foreach code 1 2 4
         let const.gain_min = gain
       end
     end
-    if swing lt 0
+    if hi lt 0
       if gain ge gain_floor
+        let const.lo = target
+        let const.gain_lo = gain
       else
-        if k eq 0
-          let const.swing = 0
-        else
-          let const.swing = above_last + (gain_last - gain_floor)/(gain_last - gain)*(above - above_last)
-        end
+        let const.hi = target
+        let const.gain_hi = gain
       end
     end
-    let const.gain_last = gain
-    let const.above_last = above
 
-    if swing ge 0
+    if hi ge 0
       if k ge range_points
         break
       end
@@ -142,10 +138,34 @@ foreach code 1 2 4
     let const.k = k + 1
   end
 
-  * gain held to the top of the sweep: the swing is at least that much
-  if swing lt 0
-    let const.swing = above_last
+  * bisect the step where the gain fell, then interpolate in dB
+  if hi gt 0
+    let const.k = 0
+    while k lt 4
+      let const.target = (lo + hi)/2
+      alter vlevel dc = $&target
+      ac lin 1 1 1
+      let const.gain = db(v(xpix.ctia)/(v(in) - v(vref)))
+      destroy all
+      if gain ge gain_floor
+        let const.lo = target
+        let const.gain_lo = gain
+      else
+        let const.hi = target
+        let const.gain_hi = gain
+      end
+      let const.k = k + 1
+    end
+    let const.swing = lo + (gain_lo - gain_floor)/(gain_lo - gain_hi)*(hi - lo)
   end
+  if hi eq 0
+    let const.swing = 0
+  end
+  * gain held to the top of the sweep, so the swing is at least that
+  if hi lt 0
+    let const.swing = lo
+  end
+
   echo $swing_name = $&swing
   echo $gain_name = $&gain_min
   if swing ge swing_worst

@@ -1,0 +1,202 @@
+ROWEL CTIA loop phase margin, reset and integrate configurations, codes x1 x2 x4
+
+.include ../cells/rowel_ota.spice
+.include ../cells/rowel_bias.spice
+.include ../cells/rowel_pixel.spice
+.include ../cells/rowel_column.spice
+
+* supply and bias
+vsup vdd 0 {vdd}
+iref vdd iref 1u
+vx2 x2_drive 0 0
+rx2 x2_drive x2 1k
+vx4 x4_drive 0 0
+rx4 x4_drive x4 1k
+xbias iref x2 x4 vbp vbpc vbnc vbn vbcol vbbuf vdd 0 rowel_bias
+
+* VREF carries the AC drive into the OTA's non-inverting input
+vref vref_drive 0 dc 1.45 ac 1
+rref vref_drive vref 1k
+vinj vinj_drive 0 2.4
+rinj vinj_drive vinj 1k
+
+* The detector returns to its own copy of VREF, so that the drive reaches the
+* input node through the loop only.
+vdet det_drive 0 1.45
+rdetsrc det_drive det_return 1k
+cdet in det_return 500f
+rdet in det_return 1.5T
+
+* controls, set per configuration below
+vrst rst_drive 0 0
+rrst rst_drive intrst 1k
+vrstb rstb_drive 0 0
+rrstb rstb_drive intrst_b 1k
+vsh sh_drive 0 0
+rsh sh_drive sh 1k
+vshb shb_drive 0 0
+rshb shb_drive sh_b 1k
+vsel sel_drive 0 {vdd}
+rsel sel_drive sel 1k
+vrange range_drive 0 0
+rrange range_drive range5 1k
+
+xpix in col vref vinj intrst intrst_b sh sh_b sel range5 vbp vbpc vbnc vbn vdd 0 rowel_pixel
+
+* column sink and buffer, with the line's estimated load and the output load
+xcol col out vbcol vbbuf vdd 0 rowel_column
+cline col 0 1.3p
+cout out 0 2p
+
+* Bench-only DC paths, open above 10 Hz. With the reset open nothing else
+* holds the OTA off the rails: lint ties the output to the input node across
+* Cint, and lhold ties the hold node to the output while SH is open.
+lint in xpix.ctia 1e15
+lhold xpix.hold xpix.ctia 1e15
+
+.control
+set num_threads=1
+
+* Every vector is made here while const is current, and later writes name
+* const, so that the results outlive the analysis plots.
+set code_tag = _x
+set deg_tag = _deg
+set khz_tag = _khz
+
+setplot const
+let vdd_level = @vsup[dc]
+let vref_level = 1.45
+let op_limit = 0.01
+let op_worst = vref_level
+let pm = 0
+let ugf = 0
+let frac = 0
+let n = 0
+let npts = 0
+let valid = 0
+let pm_reset_worst = 1e3
+let pm_integrate_worst = 1e3
+let reset_valid = 1
+let integrate_valid = 1
+
+foreach code 1 2 4
+  if $code eq 1
+    alter vx2 dc = 0
+    alter vx4 dc = 0
+  end
+  if $code eq 2
+    alter vx2 dc = $&vdd_level
+    alter vx4 dc = 0
+  end
+  if $code eq 4
+    alter vx2 dc = 0
+    alter vx4 dc = $&vdd_level
+  end
+
+  foreach config reset integrate_open integrate_closed
+    strcmp not_reset $config reset
+    strcmp not_open $config integrate_open
+    strcmp not_closed $config integrate_closed
+
+    * reset: INTRST high, SH open as in the frame timing
+    if $not_reset eq 0
+      alter vrst dc = $&vdd_level
+      alter vrstb dc = 0
+      alter vsh dc = 0
+      alter vshb dc = $&vdd_level
+    end
+    if $not_open eq 0
+      alter vrst dc = 0
+      alter vrstb dc = $&vdd_level
+      alter vsh dc = 0
+      alter vshb dc = $&vdd_level
+    end
+    if $not_closed eq 0
+      alter vrst dc = 0
+      alter vrstb dc = $&vdd_level
+      alter vsh dc = $&vdd_level
+      alter vshb dc = 0
+    end
+
+    op
+    let const.valid = 1
+    if abs(v(xpix.ctia) - vref_level) gt op_limit
+      let const.valid = 0
+    end
+    if abs(v(xpix.ctia) - vref_level) gt abs(op_worst - vref_level)
+      let const.op_worst = v(xpix.ctia)
+    end
+    destroy all
+
+    * Loop gain from node voltages: with the drive on the non-inverting
+    * input, T = v(in) / (v(vref) - v(in)). This is exact for an amplifier
+    * that answers its differential input only. The OTA's tail node makes its
+    * non-inverting path differ a little near crossover, and a true break of
+    * the gate with a replica load read about 1 degree less.
+    ac dec 20 10 1g
+    let loop_mag = mag(v(in)/(v(vref) - v(in)))
+    let loop_phase = cph(v(in)/(v(vref) - v(in)))*180/pi
+    let freq = real(frequency)
+    let const.npts = length(loop_mag)
+
+    * a loop with gain and near-zero phase at the bottom of the sweep
+    if loop_mag[0] le 10
+      let const.valid = 0
+    end
+    if abs(loop_phase[0]) gt 45
+      let const.valid = 0
+    end
+
+    * first fall through unity, interpolated on log scales
+    let const.pm = -1
+    let const.n = 1
+    while n lt npts
+      if loop_mag[n] lt 1
+        let const.frac = ln(loop_mag[n-1])/(ln(loop_mag[n-1]) - ln(loop_mag[n]))
+        let const.ugf = exp(ln(freq[n-1]) + frac*(ln(freq[n]) - ln(freq[n-1])))
+        let const.pm = 180 + loop_phase[n-1] + frac*(loop_phase[n] - loop_phase[n-1])
+        break
+      end
+      let const.n = n + 1
+    end
+    if pm lt 0
+      let const.valid = 0
+    end
+    destroy all
+
+    let const.ugf = ugf/1e3
+    if valid eq 1
+      echo pm_$config$code_tag$code$deg_tag = $&pm
+      echo ugf_$config$code_tag$code$khz_tag = $&ugf
+    else
+      echo note: pm_$config$code_tag$code void, operating point or loop gain out of bounds
+    end
+
+    if $not_reset eq 0
+      if valid eq 0
+        let const.reset_valid = 0
+      end
+      if pm lt pm_reset_worst
+        let const.pm_reset_worst = pm
+      end
+    else
+      if valid eq 0
+        let const.integrate_valid = 0
+      end
+      if pm lt pm_integrate_worst
+        let const.pm_integrate_worst = pm
+      end
+    end
+  end
+end
+
+echo ctia_op_v = $&op_worst
+if reset_valid eq 1
+  echo pm_reset_deg = $&pm_reset_worst
+end
+if integrate_valid eq 1
+  echo pm_integrate_deg = $&pm_integrate_worst
+end
+.endc
+
+.end
