@@ -12,8 +12,8 @@ XBIAS iref x2 x4 vbp vbpc vbnc vbn vbcol vbbuf vdd 0 rowel_bias
 * loads copied from their blocks, drains held near their working levels
 XTAIL dtail vbp vdd vdd sg13_hv_pmos w=12u l=8u
 VTAIL vdd dtail 0.7
-XSINK dsink vbn 0 0 sg13_hv_nmos w=4u l=8u
-VSINK dsink 0 0.45
+XSINK dsink vbn 0 0 sg13_hv_nmos w=4u l=24u
+VSINK dsink 0 0.8
 XCOLS dcol vbcol 0 0 sg13_hv_nmos w=20u l=10u
 VCOLS dcol 0 0.5
 XBUFS dbuf vbbuf vdd vdd sg13_hv_pmos w=10u l=5u

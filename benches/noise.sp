@@ -26,7 +26,7 @@ cdet in vref 500f
 rdet in vref 1.5T
 iin 0 in dc 0 ac 1
 
-* integrating, row selected, 10 fF range; SH is set per run below
+* integrating, row selected, 10 fF range, SH set per run below
 vrst rst_drive 0 0
 rrst rst_drive intrst 1k
 vrstb rstb_drive 0 {vdd}
@@ -84,7 +84,7 @@ let ctia_op_v = 0
 op
 let const.ctia_op_integrate_v = v(xpix.ctia)
 let const.temperature_c = v(temperature)
-ac lin 1 100 100
+ac lin 1 $&gain_frequency_hz $&gain_frequency_hz
 let const.zt_hold_ohm = mag(v(xpix.hold))
 let const.zt_out_ohm = mag(v(out))
 noise v(xpix.hold) iin dec 50 1 1g 1

@@ -57,12 +57,12 @@ lhold xpix.hold xpix.ctia 1e15
 .control
 set num_threads=1
 
-* Every vector is made here while const is current, and later writes name
-* const, so that the results outlive the analysis plots.
 set code_tag = _x
 set deg_tag = _deg
 set khz_tag = _khz
 
+* Every vector is made here while const is current, and later writes name
+* const, so that the results outlive the analysis plots.
 setplot const
 let vdd_level = @vsup[dc]
 let vref_level = 1.45
@@ -118,10 +118,11 @@ foreach code 1 2 4
       alter vshb dc = 0
     end
 
+    * written so that a NaN output counts as off its level
     op
-    let const.valid = 1
-    if abs(v(xpix.ctia) - vref_level) gt op_limit
-      let const.valid = 0
+    let const.valid = 0
+    if abs(v(xpix.ctia) - vref_level) le op_limit
+      let const.valid = 1
     end
     if abs(v(xpix.ctia) - vref_level) gt abs(op_worst - vref_level)
       let const.op_worst = v(xpix.ctia)
@@ -132,18 +133,22 @@ foreach code 1 2 4
     * input, T = v(in) / (v(vref) - v(in)). This is exact for an amplifier
     * that answers its differential input only. The OTA's tail node makes its
     * non-inverting path differ a little near crossover, and a true break of
-    * the gate with a replica load read about 1 degree less.
+    * the gate with a replica load read 1 to 2 degrees less at tt.
     ac dec 20 10 1g
     let loop_mag = mag(v(in)/(v(vref) - v(in)))
     let loop_phase = cph(v(in)/(v(vref) - v(in)))*180/pi
     let freq = real(frequency)
     let const.npts = length(loop_mag)
 
-    * a loop with gain and near-zero phase at the bottom of the sweep
+    * a loop with gain at the bottom of the sweep, and a phase there that
+    * one dominant pole explains (a sign slip would read near 180 degrees)
     if loop_mag[0] le 10
       let const.valid = 0
     end
-    if abs(loop_phase[0]) gt 45
+    if loop_phase[0] gt 45
+      let const.valid = 0
+    end
+    if loop_phase[0] lt -135
       let const.valid = 0
     end
 
@@ -169,7 +174,7 @@ foreach code 1 2 4
       echo pm_$config$code_tag$code$deg_tag = $&pm
       echo ugf_$config$code_tag$code$khz_tag = $&ugf
     else
-      echo note: pm_$config$code_tag$code void, operating point or loop gain out of bounds
+      echo note: pm_$config$code_tag$code is void because its operating point or loop gain is out of bounds
     end
 
     if $not_reset eq 0

@@ -54,10 +54,33 @@ Output headroom at code x4
 
 A review case asked for the OTA gain at code x4 at 3.0 V, ss_cold. The first
 PMOS cascode bias, a 1/8 um diode, put the mirror 0.63 V below vdd at x4, and
-the gain at 2.45 V fell to 65 dB (82 dB at x1). A 2/4 um diode tracks the
-mirror's own saturation voltage better. With it the gain at 2.45 V is 91 dB
-at x4 and 83 dB at x1, ss_cold, and 89 dB at x4, ff_hot (stand-alone
-servo run of the OTA with ideal bias replicas, outside CI).
+the gain at 2.45 V fell to 65 dB (82 dB at x1), in a stand-alone servo run of
+the first-cut OTA with ideal bias replicas. A 2/4 um diode tracks the
+mirror's own saturation voltage better and gave 91 dB at x4. The OTA has
+changed since (next note). ``ota_dc`` now prints the worst of the three codes,
+and x4 is the worst at every corner, with the least swing (1.14 V) at ff_hot
+at 3.0 V rather than at ss_cold.
+
+Read noise over the limit
+-------------------------
+
+The first-cut OTA split its 2 uA evenly, 0.5 uA in each input device and in
+each mirror branch. The ``noise`` bench read 137, 121 and 152 e- at tt,
+ss_cold and ff_hot against 120 e-, because the folding sinks, the PMOS mirror
+and the input pair each added about the same noise, while the budget counted
+the pair alone. We kept the 2 uA and moved it: the tail carries 1.5 uA, so
+only 0.25 uA runs up each mirror branch, the sinks grew to 4/24 um (deep in
+strong inversion, about half the pair's gm) and the mirror devices shrank.
+The bias generator's sink replica and cascode diode followed. Read noise is
+now 105, 95 and 116 e-, the DC gain rose to about 95 dB, and the reset-loop
+phase margin fell from 68 to 65 degrees. The margin at ff_hot is only 4 e-.
+
+The bench's contributors also differ from the plan's budget, which was worked
+by hand. Csh kT/C is 0.8 e- (budget 7 e-) and the followers 8 e- (budget
+34 e-). The leakage shot noise is taken at the budget's 0.2 pA, which gives
+33 e- over the 860 us interval, not 10 e-. The leakage bench reads 0.008 pA
+at ff_hot, so this term is pessimistic, and we keep it until the pixel is
+extracted.
 
 Bias mirrors without cascodes
 -----------------------------

@@ -1,12 +1,4 @@
-"""Read noise after CDS from the noise bench's spectra, an estimate from .noise.
-
-The bench writes two ngspice noise plots with every noise source kept apart:
-the integrate run (SH tracking, output at the hold node) and the read run (SH
-holding, output at the pixel's OUT). CDS here is the difference of two
-non-destructive samples one frame apart, so each source's spectrum is weighted
-by |1 - exp(-j 2 pi f T)|^2 = 4 sin^2(pi f T), integrated, referred to the
-input with the conversion gain the bench measured, and summed by contributor.
-"""
+"""Read noise after CDS from the noise bench's spectra, an estimate from .noise."""
 
 import math
 import os
@@ -81,9 +73,11 @@ def read_inputs(path):
 
 
 def cds_variance(frequency, psd, interval):
-    """Integral of psd * 4 sin^2(pi f interval) df, psd taken as linear between points.
+    """Variance of the difference of two samples taken interval apart.
 
-    Each piece is integrated in closed form, so a coarse grid at high frequency
+    That is the integral of psd * |1 - exp(-j 2 pi f interval)|^2, the weight
+    being 4 sin^2(pi f interval). The psd is taken as linear between points and
+    each piece is integrated in closed form, so a coarse grid at high frequency
     averages the weight to 2 by itself and needs no switch-over.
     """
     frequency = np.asarray(frequency, dtype=float)
