@@ -101,3 +101,20 @@ The first leakage window (900 to 1300 us) started while SH was tracking, so
 it took the CTIA's recovery from the hold capacitor's charge sharing as
 leakage (0.11 pA at tt). The slope is now taken from 1000 to 1700 us, after
 SH has fallen.
+
+Checks made once, outside CI
+----------------------------
+
+These runs were made by hand on the first cut and are not repeated in CI.
+
+* With the bench-only DC paths removed from ``stability`` and ``noise``, the
+  CTIA output went to 0.095 V, and every integrate-configuration phase margin
+  and the read-noise figure were left out, as intended.
+* The ``ota_dc`` gain at tt from .ac at 1 Hz (95.62 dB) matched the gain from
+  differences of DC points at reltol = 1e-9 (95.61 dB).
+* ``stability`` takes the loop gain as T = v(in) / (v(vref) - v(in)). A true
+  break of the loop at the OTA gate read 1 to 2 degrees less margin.
+* The shifter switched at ss, -40 C and vdd 3.6 V down to vdd_core = 0.85 V
+  and stuck at 0.82 V. A copy with 1.2/0.5 um latch pull-ups switched at
+  3.0 V and stuck at 3.6 V, which is the planted fault
+  ``shifter_strong_pullup``.

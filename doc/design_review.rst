@@ -25,8 +25,9 @@ circuits and logic, as the table says. No limit was eased for any of them.
        across the analysis band, print the CTIA operating point and leave the
        figure out when it is more than 10 mV off.
      - ``stability`` and ``noise`` benches at all three corners print
-       ``ctia_op_v``. The run with the path removed is recorded in the design
-       notes.
+       ``ctia_op_v`` and leave a figure out when it is off. The run with the
+       paths removed (CTIA at 0.095 V, figures left out) is recorded in the
+       design notes.
    * - R2
      - The noise budget was worked at 27 C and missed the detector shunt, the
        OTA gate in Cin and the hot corner. At ff_hot it reaches 120 to 126 e-.
@@ -34,7 +35,8 @@ circuits and logic, as the table says. No limit was eased for any of them.
      - Budget at ff_hot with every term. Csh of 800 fF sets the load at
        sampling, since more OTA current does not lower F kT / (beta C_L).
      - ``noise`` bench at every corner prints each contributor beside the hand
-       F kT / (beta C_L) figure.
+       F kT / (beta C_L) figure. Its first run read 152 e- at ff_hot, and the
+       OTA's current split was changed (design notes).
    * - R3
      - SH tracks again 190 clocks after it falls, so a 512-row column cannot be
        read at one row a clock. A six-row bench would not show it.
@@ -93,8 +95,9 @@ circuits and logic, as the table says. No limit was eased for any of them.
        reltol = 1e-4.
      - low
      - ``ota_dc`` takes the gain from .ac at servoed points across the swing.
-     - ``ota_dc`` at every corner and code. The hand check of one point at tt
-       is recorded in the design notes.
+     - ``ota_dc`` at every corner and code. The check of one point at tt
+       against differences of DC points at reltol = 1e-9 is recorded in the
+       design notes.
    * - R10
      - The test-mode ratio share was 1 %, while the worst of 30 MIM samples is
        about 2.4 %.
