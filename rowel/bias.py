@@ -1,9 +1,8 @@
 """Bias generator errors from nominal, per code and worst over the codes."""
 
-import os
 import sys
 
-from rowel.measure import MeasurementError, read_figures, worst_magnitude
+from rowel.measure import read_figures, read_text, run_post, worst_magnitude
 
 NOMINAL_UA = {"tail": 1.0, "sink": 1.0, "column": 2.0, "buffer": 4.0}
 CODES = (1, 2, 4)
@@ -24,17 +23,7 @@ def figures(log_text):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    path = argv[0] if argv else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "run.log")
-    try:
-        with open(path) as log:
-            result = figures(log.read())
-    except (OSError, MeasurementError) as error:
-        print(f"bias: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return run_post("bias", "run.log", read_text, figures, argv)
 
 
 if __name__ == "__main__":

@@ -1,11 +1,9 @@
 """Share of the nonlinearity from the pixel follower and column buffer, from a DC sweep."""
 
-import os
 import sys
 
-import numpy as np
 
-from rowel.measure import MeasurementError, nonlinearity
+from rowel.measure import MeasurementError, nonlinearity, read_table, run_post
 
 
 def figures(table):
@@ -27,16 +25,7 @@ def figures(table):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    path = argv[0] if argv else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "follower.txt")
-    try:
-        result = figures(np.loadtxt(path, skiprows=1, ndmin=2))
-    except (OSError, ValueError) as error:
-        print(f"follower: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return run_post("follower", "follower.txt", read_table, figures, argv)
 
 
 if __name__ == "__main__":

@@ -1,9 +1,8 @@
 """Signal and nonlinearity of the frame bench, from the rows it read."""
 
-import os
 import sys
 
-from rowel.measure import MeasurementError, nonlinearity, read_figures
+from rowel.measure import nonlinearity, read_figures, read_text, run_post
 
 PHOTOCURRENTS_PA = [0, 2, 4, 6, 8, 10]
 
@@ -23,17 +22,7 @@ def figures(log_text):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    path = argv[0] if argv else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "run.log")
-    try:
-        with open(path) as log:
-            result = figures(log.read())
-    except (OSError, MeasurementError) as error:
-        print(f"frame: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return run_post("frame", "run.log", read_text, figures, argv)
 
 
 if __name__ == "__main__":

@@ -1,7 +1,9 @@
 """Figures from bench output: parsing ngspice logs, linearity, settling and worst cases."""
 
 import math
+import os
 import re
+import sys
 
 import numpy as np
 
@@ -103,3 +105,31 @@ def settling_time(times, signal, start, band):
     edge = final + math.copysign(band, v[last] - final)
     fraction = (v[last] - edge) / (v[last] - v[last + 1])
     return t[last] + fraction * (t[last + 1] - t[last]) - start
+
+
+def read_text(path):
+    with open(path) as handle:
+        return handle.read()
+
+
+def read_table(path):
+    """A table written by ngspice's wrdata with a line of names first."""
+    return np.loadtxt(path, skiprows=1, ndmin=2)
+
+
+def run_post(tool, default_name, load, figures, argv=None):
+    """Print the figures of a bench's post script, or fail with the reason.
+
+    The input is the file named on the command line, or default_name in
+    the run folder that signoff gives in SIGNOFF_DIR.
+    """
+    argv = sys.argv[1:] if argv is None else argv
+    path = argv[0] if argv else os.path.join(os.environ.get("SIGNOFF_DIR", "."), default_name)
+    try:
+        result = figures(load(path))
+    except (OSError, ValueError) as error:
+        print(f"{tool}: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0

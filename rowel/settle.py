@@ -1,11 +1,10 @@
 """Column settling after a row change, from the settle bench's waveforms."""
 
-import os
 import sys
 
 import numpy as np
 
-from rowel.measure import MeasurementError, settling_time
+from rowel.measure import MeasurementError, read_table, run_post, settling_time
 
 BAND_V = 2e-3
 
@@ -44,17 +43,7 @@ def figures(table):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    path = argv[0] if argv else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "settle.txt")
-    try:
-        table = np.loadtxt(path, skiprows=1, ndmin=2)
-        result = figures(table)
-    except (OSError, ValueError) as error:
-        print(f"settle: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return run_post("settle", "settle.txt", read_table, figures, argv)
 
 
 if __name__ == "__main__":
