@@ -78,7 +78,7 @@ phase margin fell from 68 to 65 degrees. The margin at ff_hot is only 4 e-.
 The bench's contributors also differ from the plan's budget, which was worked
 by hand. Csh kT/C is 0.8 e- (budget 7 e-) and the followers 8 e- (budget
 34 e-). The leakage shot noise is taken at the budget's 0.2 pA, which gives
-33 e- over the 860 us interval, not 10 e-. The leakage bench reads 0.008 pA
+33 e- over the 860 us interval, not 10 e-. The leakage bench reads 0.016 pA
 at ff_hot, so this term is pessimistic, and we keep it until the pixel is
 extracted.
 
