@@ -1,18 +1,6 @@
 ROWEL read noise after CDS, 10 fF range, code x1, an estimate from .noise
 
-.include ../cells/rowel_ota.spice
-.include ../cells/rowel_bias.spice
-.include ../cells/rowel_pixel.spice
-.include ../cells/rowel_column.spice
-
-* supply and bias, code x1
-vsup vdd 0 {vdd}
-iref vdd iref 1u
-vx2 x2_drive 0 0
-rx2 x2_drive x2 1k
-vx4 x4_drive 0 0
-rx4 x4_drive x4 1k
-xbias iref x2 x4 vbp vbpc vbnc vbn vbcol vbbuf vdd 0 rowel_bias
+.include benches/pixel_static.spice
 
 * VREF and the test plate line are shared by the whole array, so their bench
 * source resistors are kept out of the pixel's noise.
@@ -25,27 +13,6 @@ rinj vinj_drive vinj 1k noisy=0
 cdet in vref 500f
 rdet in vref 1.5T
 iin 0 in dc 0 ac 1
-
-* integrating, row selected, 10 fF range, SH set per run below
-vrst rst_drive 0 0
-rrst rst_drive intrst 1k
-vrstb rstb_drive 0 {vdd}
-rrstb rstb_drive intrst_b 1k
-vsh sh_drive 0 {vdd}
-rsh sh_drive sh 1k
-vshb shb_drive 0 0
-rshb shb_drive sh_b 1k
-vsel sel_drive 0 {vdd}
-rsel sel_drive sel 1k
-vrange range_drive 0 0
-rrange range_drive range5 1k
-
-xpix in col vref vinj intrst intrst_b sh sh_b sel range5 vbp vbpc vbnc vbn vdd 0 rowel_pixel
-
-* column sink and buffer, with the line's estimated load and the output load
-xcol col out vbcol vbbuf vdd 0 rowel_column
-cline col 0 1.3p
-cout out 0 2p
 
 * Bench-only DC paths. With the reset open nothing else holds the OTA off the
 * rails: lint ties the output to the input node across Cint, and lhold ties

@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from rowel.measure import MeasurementError, read_figures
+from rowel.measure import MeasurementError, read_figures, read_text
 
 ELECTRON_CHARGE = 1.602176634e-19
 BOLTZMANN = 1.380649e-23
@@ -65,11 +65,9 @@ def read_raw(path):
 def read_inputs(path):
     """The bench's scalars, printed by ngspice as 'name = value' lines."""
     try:
-        with open(path) as handle:
-            text = handle.read()
+        return read_figures(read_text(path), INPUTS)
     except OSError as error:
         raise MeasurementError(f"cannot read {path}: {error}") from error
-    return read_figures(text, INPUTS)
 
 
 def cds_variance(frequency, psd, interval):

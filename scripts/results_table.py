@@ -11,7 +11,7 @@ CORNERS = ["tt", "ss_cold", "ff_hot"]
 
 
 def worst(values, row, limits):
-    low, high = limits.get(row, (None, None))
+    _, high = limits.get(row, (None, None))
     if high is not None:
         return max(values, key=abs)
     return min(values)
