@@ -26,7 +26,7 @@ gain with no light.
 ## Results
 
 The table holds the schematic figures of `signoff run signoff/rowel.toml` in
-the CI run of commit ee2cfa9 (13.6 minutes on 8 cores), as the worst value at
+the CI run of commit 4d071ed (14.3 minutes on 8 cores), as the worst value at
 each corner with mismatch samples and `at` points included. `make results`
 rewrites it from a run's spec/values.csv. Pedestal and leakage are specified on the extracted pixel,
 which is not drawn yet, so their schematic figures stand in for now.
