@@ -2,11 +2,24 @@
 
 SIGNOFF ?= signoff
 CONFIG := signoff/rowel.toml
-PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
 
-.PHONY: all rtl frame test pytest signoff logic results clean
+# The benches' post scripts run as python3 from signoff, so the environment's
+# interpreter goes first on the path for every target that calls signoff.
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: all rtl venv frame test pytest signoff logic results soa crossings clean
 
 all: rtl
+
+# Python environment for the measurements and their tests
+venv: $(VENV)/.ready
+
+$(VENV)/.ready: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --no-cache-dir --disable-pip-version-check -r requirements.txt
+	touch $@
 
 rtl: build/rowel_timing_cosim
 
@@ -15,24 +28,35 @@ build/rowel_timing_cosim: rtl/rowel_timing_cosim.sv rtl/rowel_timing.sv
 	iverilog -g2012 -s rowel_timing_cosim -o $@ rtl/rowel_timing_cosim.sv rtl/rowel_timing.sv
 
 # main job: the whole channel over a frame at typical
-frame: rtl
+frame: rtl venv
 	$(SIGNOFF) sim $(CONFIG) frame --corner tt
 
 logic:
 	bash scripts/logic_bench.sh
 
-pytest:
+pytest: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl venv
 	$(SIGNOFF) run $(CONFIG)
 
 test: pytest signoff
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
+# shortest benches at the crossings of the ranges, outside CI
+crossings: rtl venv
+	$(PYTHON) scripts/crossings.py
+
+# SOA run of the frame bench at ff_hot, outside CI; the log runs to about 1 GB
+soa: rtl venv
+	mkdir -p build/soa
+	sed '1a .param swsoa=1' benches/frame.sp > build/soa/frame_soa.sp
+	$(SIGNOFF) sim crossings/soa.toml frame_soa --corner ff_hot -j 1 --out build/soa/run | tee build/soa/signoff.txt
+	$(PYTHON) scripts/soa_record.py build/soa/run/spec/frame_soa/ff_hot/run.log build/soa/signoff.txt doc/soa.rst
+
 # README results table from the last signoff run
-results:
+results: venv
 	$(PYTHON) scripts/results_table.py build/signoff/rowel/spec/values.csv
 
 clean:

@@ -74,8 +74,10 @@ The open items, with their figures, are in [signoff/pending](signoff/pending).
 ## Running it
 
 The project needs the `signoff` sign-off command, ngspice 45 with XSPICE
-d_cosim, Icarus Verilog 13 and the IHP SG13G2 kit under `$PDK_ROOT`, plus
-Python 3 with numpy, scipy and pytest (`python3 -m pip install numpy scipy pytest`).
+d_cosim, Icarus Verilog 13, the IHP SG13G2 kit under `$PDK_ROOT`, and Python 3
+with its venv module. make builds its own Python environment in build/venv
+(numpy, scipy and pytest at the versions in requirements.txt) before anything
+that needs it, so a fresh clone needs no other set-up.
 
 ```
 make frame     # the whole channel with its logic over one frame at typical
@@ -85,6 +87,12 @@ make test      # the project's tests, then signoff run on signoff/rowel.toml
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. While
 rows are open it ends with `SIGNOFF OPEN`, and `make test` prints the pending
 list after it.
+
+Two runs are made outside CI and their results are committed with the script
+that writes them. `make crossings` runs the shortest benches at the crossings
+of the supply, temperature and process ranges (doc/crossings.md), and
+`make soa` runs the frame bench at ff_hot with the kit's SOA warnings on
+(doc/soa.rst).
 
 ## Layout of the tree
 
@@ -96,4 +104,5 @@ list after it.
 | rowel/ | Python measurements that the benches' post scripts run |
 | tests/ | pytest tests, the logic testbench, planted faults and test inputs |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
+| crossings/ | configurations for the runs made outside CI (crossings and SOA), which add corners to the sign-off configuration |
 | doc/ | design review and design notes |
