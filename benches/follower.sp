@@ -1,6 +1,7 @@
 ROWEL follower: DC sweep of the hold node through pixel follower, select, column sink and buffer
 
 .include cells/rowel_channel.spice
+.include benches/row_line.spice
 
 VDD vdd 0 {vdd}
 VCORE vdd_core 0 {vdd_core}
@@ -17,8 +18,10 @@ XCHAN reset idle idle iref xcode xcode vref vref intrst intrst_b sh sh_b vinj
 + vbp vbpc vbnc vbn col out vdd vdd_core 0 rowel_channel
 COUT out 0 2p
 
-VRANGE5 range5 0 0
-VSEL sel 0 {vdd}
+VRANGE5 range5_src 0 0
+RRANGE5 range5_src range5 1k
+VSEL sel_drive 0 {vdd}
+XROW sel_drive sel rowel_row_line
 CDET in vref 500f
 XPIX in col vref vinj intrst intrst_b sh sh_b sel range5 vbp vbpc vbnc vbn vdd 0 rowel_pixel
 * The reset is closed and the S/H open, so a bench source sets the held level,

@@ -4,6 +4,7 @@ ROWEL frame: six pixels at 0 to 10 pA on one column, with the timing RTL, over a
 .include benches/rowel_timing_logic.spice
 .include cells/rowel_channel.spice
 .include benches/channel_stimulus.spice
+.include benches/row_line.spice
 
 * column periphery, reference current from the bench, 2 pF on the output
 IREF vdd iref 1u
@@ -12,7 +13,8 @@ XCHAN intrst_l sh_l inj_l iref x2 x4 vtestl vtesth intrst intrst_b sh sh_b vinj
 COUT out 0 2p
 
 * pixels in the 10 fF range
-VRANGE5 range5 0 0
+VRANGE5 range5_src 0 0
+RRANGE5 range5_src range5 1k
 XDET1 in1 vref rowel_detector iph=0
 XDET2 in2 vref rowel_detector iph=2p
 XDET3 in3 vref rowel_detector iph=4p
@@ -35,13 +37,19 @@ XPIX6 in6 col vref vinj intrst intrst_b sh sh_b sel6 range5 vbp vbpc vbnc vbn vd
 .ic v(in5)=1.45 v(xpix5.ctia)=1.45 v(xpix5.hold)=1.45
 .ic v(in6)=1.45 v(xpix6.ctia)=1.45 v(xpix6.hold)=1.45
 
-* row selects at 3.3 V levels, 2 us a row from 1000 us, after SH falls at 996 us
-VSEL1 sel1 0 pwl(0 0 1000.01u 0 1000.03u {vdd} 1001.97u {vdd} 1001.99u 0)
-VSEL2 sel2 0 pwl(0 0 1002.01u 0 1002.03u {vdd} 1003.97u {vdd} 1003.99u 0)
-VSEL3 sel3 0 pwl(0 0 1004.01u 0 1004.03u {vdd} 1005.97u {vdd} 1005.99u 0)
-VSEL4 sel4 0 pwl(0 0 1006.01u 0 1006.03u {vdd} 1007.97u {vdd} 1007.99u 0)
-VSEL5 sel5 0 pwl(0 0 1008.01u 0 1008.03u {vdd} 1009.97u {vdd} 1009.99u 0)
-VSEL6 sel6 0 pwl(0 0 1010.01u 0 1010.03u {vdd} 1011.97u {vdd} 1011.99u 0)
+* row selects through their row lines, 2 us a row from 1000 us, after SH falls at 996 us
+VSEL1 sel1_drive 0 pwl(0 0 1000.01u 0 1000.03u {vdd} 1001.97u {vdd} 1001.99u 0)
+VSEL2 sel2_drive 0 pwl(0 0 1002.01u 0 1002.03u {vdd} 1003.97u {vdd} 1003.99u 0)
+VSEL3 sel3_drive 0 pwl(0 0 1004.01u 0 1004.03u {vdd} 1005.97u {vdd} 1005.99u 0)
+VSEL4 sel4_drive 0 pwl(0 0 1006.01u 0 1006.03u {vdd} 1007.97u {vdd} 1007.99u 0)
+VSEL5 sel5_drive 0 pwl(0 0 1008.01u 0 1008.03u {vdd} 1009.97u {vdd} 1009.99u 0)
+VSEL6 sel6_drive 0 pwl(0 0 1010.01u 0 1010.03u {vdd} 1011.97u {vdd} 1011.99u 0)
+XROW1 sel1_drive sel1 rowel_row_line
+XROW2 sel2_drive sel2 rowel_row_line
+XROW3 sel3_drive sel3 rowel_row_line
+XROW4 sel4_drive sel4 rowel_row_line
+XROW5 sel5_drive sel5 rowel_row_line
+XROW6 sel6_drive sel6 rowel_row_line
 
 .control
 set num_threads=1

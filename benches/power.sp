@@ -4,19 +4,22 @@ ROWEL power: one channel over a frame, code x1
 .include benches/rowel_timing_logic.spice
 .include cells/rowel_channel.spice
 .include benches/channel_stimulus.spice
+.include benches/row_line.spice
 
 IREF vdd iref 1u
 XCHAN intrst_l sh_l inj_l iref x2 x4 vtestl vtesth intrst intrst_b sh sh_b vinj
 + vbp vbpc vbnc vbn col out vdd vdd_core 0 rowel_channel
 COUT out 0 2p
 
-VRANGE5 range5 0 0
+VRANGE5 range5_src 0 0
+RRANGE5 range5_src range5 1k
 XDET in vref rowel_detector iph=5p
 XPIX in col vref vinj intrst intrst_b sh sh_b sel range5 vbp vbpc vbnc vbn vdd 0 rowel_pixel
 .ic v(in)=1.45 v(xpix.ctia)=1.45 v(xpix.hold)=1.45
 
 * the row is selected for 2 us in each clock, as in readout
-VSEL sel 0 pulse(0 {vdd} 1u 20n 20n 1.96u 4u)
+VSEL sel_drive 0 pulse(0 {vdd} 1u 20n 20n 1.96u 4u)
+XROW sel_drive sel rowel_row_line
 
 .control
 set num_threads=1

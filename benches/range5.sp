@@ -4,6 +4,7 @@ ROWEL range5: 5 fF range, a dark pixel and one at 5 pA on one column, over a fra
 .include benches/rowel_timing_logic.spice
 .include cells/rowel_channel.spice
 .include benches/channel_stimulus.spice
+.include benches/row_line.spice
 
 IREF vdd iref 1u
 XCHAN intrst_l sh_l inj_l iref x2 x4 vtestl vtesth intrst intrst_b sh sh_b vinj
@@ -11,7 +12,8 @@ XCHAN intrst_l sh_l inj_l iref x2 x4 vtestl vtesth intrst intrst_b sh sh_b vinj
 COUT out 0 2p
 
 * pixels in the 5 fF range
-VRANGE5 range5 0 {vdd}
+VRANGE5 range5_src 0 {vdd}
+RRANGE5 range5_src range5 1k
 XDET1 in1 vref rowel_detector iph=0
 XDET2 in2 vref rowel_detector iph=5p
 XPIX1 in1 col vref vinj intrst intrst_b sh sh_b sel1 range5 vbp vbpc vbnc vbn vdd 0 rowel_pixel
@@ -22,8 +24,10 @@ XPIX2 in2 col vref vinj intrst intrst_b sh sh_b sel2 range5 vbp vbpc vbnc vbn vd
 .ic v(in2)=1.45 v(xpix2.ctia)=1.45 v(xpix2.hold)=1.45
 
 * rows read 2 us each after SH falls at 996 us
-VSEL1 sel1 0 pwl(0 0 1000.01u 0 1000.03u {vdd} 1001.97u {vdd} 1001.99u 0)
-VSEL2 sel2 0 pwl(0 0 1002.01u 0 1002.03u {vdd} 1003.97u {vdd} 1003.99u 0)
+VSEL1 sel1_drive 0 pwl(0 0 1000.01u 0 1000.03u {vdd} 1001.97u {vdd} 1001.99u 0)
+VSEL2 sel2_drive 0 pwl(0 0 1002.01u 0 1002.03u {vdd} 1003.97u {vdd} 1003.99u 0)
+XROW1 sel1_drive sel1 rowel_row_line
+XROW2 sel2_drive sel2 rowel_row_line
 
 .control
 set num_threads=1

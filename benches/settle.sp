@@ -1,6 +1,7 @@
 ROWEL settle: column output after a row change between a dark and a full-scale pixel, code x1
 
 .include cells/rowel_channel.spice
+.include benches/row_line.spice
 
 VDD vdd 0 {vdd}
 VCORE vdd_core 0 {vdd_core}
@@ -18,7 +19,8 @@ XCHAN idle idle idle iref xcode xcode vref vref intrst intrst_b sh sh_b vinj
 COUT out 0 2p
 
 * two rows holding a dark and a full-scale sample (0.8 V above the dark level)
-VRANGE5 range5 0 0
+VRANGE5 range5_src 0 0
+RRANGE5 range5_src range5 1k
 CDET1 in1 vref 500f
 CDET2 in2 vref 500f
 XPIX1 in1 col vref vinj intrst intrst_b sh sh_b sel1 range5 vbp vbpc vbnc vbn vdd 0 rowel_pixel
@@ -27,8 +29,10 @@ XPIX2 in2 col vref vinj intrst intrst_b sh sh_b sel2 range5 vbp vbpc vbnc vbn vd
 .ic v(in2)=1.45 v(xpix2.ctia)=1.45 v(xpix2.hold)=2.25
 
 * dark row, full-scale row, dark row, 10 us each so that the final value is plain
-VSEL1 sel1 0 pwl(0 {vdd} 9.99u {vdd} 10.01u 0 20u 0 20.02u {vdd})
-VSEL2 sel2 0 pwl(0 0 10.01u 0 10.03u {vdd} 19.99u {vdd} 20.01u 0)
+VSEL1 sel1_drive 0 pwl(0 {vdd} 9.99u {vdd} 10.01u 0 20u 0 20.02u {vdd})
+VSEL2 sel2_drive 0 pwl(0 0 10.01u 0 10.03u {vdd} 19.99u {vdd} 20.01u 0)
+XROW1 sel1_drive sel1 rowel_row_line
+XROW2 sel2_drive sel2 rowel_row_line
 
 .control
 set num_threads=1

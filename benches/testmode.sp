@@ -4,13 +4,15 @@ ROWEL testmode: CTIA step from the test capacitor in each range, TEST set, no li
 .include benches/rowel_timing_logic.spice
 .include cells/rowel_channel.spice
 .include benches/channel_stimulus.spice
+.include benches/row_line.spice
 
 * 10 fF channel: VTESTL at 0.8 V from the shared stimulus, a 1.6 V step
 IREF10 vdd iref10 1u
 XCHAN10 intrst_l sh_l inj_l iref10 x2 x4 vtestl vtesth intrst10 intrst_b10 sh10 sh_b10 vinj10
 + vbp10 vbpc10 vbnc10 vbn10 col10 out10 vdd vdd_core 0 rowel_channel
 COUT10 out10 0 2p
-VRANGE10 range10 0 0
+VRANGE10 range10_src 0 0
+RRANGE10 range10_src range10 1k
 XDET10 in10 vref rowel_detector iph=0
 XPIX10 in10 col10 vref vinj10 intrst10 intrst_b10 sh10 sh_b10 sel range10 vbp10 vbpc10 vbnc10 vbn10 vdd 0 rowel_pixel
 
@@ -21,7 +23,8 @@ IREF5 vdd iref5 1u
 XCHAN5 intrst_l sh_l inj_l iref5 x2 x4 vtestl5 vtesth intrst5 intrst_b5 sh5 sh_b5 vinj5
 + vbp5 vbpc5 vbnc5 vbn5 col5 out5 vdd vdd_core 0 rowel_channel
 COUT5 out5 0 2p
-VRANGE5 range5 0 {vdd}
+VRANGE5 range5_src 0 {vdd}
+RRANGE5 range5_src range5 1k
 XDET5 in5 vref rowel_detector iph=0
 XPIX5 in5 col5 vref vinj5 intrst5 intrst_b5 sh5 sh_b5 sel range5 vbp5 vbpc5 vbnc5 vbn5 vdd 0 rowel_pixel
 
@@ -39,7 +42,8 @@ XPIXD ind cold vref vinjd intrstd intrst_bd shd sh_bd sel range10 vbpd vbpcd vbn
 
 * With readout set, the run goes on to the sample at 996 us and reads all three
 * columns, so that the step is seen at OUT as well.
-VSEL sel 0 pwl(0 0 1000.01u 0 1000.03u {vdd})
+VSEL sel_drive 0 pwl(0 0 1000.01u 0 1000.03u {vdd})
+XROW sel_drive sel rowel_row_line
 VREADOUT readout_flag 0 {readout}
 .tran 0.1u {256u + 750u*readout}
 
