@@ -118,3 +118,22 @@ These runs were made by hand on the first cut and are not repeated in CI.
   and stuck at 0.82 V. A copy with 1.2/0.5 um latch pull-ups switched at
   3.0 V and stuck at 3.6 V, which is the planted fault
   ``shifter_strong_pullup``.
+
+Shifter latch undershoot at 3.6 V
+---------------------------------
+
+The SOA run of ``frame`` at ff_hot (``make soa``, doc/soa.rst) put 4.18 V on
+the gates of the shifter's latch pull-ups, 0.6 V more than the supply. A
+probe of the ``shifter`` bench at ff_hot and 3.6 V showed why. When the
+input switches, the latch node that is about to rise first dips to -0.6 V,
+where its drain junction clamps it, for about a nanosecond. The node that
+falls pulls it down through the gate capacitance of the long pull-up
+(0.5/3 um), which is in triode with its channel tied to that node, and the
+released pull-down adds its own gate-drain charge. Slowing the input buffer
+(L of 1 um on its four LV devices) cut the dip to -0.35 V at ff_hot but left
+-0.6 V at ss, -40 C, where the pull-down turns off earlier in the edge, so
+that change was not kept. By a hand estimate, ground capacitance on the
+latch nodes large enough to hold the dip under 0.3 V (about 20 fF, charged
+by a pull-up of a few microamps) would push the rising delay past the 10 ns
+row. That was not simulated. The undershoot is open, and the SOA record
+lists the devices it affects.
