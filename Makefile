@@ -3,8 +3,9 @@
 SIGNOFF ?= signoff
 CONFIG := signoff/rowel.toml
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 
-.PHONY: all rtl frame test pytest signoff logic results clean
+.PHONY: all rtl layout frame test pytest signoff logic results clean
 
 all: rtl
 
@@ -13,6 +14,12 @@ rtl: build/rowel_timing_cosim
 build/rowel_timing_cosim: rtl/rowel_timing_cosim.sv rtl/rowel_timing.sv
 	mkdir -p build
 	iverilog -g2012 -s rowel_timing_cosim -o $@ rtl/rowel_timing_cosim.sv rtl/rowel_timing.sv
+
+# drawn pixel, from the kit's PCells
+layout: build/gds/rowel_pixel.gds
+
+build/gds/rowel_pixel.gds: layout/rowel_pixel.py
+	$(PYTHON_EXE) layout/rowel_pixel.py
 
 # main job: the whole channel over a frame at typical
 frame: rtl

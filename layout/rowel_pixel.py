@@ -1,0 +1,505 @@
+"""ROWEL pixel layout: writes build/gds/rowel_pixel.gds from the kit's PCells."""
+import os
+import sys
+
+PDK = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "python")
+sys.path[0:0] = [PDK, os.path.join(PDK, "pycell4klayout-api", "source", "python")]
+
+import klayout.db as db
+import sg13g2_pycell_lib  # noqa: F401  (registers the SG13_dev library)
+
+# Device sizes of cells/rowel_pixel.spice and cells/rowel_ota.spice: (PCell, w, l, fingers)
+SIZES = {
+    # OTA
+    "MT": ("pmosHV", 18, 8, 3),
+    "M1": ("pmosHV", 10, 2, 2),
+    "M2": ("pmosHV", 10, 2, 2),
+    "MN1": ("nmosHV", 4, 24, 1),
+    "MN2": ("nmosHV", 4, 24, 1),
+    "MC1": ("nmosHV", 4, 2, 1),
+    "MC2": ("nmosHV", 4, 2, 1),
+    "MP1": ("pmosHV", 6, 4, 1),
+    "MP2": ("pmosHV", 6, 4, 1),
+    "MPC1": ("pmosHV", 16, 2, 4),
+    "MPC2": ("pmosHV", 16, 2, 4),
+    # range switches
+    "RS": ("pmosHV", 1, 0.5, 1),
+    "RP": ("nmosHV", 0.5, 0.6, 1),
+    # reset T-switch
+    "R1N": ("nmosHV", 0.3, 0.6, 1),
+    "R1P": ("pmosHV", 0.5, 0.5, 1),
+    "D1N": ("nmosHV", 0.15, 0.6, 1),
+    "D1P": ("pmosHV", 0.25, 0.5, 1),
+    "R2N": ("nmosHV", 0.3, 0.6, 1),
+    "R2P": ("pmosHV", 1, 0.5, 1),
+    "KN": ("nmosHV", 0.3, 0.6, 1),
+    "KP": ("pmosHV", 0.3, 0.5, 1),
+    # sample and hold, follower, select
+    "SN": ("nmosHV", 0.6, 0.6, 1),
+    "SP": ("pmosHV", 0.6, 0.5, 1),
+    "SF": ("nmosHV", 4, 1, 1),
+    "SEL": ("nmosHV", 2, 0.6, 1),
+}
+UNIT = 1.24     # integration and test capacitor unit, w = l
+HOLD = 23.04    # hold capacitor, w = l
+
+PITCH = 30.0
+OUT = "build/gds/rowel_pixel.gds"
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal2": (10, 0),
+    "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0), "TopVia1": (125, 0),
+    "TopMetal1": (126, 0), "NWell": (31, 0), "Via4": (66, 0), "ThickGateOx": (44, 0),
+}
+TEXT = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25), "Metal4": (50, 25),
+        "Metal5": (67, 25), "TopMetal1": (126, 25)}
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
+SPACE = {"Metal1": 0.18, "Metal2": 0.21, "Metal3": 0.21, "Metal4": 0.21, "Metal5": 0.21,
+         "TopMetal1": 1.64}
+
+layout = db.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("rowel_pixel")
+drawn = {}      # (layer, net) -> Region, for the spacing check at the end
+
+
+def um(value):
+    return int(round(value * 200)) * 5
+
+
+def layer(name):
+    return layout.layer(*LAYERS[name])
+
+
+def rect(name, x0, y0, x1, y1, net=None):
+    box = db.Box(um(min(x0, x1)), um(min(y0, y1)), um(max(x0, x1)), um(max(y0, y1)))
+    top.shapes(layer(name)).insert(box)
+    if net:
+        drawn.setdefault((name, net), db.Region()).insert(box)
+    return box
+
+
+def wire(name, points, net, width=0.2):
+    """Manhattan wire through the given points."""
+    half = width / 2
+    for (xa, ya), (xb, yb) in zip(points, points[1:]):
+        rect(name, min(xa, xb) - half, min(ya, yb) - half, max(xa, xb) + half, max(ya, yb) + half, net)
+
+
+def label(name, x, y, text):
+    top.shapes(layout.layer(*TEXT[name])).insert(db.Text(text, db.Trans(um(x), um(y))))
+
+
+def pcell(name, params, x, y):
+    cell = layout.create_cell(name, "SG13_dev", params)
+    top.insert(db.CellInstArray(cell.cell_index(), db.Trans(um(x), um(y))))
+    return cell
+
+
+def via(x, y, bottom, upper, net, tall=False):
+    """Via stack from one metal up to another, with its pads noted for the spacing check."""
+    cell = pcell("via_stack", {"b_layer": bottom, "t_layer": upper, "vn_columns": 1, "vn_rows": 1}, x, y)
+    for name in METALS[METALS.index(bottom):METALS.index(upper) + 1]:
+        region = db.Region(cell.begin_shapes_rec(layer(name))).moved(um(x), um(y))
+        drawn.setdefault((name, net), db.Region()).insert(region)
+        if name not in (bottom, upper, "Metal1", "Metal5"):
+            rect(name, x - 0.19, y - 0.19, x + 0.19, y + 0.19, net)   # minimum area
+    if tall:    # minimum area on a short strip
+        rect("Metal1", x - 0.145, y - 0.16, x + 0.145, y + 0.16, net)
+
+
+class Mos:
+    """One PCell transistor (or a pair sharing one PCell) with its strips and gate fingers."""
+
+    def __init__(self, names, x, y, strips):
+        kind, w, l, ng = SIZES[names[0]]
+        width = sum(SIZES[n][1] for n in names)
+        fingers = sum(SIZES[n][3] for n in names)
+        for n in names:
+            assert SIZES[n][0] == kind and SIZES[n][2] == l and SIZES[n][1] / SIZES[n][3] == w / ng, n
+        self.cell = pcell(kind, {"w": f"{width:g}u", "l": f"{l:g}u", "ng": str(fingers)}, x, y)
+        self.x, self.y = x, y
+        metal = db.Region(self.cell.begin_shapes_rec(layer("Metal1"))).merged()
+        self.strips = sorted((b.left + b.right) / 2000 + x for b in (p.bbox() for p in metal.each()))
+        poly = db.Region(self.cell.begin_shapes_rec(layer("GatPoly"))).merged()
+        self.fingers = sorted((p.bbox().left / 1000 + x, p.bbox().right / 1000 + x) for p in poly.each())
+        active = db.Region(self.cell.begin_shapes_rec(layer("Activ"))).bbox()
+        self.x1 = active.right / 1000 + x
+        self.top = active.top / 1000 + y
+        assert len(strips) == len(self.strips), (names, self.strips)
+        for sx, net in zip(self.strips, strips):
+            drawn.setdefault(("Metal1", net), db.Region()).insert(
+                db.Box(um(sx - 0.08), um(y), um(sx + 0.08), um(self.top)))
+        self.nets = strips
+
+    def strip(self, index):
+        return self.strips[index]
+
+    def gate(self, fingers, net, below=False, reach=None):
+        """Poly bar over the chosen fingers, above the device or below it, with one contact on each
+        finger and a Metal1 bar that reach stretches sideways to that x. Returns the via centre y."""
+        edge = self.y if below else self.top
+        sign = -1 if below else 1
+        left, right = self.fingers[fingers[0]][0], self.fingers[fingers[-1]][1]
+        rect("GatPoly", left, edge + sign * 0.07, right, edge + sign * 0.37)
+        centres = [(self.fingers[f][0] + self.fingers[f][1]) / 2 for f in fingers]
+        for cx in centres:
+            cx = round(cx * 200) / 200
+            rect("Cont", cx - 0.08, edge + sign * 0.14, cx + 0.08, edge + sign * 0.30)
+            rect("Metal1", cx - 0.13, edge + sign * 0.14, cx + 0.13, edge + sign * 0.30, net)
+        x0, x1 = centres[0], centres[-1]
+        if reach is not None:
+            x0, x1 = min(x0, reach - 0.145), max(x1, reach + 0.145)
+        if x1 - x0 < 0.6:
+            x0, x1 = (x0 + x1) / 2 - 0.3, (x0 + x1) / 2 + 0.3
+        rect("Metal1", x0, edge + sign * 0.20, x1, edge + sign * 0.36, net)
+        return edge + sign * 0.26
+
+
+def shared_gate(lower, upper, fingers, net):
+    """Poly bar between two stacked devices whose gates are joined, contacts away from the strips."""
+    y0 = lower.top + 0.07
+    left, right = lower.fingers[fingers[0]][0], lower.fingers[fingers[-1]][1]
+    rect("GatPoly", left, y0, right, y0 + 0.30)
+    x0, x1 = left + 0.35, right - 0.35
+    count = max(1, int((x1 - x0) / 1.0))
+    for k in range(count + 1):
+        cx = round((x0 + (x1 - x0) * k / max(count, 1)) * 200) / 200
+        rect("Cont", cx - 0.08, y0 + 0.07, cx + 0.08, y0 + 0.23)
+    rect("Metal1", x0 - 0.13, y0 + 0.07, x1 + 0.13, y0 + 0.23, net)
+    return y0 + 0.15
+
+
+# Folding sinks and cascodes, bottom band; each cascode shares its source strip with its sink's drain
+MN1 = Mos(["MN1"], 1.5, 0.7, ["vss", "fold1"])
+MN2 = Mos(["MN2"], 1.5, MN1.top + 0.44, ["vss", "fold2"])
+MC1 = Mos(["MC1"], MN1.x1 - 0.30, MN1.y, ["fold1", "mirror"])
+MC2 = Mos(["MC2"], MN2.x1 - 0.30, MN2.y, ["fold2", "ctia"])
+vbn_y = shared_gate(MN1, MN2, [0], "vbn")
+vbnc_y = shared_gate(MC1, MC2, [0], "vbnc")
+band_top = MN2.top
+
+# PMOS rows in the vdd well: tail, then mirror and input pair, then cascodes
+well_y = band_top + 0.62
+MT = Mos(["MT"], 2.2, well_y + 0.62, ["vdd", "tail", "vdd", "tail"])
+vbp_y = MT.gate([0, 1, 2], "vbp")
+row4 = MT.top + 0.75
+MP = Mos(["MP1", "MP2"], 0.9, row4, ["top1", "vdd", "top2"])
+M12 = Mos(["M1", "M2"], MP.x1 + 0.3, row4, ["tail", "fold1", "tail", "fold2", "tail"])
+mirror_y = MP.gate([0, 1], "mirror")
+vref_gate_y = M12.gate([0, 1], "vref")
+in_gate_y = M12.gate([2, 3], "in")
+row5 = max(MP.top, M12.top) + 0.75
+MPC1 = Mos(["MPC1"], 0.9, row5, ["top1", "mirror", "top1", "mirror", "top1"])
+MPC2 = Mos(["MPC2"], MPC1.x1 + 0.3, row5, ["top2", "ctia", "top2", "ctia", "top2"])
+vbpc_y = MPC1.gate([0, 1, 2, 3], "vbpc")
+rect("GatPoly", MPC1.fingers[3][1], vbpc_y - 0.16, MPC2.fingers[0][0], vbpc_y + 0.24)
+MPC2.gate([0, 1, 2, 3], "vbpc")
+
+well_top = max(MPC1.top, MPC2.top) + 0.62
+upper_well_right = MPC2.x1 + 0.62
+lower_well_top = MT.top + 0.62
+right_tap = (MT.x1 + 0.66, 11.5)
+left_tap = (0.6, 12.9)
+for tap in (left_tap, right_tap):
+    pcell("ntap1", {"w": "1u", "l": "1u"}, *tap)
+
+# Follower, with the select device turned so that it shares the source strip's column
+SF = Mos(["SF"], upper_well_right + 0.84, lower_well_top + 1.0, ["vdd", "source"])
+SEL = Mos(["SEL"], SF.strip(1) + 0.15 - (SIZES["SEL"][2] + 0.68), SF.top + 0.75, ["out", "source"])
+
+# Switch pairs: NMOS column on the left, PMOS column on the right, a gate channel between.
+# Each row's inner strips carry one net on a Metal1 link, the outer strips go on Metal3.
+nmos_x = SEL.x1 + 1.62
+pmos_x = PITCH - 0.62 - 1.26
+SN = Mos(["SN"], nmos_x, SF.y, ["hold", "ctia"])
+SP = Mos(["SP"], pmos_x, SF.y, ["ctia", "hold"])
+RP = Mos(["RP"], nmos_x, max(SN.top, SP.top) + 0.75, ["vref", "cb"])
+RS = Mos(["RS"], pmos_x, RP.y, ["cb", "ctia"])
+KN = Mos(["KN"], nmos_x, max(RP.top, RS.top) + 0.75, ["vref", "mid"])
+KP = Mos(["KP"], pmos_x, KN.y, ["mid", "vref"])
+R2N = Mos(["R2N"], nmos_x, max(KN.top, KP.top) + 0.75, ["ctia", "mid"])
+R2P = Mos(["R2P"], pmos_x, R2N.y, ["mid", "ctia"])
+R1N = Mos(["R1N"], nmos_x, R2N.top + 1.3, ["in", "mid"])
+D1N = Mos(["D1N"], nmos_x, R1N.top + 0.95, ["in", "in"])
+column_well_top = R2P.top + 0.62
+island_y = column_well_top + 1.8
+R1P = Mos(["R1P"], pmos_x, island_y + 0.62, ["mid", "in"])
+D1P = Mos(["D1P"], pmos_x, R1P.top + 0.75, ["in", "in"])
+vref_tap = (pmos_x + 0.12, D1P.top + 0.75)
+pcell("ntap1", {"w": "1u", "l": "1u"}, *vref_tap)
+
+# Wells: vdd over the PMOS rows and the column, VREF over the input-side PMOS
+rect("NWell", 0.28, well_y, PITCH - 0.02, lower_well_top)
+rect("NWell", 0.28, lower_well_top - 1.0, upper_well_right, well_top)
+rect("NWell", pmos_x - 0.62, lower_well_top - 1.0, PITCH - 0.02, column_well_top)
+rect("NWell", pmos_x - 0.62, island_y, PITCH - 0.02, vref_tap[1] + 1.24)
+
+
+# Substrate ties
+for ty in (0.9, 3.0, 5.1, 7.2):
+    pcell("ptap1", {"w": "0.78u", "l": "0.78u"}, 0.3, ty)
+pcell("ptap1", {"w": "0.78u", "l": "0.78u"}, MC1.x1 + 0.34, 0.9)
+sub_tap = (SEL.x1 + 0.22, R2N.top + 0.7)
+pcell("ptap1", {"w": "0.78u", "l": "0.78u"}, *sub_tap)
+
+# Gates
+vbp_y = MT.gate([0, 1, 2], "vbp")
+mirror_y = MP.gate([0, 1], "mirror")
+vref_gate_y = M12.gate([0, 1], "vref")
+in_gate_y = M12.gate([2, 3], "in")
+vbpc_y = MPC1.gate([0, 1, 2, 3], "vbpc")
+rect("GatPoly", MPC1.fingers[3][1], vbpc_y - 0.16, MPC2.fingers[0][0], vbpc_y + 0.24)
+MPC2.gate([0, 1, 2, 3], "vbpc")
+hold_gate_y = SF.gate([0], "hold")
+sel_y = SEL.gate([0], "sel")
+sh_y = SN.gate([0], "sh")
+sh_b_y = SP.gate([0], "sh_b")
+gate_left = nmos_x - 0.5             # NMOS gate vias, left of the NMOS column
+rail_set, rail_clear = pmos_x - 0.95, pmos_x - 0.35   # intrst and intrst_b rails between the columns
+range5_n = RP.gate([0], "range5", reach=rail_set + 0.25)
+range5_p = RS.gate([0], "range5", reach=rail_set + 0.25)
+rect("Metal1", rail_set + 0.17, range5_n - 0.08, rail_set + 0.33, range5_p + 0.08, "range5")
+kn_y = KN.gate([0], "intrst_b", reach=gate_left)
+kp_y = KP.gate([0], "intrst", reach=rail_set)
+r2n_y = R2N.gate([0], "intrst", reach=gate_left - 0.45)
+r2p_y = R2P.gate([0], "intrst_b", reach=rail_clear)
+r1n_y = R1N.gate([0], "intrst", reach=rail_set)
+d1n_y = D1N.gate([0], "intrst_b", below=True, reach=rail_clear)
+r1p_y = R1P.gate([0], "intrst_b", reach=rail_clear)
+d1p_y = D1P.gate([0], "intrst", reach=rail_set)
+
+# Supplies and substrate
+rect("Metal1", 0.44, MN1.y, 1.73, MN2.top, "vss")
+via(1.1, 5.0, "Metal1", "Metal5", "vss")
+via(1.1, 1.29, "Metal1", "Metal3", "vss")
+via(MC1.x1 + 0.73, 1.29, "Metal1", "Metal3", "vss")
+wire("Metal3", [(1.1, 1.29), (MC1.x1 + 0.73, 1.29)], "vss")
+tap_x, tap_y = sub_tap[0] + 0.39, sub_tap[1] + 0.39
+via(tap_x, tap_y, "Metal1", "Metal4", "vss")
+wire("Metal4", [(tap_x, tap_y), (23.8, tap_y)], "vss")
+via(23.8, tap_y, "Metal4", "Metal5", "vss")
+
+vdd_y = 12.0
+for x in (MT.strip(0), MT.strip(2)):
+    via(x, vdd_y, "Metal1", "Metal3", "vdd")
+for x, y in ((MP.strip(1), row4 + 0.5), (SF.strip(0), SF.y + 0.5)):
+    via(x, y, "Metal1", "Metal2", "vdd")
+    wire("Metal2", [(x, y), (x, vdd_y)], "vdd")
+    via(x, vdd_y, "Metal2", "Metal3", "vdd")
+via(right_tap[0] + 0.5, vdd_y, "Metal1", "Metal3", "vdd")
+via(left_tap[0] + 0.5, left_tap[1] + 0.5, "Metal1", "Metal3", "vdd")
+wire("Metal3", [(left_tap[0] + 0.5, left_tap[1] + 0.5), (left_tap[0] + 0.5, vdd_y)], "vdd")
+wire("Metal3", [(0.8, vdd_y), (right_tap[0] + 0.5, vdd_y)], "vdd")
+
+# OTA nets
+tail_y = 15.0
+for x in (MT.strip(1), MT.strip(3)):
+    via(x, tail_y - 1.0, "Metal1", "Metal3", "tail")
+    wire("Metal3", [(x, tail_y - 1.0), (x, tail_y)], "tail")
+for x in (M12.strip(0), M12.strip(2), M12.strip(4)):
+    via(x, row4 + 0.4, "Metal1", "Metal2", "tail")
+    wire("Metal2", [(x, row4 + 0.4), (x, tail_y)], "tail")
+    via(x, tail_y, "Metal2", "Metal3", "tail")
+wire("Metal3", [(min(MT.strip(1), M12.strip(0)), tail_y), (MT.strip(3), tail_y)], "tail")
+
+via(MN1.strip(1), 3.3, "Metal1", "Metal4", "fold1")
+wire("Metal4", [(MN1.strip(1), 3.3), (MN1.strip(1), 16.5), (M12.strip(1), 16.5), (M12.strip(1), row4 + 1.4)], "fold1")
+via(M12.strip(1), row4 + 1.4, "Metal1", "Metal4", "fold1")
+
+via(MN2.strip(1), 7.1, "Metal1", "Metal2", "fold2")
+wire("Metal2", [(MN2.strip(1), 7.1), (25.0, 7.1), (25.0, 17.5)], "fold2")
+via(25.0, 17.5, "Metal2", "Metal3", "fold2")
+wire("Metal3", [(25.0, 17.5), (M12.strip(3), 17.5)], "fold2")
+via(M12.strip(3), 17.5, "Metal1", "Metal3", "fold2")
+
+mirror_top = 24.5
+via(MC1.strip(1), 2.7, "Metal1", "Metal3", "mirror")
+wire("Metal3", [(MC1.strip(1), 2.7), (0.3, 2.7), (0.3, mirror_top), (MPC1.strip(3), mirror_top)], "mirror")
+for x in (MPC1.strip(1), MPC1.strip(3)):
+    via(x, mirror_top, "Metal1", "Metal3", "mirror")
+mirror_x = sum(MP.fingers[0]) / 2
+via(mirror_x, mirror_y, "Metal1", "Metal3", "mirror")
+wire("Metal3", [(mirror_x, mirror_y), (mirror_x, mirror_top)], "mirror")
+
+rect("Metal1", MP.strip(0) - 0.08, MP.top, MP.strip(0) + 0.08, MPC1.y, "top1")
+for x in (MPC1.strip(0), MPC1.strip(2), MPC1.strip(4)):
+    via(x, 27.0, "Metal1", "Metal2", "top1")
+wire("Metal2", [(MPC1.strip(0), 27.0), (MPC1.strip(4), 27.0)], "top1")
+via(MP.strip(2), 22.5, "Metal1", "Metal2", "top2")
+wire("Metal2", [(MP.strip(2), 22.5), (MP.strip(2), 26.4), (MPC2.strip(4), 26.4)], "top2")
+for x in (MPC2.strip(0), MPC2.strip(2), MPC2.strip(4)):
+    via(x, 26.4, "Metal1", "Metal2", "top2")
+
+# ctia: OTA output, cascode drains, switch pairs and the integration units
+ctia_track = 25.2
+via(MC2.strip(1), 7.1, "Metal1", "Metal4", "ctia")
+link_x = (SN.strip(1) + SP.strip(0)) / 2 + 0.1
+rect("Metal1", SN.strip(1), SN.y + 0.2, SP.strip(0), SN.y + 0.4, "ctia")
+via(link_x, SN.y + 0.3, "Metal1", "Metal4", "ctia")
+via(RS.strip(1), RS.y + 0.5, "Metal1", "Metal4", "ctia")
+row4_link = R2N.y + 0.15
+via(R2N.strip(0), row4_link, "Metal1", "Metal3", "ctia", tall=True)
+via(R2P.strip(1), row4_link, "Metal1", "Metal3", "ctia")
+wire("Metal3", [(nmos_x - 0.1, row4_link), (R2P.strip(1), row4_link)], "ctia")
+via(R2P.strip(1), row4_link, "Metal3", "Metal4", "ctia")
+via(nmos_x - 0.1, row4_link, "Metal3", "Metal4", "ctia")
+wire("Metal4", [(MC2.strip(1), 7.1), (MC2.strip(1), SN.y + 0.3), (link_x, SN.y + 0.3)], "ctia")
+wire("Metal4", [(MC2.strip(1), SN.y + 0.3), (MC2.strip(1), RS.y + 0.5), (RS.strip(1), RS.y + 0.5),
+                (R2P.strip(1), row4_link)], "ctia")
+wire("Metal4", [(nmos_x - 0.1, row4_link), (nmos_x - 0.1, ctia_track), (MPC2.strip(1), ctia_track)], "ctia")
+for x in (MPC2.strip(1), MPC2.strip(3)):
+    via(x, ctia_track, "Metal1", "Metal4", "ctia")
+
+rect("Metal1", SF.strip(1) - 0.08, SF.top, SF.strip(1) + 0.08, SEL.y, "source")
+
+# hold: follower gate, S/H pair, hold capacitor
+hold_y = SN.y + 0.3
+gx = SF.fingers[0][0] + SIZES["SF"][2] / 2
+via(gx, hold_gate_y, "Metal1", "Metal3", "hold")
+via(SN.strip(0), hold_y, "Metal1", "Metal3", "hold")
+wire("Metal3", [(gx, hold_gate_y), (gx, hold_y), (SN.strip(0), hold_y), (SN.strip(0), SN.y - 0.3)], "hold")
+via(SN.strip(0), SN.y - 0.3, "Metal2", "Metal3", "hold")
+wire("Metal2", [(SN.strip(0), SN.y - 0.3), (SP.strip(1), SN.y - 0.3), (SP.strip(1), hold_y)], "hold")
+via(SP.strip(1), hold_y, "Metal1", "Metal2", "hold")
+via(24.8, hold_y, "Metal3", "Metal5", "hold")
+
+# cb: range pair and the Cint_b units
+cb_y = RP.y + 0.2
+cb_x = SEL.x1 + 0.02
+rect("Metal1", RP.strip(1), RP.y + 0.1, RS.strip(0), RP.y + 0.3, "cb")
+via(rail_set + 0.25, cb_y, "Metal1", "Metal2", "cb")
+wire("Metal2", [(rail_set + 0.25, cb_y), (cb_x, cb_y), (cb_x, 26.1)], "cb")
+via(cb_x, 26.1, "Metal2", "Metal4", "cb")
+
+# mid: inner strips of the T-switch rows, joined on Metal1, and the VREF-well PMOS on Metal3
+rect("Metal1", KN.strip(1) - 0.08, KN.y, KN.strip(1) + 0.08, R1N.top, "mid")
+for dev, partner in ((KN, KP), (R2N, R2P)):
+    rect("Metal1", dev.strip(1), dev.y + 0.05, partner.strip(0), dev.y + 0.25, "mid")
+via(R2P.strip(0), R2P.top - 0.4, "Metal1", "Metal3", "mid")
+via(R1P.strip(0), R1P.y + 0.1, "Metal1", "Metal3", "mid")
+wire("Metal3", [(R2P.strip(0), R2P.top - 0.4), (R1P.strip(0), R1P.y + 0.1)], "mid")
+
+# vref: clamp and shunt strips, input-pair gate, the VREF well
+vref_bus, vref_x = 16.2, PITCH - 0.2
+rect("Metal1", RP.strip(0) - 0.08, RP.y, RP.strip(0) + 0.08, KN.top, "vref")
+row3_link = KN.y + 0.15
+via(KN.strip(0), row3_link, "Metal1", "Metal3", "vref")
+via(KP.strip(1), row3_link, "Metal1", "Metal3", "vref", tall=True)
+wire("Metal3", [(KN.strip(0), row3_link), (vref_x, row3_link)], "vref")
+via(vref_x, row3_link, "Metal2", "Metal3", "vref")
+vref_gate_x = sum(M12.fingers[0]) / 2
+via(vref_gate_x, vref_gate_y, "Metal1", "Metal3", "vref")
+wire("Metal3", [(vref_gate_x, vref_gate_y), (vref_gate_x, vref_bus), (vref_x, vref_bus)], "vref")
+via(vref_x, vref_bus, "Metal2", "Metal3", "vref")
+tap_cx, tap_cy = vref_tap[0] + 0.5, vref_tap[1] + 0.5
+via(tap_cx, tap_cy, "Metal1", "Metal2", "vref")
+wire("Metal2", [(tap_cx, tap_cy), (vref_x, tap_cy), (vref_x, vref_bus)], "vref")
+
+# in: reset and dummy strips, input gate, the capacitor array's common plate
+rect("Metal1", R1N.strip(0) - 0.08, R1N.y, R1N.strip(0) + 0.08, D1N.top, "in")
+rect("Metal1", D1N.strip(0) - 0.08, D1N.top - 0.16, D1N.strip(1) + 0.08, D1N.top + 0.06, "in")
+in_link = D1P.y + 0.15
+wire("Metal1", [(D1N.strip(1), D1N.top), (D1N.strip(1), in_link), (D1P.strip(0), in_link)], "in", 0.16)
+rect("Metal1", R1P.strip(1) - 0.08, R1P.y, R1P.strip(1) + 0.08, D1P.y + 0.2, "in")
+rect("Metal1", R1P.strip(1) - 0.08, D1P.y + 0.04, D1P.strip(1) + 0.08, D1P.y + 0.2, "in")
+via(D1P.strip(0), in_link, "Metal1", "Metal3", "in")
+via(D1P.strip(1), in_link, "Metal1", "Metal5", "in")
+wire("Metal3", [(D1P.strip(0), in_link), (D1P.strip(1), in_link)], "in")
+in_gate_x = sum(M12.fingers[2]) / 2
+via(in_gate_x, in_gate_y, "Metal1", "Metal4", "in")
+wire("Metal4", [(in_gate_x, in_gate_y), (in_gate_x, 23.8), (12.2, 23.8), (12.2, 25.8)], "in")
+via(12.2, 25.8, "Metal4", "Metal5", "in")
+
+# reset gate channels
+via(gate_left, kn_y, "Metal1", "Metal3", "intrst_b")
+wire("Metal3", [(gate_left, kn_y), (rail_clear, kn_y)], "intrst_b")
+via(rail_clear, kn_y, "Metal2", "Metal3", "intrst_b")
+for y in (r2p_y, d1n_y, r1p_y):
+    via(rail_clear, y, "Metal1", "Metal2", "intrst_b")
+wire("Metal2", [(rail_clear, kn_y), (rail_clear, r1p_y)], "intrst_b")
+via(gate_left - 0.45, r2n_y, "Metal1", "Metal3", "intrst")
+wire("Metal3", [(gate_left - 0.45, r2n_y), (rail_set, r2n_y)], "intrst")
+via(rail_set, r2n_y, "Metal2", "Metal3", "intrst")
+for y in (kp_y, r1n_y, d1p_y):
+    via(rail_set, y, "Metal1", "Metal2", "intrst")
+wire("Metal2", [(rail_set, kp_y), (rail_set, d1p_y)], "intrst")
+
+# Hold capacitor over the devices; its Metal5 plate is vss
+pcell("cmim", {"w": f"{HOLD}u", "l": f"{HOLD}u"}, 0.6, 0.6)
+rect("TopMetal1", 23.0, hold_y - 0.82, 26.1, hold_y + 0.82)
+rect("Metal5", 24.46, hold_y - 0.62, 25.9, hold_y + 0.62, "hold")
+rect("TopVia1", 25.24, hold_y - 0.21, 25.66, hold_y + 0.21)
+
+# Integration and test units in one row, crossed about Ctest: D A B T B A D, a row of dummies above.
+# The dummies have both plates on the input node, so they are shorted and add no capacitance.
+unit_pitch = 2.65
+array_x, active_y, dummy_y = 11.6, 25.49, 28.14
+pattern = ["in", "ctia", "cb", "vinj", "cb", "ctia", "in"]
+for k, net in enumerate(pattern):
+    x = array_x + k * unit_pitch
+    pcell("cmim", {"w": f"{UNIT}u", "l": f"{UNIT}u"}, x, active_y)
+    pcell("cmim", {"w": f"{UNIT}u", "l": f"{UNIT}u"}, x, dummy_y)
+    if net != "in":
+        rect("Metal5", x - 0.6, active_y - 0.6, x + UNIT + 0.6, active_y + UNIT + 0.6, net)
+array_x1 = array_x + 6 * unit_pitch + UNIT
+rect("Metal5", array_x - 0.6, active_y - 0.6, array_x + UNIT + 0.6, dummy_y + UNIT + 0.6, "in")
+rect("Metal5", array_x1 - UNIT - 0.6, active_y - 0.6, array_x1 + 0.6, dummy_y + UNIT + 0.6, "in")
+rect("Metal5", array_x - 0.6, dummy_y - 0.6, array_x1 + 0.6, dummy_y + UNIT + 0.6, "in")
+rect("TopMetal1", array_x - 0.2, active_y - 0.19, array_x1 + 0.2, dummy_y + UNIT + 0.2)
+for k in range(6):
+    x = array_x + UNIT + (unit_pitch - UNIT) / 2 + k * unit_pitch
+    rect("TopVia1", x - 0.21, dummy_y + UNIT / 2 - 0.21, x + 0.21, dummy_y + UNIT / 2 + 0.21)
+centre = lambda k: array_x + k * unit_pitch + UNIT / 2
+for k, y in ((1, ctia_track), (5, ctia_track), (2, 26.1), (4, 26.1), (3, 27.0)):
+    via(centre(k), y, "Metal4", "Metal5", pattern[k])
+rect("Metal4", centre(3) - 0.19, 26.81, centre(3) + 0.19, 27.19, "vinj")
+wire("Metal4", [(centre(2), 26.1), (cb_x, 26.1)], "cb")
+wire("Metal4", [(MPC2.strip(1), ctia_track), (nmos_x - 0.1, ctia_track)], "ctia")
+
+# Ports
+for layer_name, x, y, text in (
+        ("TopMetal1", centre(3), dummy_y + 0.6, "in"), ("Metal1", SEL.strip(0), SEL.y + 1.0, "out"),
+        ("Metal3", 14.0, vref_bus, "vref"), ("Metal5", centre(3), active_y + 0.2, "vinj"),
+        ("Metal2", rail_set, 25.0, "intrst"), ("Metal2", rail_clear, 25.0, "intrst_b"),
+        ("Metal1", SN.fingers[0][0] + 0.3, sh_y, "sh"), ("Metal1", SP.fingers[0][0] + 0.25, sh_b_y, "sh_b"),
+        ("Metal1", SEL.fingers[0][0] + 0.3, sel_y, "sel"), ("Metal1", rail_set + 0.25, 20.2, "range5"),
+        ("Metal1", 13.0, vbp_y, "vbp"), ("Metal1", 6.0, vbpc_y, "vbpc"), ("Metal1", 27.0, vbnc_y, "vbnc"),
+        ("Metal1", 10.0, vbn_y, "vbn"), ("Metal3", 10.0, vdd_y, "vdd"), ("Metal1", 1.0, 3.0, "vss")):
+    label(layer_name, x, y, text)
+
+# Wiring check: shapes of different nets on one metal must keep the metal's spacing
+clashes = 0
+for name, space in SPACE.items():
+    nets = {net: region.merged() for (layer_name, net), region in drawn.items() if layer_name == name}
+    keys = sorted(nets)
+    for i, first in enumerate(keys):
+        for second in keys[i + 1:]:
+            hit = (nets[first] & nets[second]).bbox()
+            close = nets[first].separation_check(nets[second], um(space))
+            if not close.is_empty():
+                hit += close.bbox()
+            if not hit.empty():
+                clashes += 1
+                box = hit
+                print(f"clash {name} {first}/{second} near ({box.center().x / 1000:.2f}, {box.center().y / 1000:.2f})")
+
+# One flat cell, under one thick-oxide region that is open around the well ties (NW.e1).
+# The PCells' own text (device names on poly, 'well', 'sub!') is dropped, because
+# the extractor reads it as net labels and joins every gate that carries the same device name.
+top.flatten(True)
+for index in layout.layer_indexes():
+    if layout.get_info(index).datatype != 25:
+        texts = [shape for shape in top.shapes(index).each() if shape.is_text()]
+        for shape in texts:
+            top.shapes(index).erase(shape)
+oxide = db.Region(db.Box(0, 0, um(PITCH), um(PITCH)))
+for x, y in (left_tap, right_tap, vref_tap):
+    x0, x1 = (0, x + 1.3) if x < 2 else (x - 0.3, PITCH)
+    y0, y1 = y - 0.4, (y + 1.4 if y + 1.4 < PITCH - 0.86 else PITCH)
+    oxide -= db.Region(db.Box(um(x0), um(y0), um(x1), um(y1)))
+top.shapes(layer("ThickGateOx")).clear()
+top.shapes(layer("ThickGateOx")).insert(oxide)
+
+os.makedirs(os.path.dirname(OUT), exist_ok=True)
+layout.write(OUT)
