@@ -49,7 +49,7 @@ OUT = "build/gds/rowel_pixel.gds"
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal2": (10, 0),
     "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0), "TopVia1": (125, 0),
-    "TopMetal1": (126, 0), "NWell": (31, 0), "Via4": (66, 0), "ThickGateOx": (44, 0),
+    "TopMetal1": (126, 0), "NWell": (31, 0), "Via4": (66, 0), "ThickGateOx": (44, 0), "MIM": (36, 0), "Vmim": (129, 0),
 }
 TEXT = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25), "Metal4": (50, 25),
         "Metal5": (67, 25), "TopMetal1": (126, 25)}
@@ -274,7 +274,7 @@ rect("Metal1", 0.44, MN1.y, 1.73, MN2.top, "vss")
 via(1.1, 5.0, "Metal1", "Metal5", "vss")
 via(1.1, 1.29, "Metal1", "Metal3", "vss")
 via(MC1.x1 + 0.73, 1.29, "Metal1", "Metal3", "vss")
-wire("Metal3", [(1.1, 1.29), (MC1.x1 + 0.73, 1.29)], "vss")
+wire("Metal3", [(1.1, 1.29), (PITCH - 0.25, 1.29)], "vss")
 tap_x, tap_y = sub_tap[0] + 0.39, sub_tap[1] + 0.39
 via(tap_x, tap_y, "Metal1", "Metal4", "vss")
 wire("Metal4", [(tap_x, tap_y), (23.8, tap_y)], "vss")
@@ -341,13 +341,14 @@ via(RS.strip(1), RS.y + 0.5, "Metal1", "Metal4", "ctia")
 row4_link = R2N.y + 0.15
 via(R2N.strip(0), row4_link, "Metal1", "Metal3", "ctia", tall=True)
 via(R2P.strip(1), row4_link, "Metal1", "Metal3", "ctia")
-wire("Metal3", [(nmos_x - 0.1, row4_link), (R2P.strip(1), row4_link)], "ctia")
+ctia_riser = nmos_x - 0.4
+wire("Metal3", [(ctia_riser, row4_link), (R2P.strip(1), row4_link)], "ctia")
 via(R2P.strip(1), row4_link, "Metal3", "Metal4", "ctia")
-via(nmos_x - 0.1, row4_link, "Metal3", "Metal4", "ctia")
+via(ctia_riser, row4_link, "Metal3", "Metal4", "ctia")
 wire("Metal4", [(MC2.strip(1), 7.1), (MC2.strip(1), SN.y + 0.3), (link_x, SN.y + 0.3)], "ctia")
 wire("Metal4", [(MC2.strip(1), SN.y + 0.3), (MC2.strip(1), RS.y + 0.5), (RS.strip(1), RS.y + 0.5),
                 (R2P.strip(1), row4_link)], "ctia")
-wire("Metal4", [(nmos_x - 0.1, row4_link), (nmos_x - 0.1, ctia_track), (MPC2.strip(1), ctia_track)], "ctia")
+wire("Metal4", [(ctia_riser, row4_link), (ctia_riser, ctia_track), (MPC2.strip(1), ctia_track)], "ctia")
 for x in (MPC2.strip(1), MPC2.strip(3)):
     via(x, ctia_track, "Metal1", "Metal4", "ctia")
 
@@ -396,21 +397,6 @@ tap_cx, tap_cy = vref_tap[0] + 0.5, vref_tap[1] + 0.5
 via(tap_cx, tap_cy, "Metal1", "Metal2", "vref")
 wire("Metal2", [(tap_cx, tap_cy), (vref_x, tap_cy), (vref_x, vref_bus)], "vref")
 
-# in: reset and dummy strips, input gate, the capacitor array's common plate
-rect("Metal1", R1N.strip(0) - 0.08, R1N.y, R1N.strip(0) + 0.08, D1N.top, "in")
-rect("Metal1", D1N.strip(0) - 0.08, D1N.top - 0.16, D1N.strip(1) + 0.08, D1N.top + 0.06, "in")
-in_link = D1P.y + 0.15
-wire("Metal1", [(D1N.strip(1), D1N.top), (D1N.strip(1), in_link), (D1P.strip(0), in_link)], "in", 0.16)
-rect("Metal1", R1P.strip(1) - 0.08, R1P.y, R1P.strip(1) + 0.08, D1P.y + 0.2, "in")
-rect("Metal1", R1P.strip(1) - 0.08, D1P.y + 0.04, D1P.strip(1) + 0.08, D1P.y + 0.2, "in")
-via(D1P.strip(0), in_link, "Metal1", "Metal3", "in")
-via(D1P.strip(1), in_link, "Metal1", "Metal5", "in")
-wire("Metal3", [(D1P.strip(0), in_link), (D1P.strip(1), in_link)], "in")
-in_gate_x = sum(M12.fingers[2]) / 2
-via(in_gate_x, in_gate_y, "Metal1", "Metal4", "in")
-wire("Metal4", [(in_gate_x, in_gate_y), (in_gate_x, 23.8), (12.2, 23.8), (12.2, 25.8)], "in")
-via(12.2, 25.8, "Metal4", "Metal5", "in")
-
 # reset gate channels
 via(gate_left, kn_y, "Metal1", "Metal3", "intrst_b")
 wire("Metal3", [(gate_left, kn_y), (rail_clear, kn_y)], "intrst_b")
@@ -431,36 +417,77 @@ rect("TopMetal1", 23.0, hold_y - 0.82, 26.1, hold_y + 0.82)
 rect("Metal5", 24.46, hold_y - 0.62, 25.9, hold_y + 0.62, "hold")
 rect("TopVia1", 25.24, hold_y - 0.21, 25.66, hold_y + 0.21)
 
-# Integration and test units in one row, crossed about Ctest: D A B T B A D, a row of dummies above.
-# The dummies have both plates on the input node, so they are shorted and add no capacitance.
+# Integration and test units in one row, crossed about Ctest: A B T B A on a pitch of 2.65 um,
+# with a dummy at each end at the same spacing and the hold capacitor's MIM below. The dummies
+# are shorted MIMs on vss with their own TopMetal1, 1.64 um (TM1.b) from the input plate.
+# Dummies shorted on the input node had their Metal5 0.21 um from the units' bottom plates
+# and added 1 to 2 fF to Cint, and a dummy row above needs a third TopMetal1 band, which
+# the pitch does not hold next to the neighbouring pixel's hold plate.
 unit_pitch = 2.65
-array_x, active_y, dummy_y = 11.6, 25.49, 28.14
-pattern = ["in", "ctia", "cb", "vinj", "cb", "ctia", "in"]
-for k, net in enumerate(pattern):
-    x = array_x + k * unit_pitch
-    pcell("cmim", {"w": f"{UNIT}u", "l": f"{UNIT}u"}, x, active_y)
-    pcell("cmim", {"w": f"{UNIT}u", "l": f"{UNIT}u"}, x, dummy_y)
-    if net != "in":
-        rect("Metal5", x - 0.6, active_y - 0.6, x + UNIT + 0.6, active_y + UNIT + 0.6, net)
-array_x1 = array_x + 6 * unit_pitch + UNIT
-rect("Metal5", array_x - 0.6, active_y - 0.6, array_x + UNIT + 0.6, dummy_y + UNIT + 0.6, "in")
-rect("Metal5", array_x1 - UNIT - 0.6, active_y - 0.6, array_x1 + 0.6, dummy_y + UNIT + 0.6, "in")
-rect("Metal5", array_x - 0.6, dummy_y - 0.6, array_x1 + 0.6, dummy_y + UNIT + 0.6, "in")
-rect("TopMetal1", array_x - 0.2, active_y - 0.19, array_x1 + 0.2, dummy_y + UNIT + 0.2)
-for k in range(6):
-    x = array_x + UNIT + (unit_pitch - UNIT) / 2 + k * unit_pitch
-    rect("TopVia1", x - 0.21, dummy_y + UNIT / 2 - 0.21, x + 0.21, dummy_y + UNIT / 2 + 0.21)
-centre = lambda k: array_x + k * unit_pitch + UNIT / 2
-for k, y in ((1, ctia_track), (5, ctia_track), (2, 26.1), (4, 26.1), (3, 27.0)):
-    via(centre(k), y, "Metal4", "Metal5", pattern[k])
-rect("Metal4", centre(3) - 0.19, 26.81, centre(3) + 0.19, 27.19, "vinj")
-wire("Metal4", [(centre(2), 26.1), (cb_x, 26.1)], "cb")
-wire("Metal4", [(MPC2.strip(1), ctia_track), (nmos_x - 0.1, ctia_track)], "ctia")
+row_y = 25.3                        # input plate 1.64 um above the hold plate's TopMetal1
+units = ["ctia", "cb", "vinj", "cb", "ctia"]
+row_x1 = 24.76
+row_x = row_x1 - (len(units) - 1) * unit_pitch - UNIT
+unit_x = [row_x + k * unit_pitch for k in range(len(units))]
+for x, net in zip(unit_x, units):
+    pcell("cmim", {"w": f"{UNIT}u", "l": f"{UNIT}u"}, x, row_y)
+    rect("Metal5", x - 0.6, row_y - 0.6, x + UNIT + 0.6, row_y + UNIT + 0.6, net)
+centre = [x + UNIT / 2 for x in unit_x]
+
+# input plate over the row, with a tab up to a Metal5 island of the input node above Ctest
+plate = (row_x - 0.01, row_y - 0.01, row_x1 + 0.01, row_y - 0.01 + 1.64)
+rect("TopMetal1", *plate)
+landing_y = row_y + UNIT + 0.81     # 0.21 um above the units' bottom plates
+in_x, in_tv, in_v4 = centre[2], landing_y + 0.31, landing_y + 0.85
+rect("TopMetal1", in_x - 0.82, plate[3], in_x + 0.82, in_tv + 0.63)
+rect("Metal5", in_x - 0.31, landing_y, in_x + 0.31, in_v4 + 0.2, "in")
+rect("TopVia1", in_x - 0.21, in_tv - 0.21, in_x + 0.21, in_tv + 0.21)
+
+# dummies: MIM, Vmim at the outer side under a TopMetal1 pad, TopVia1 to their own Metal5 above
+for side, x in ((-1, row_x - 1.41 - UNIT), (1, row_x1 + 1.41)):
+    rect("MIM", x, row_y, x + UNIT, row_y + UNIT)
+    vx = x + UNIT - 0.31 if side > 0 else x + 0.31
+    rect("Vmim", vx - 0.21, row_y + 0.41, vx + 0.21, row_y + 0.83)
+    pad = (plate[2] + 1.64, plate[2] + 3.28) if side > 0 else (plate[0] - 3.28, plate[0] - 1.64)
+    rect("TopMetal1", pad[0], plate[1], pad[1], plate[3] + 0.9)
+    rect("Metal5", x - 0.6, row_y - 0.6 if side > 0 else HOLD, x + UNIT + 0.6, plate[3] + 0.58, "vss")
+    rect("TopVia1", vx - 0.21, plate[3] + 0.06, vx + 0.21, plate[3] + 0.48)
+right_dummy = row_x1 + 1.41 + UNIT / 2
+
+# bottom plates down to Metal4
+for k, y in ((0, ctia_track), (4, ctia_track), (1, 26.1), (3, 26.1), (2, 26.85)):
+    via(centre[k], y, "Metal4", "Metal5", units[k])
+rect("Metal4", centre[2] - 0.19, 26.66, centre[2] + 0.19, 27.04, "vinj")
+wire("Metal4", [(centre[1], 26.1), (cb_x, 26.1)], "cb")
+vss_x = PITCH - 0.25
+wire("Metal4", [(vss_x, 1.29), (vss_x, row_y + 0.3), (right_dummy, row_y + 0.3)], "vss")
+via(vss_x, 1.29, "Metal3", "Metal4", "vss")
+via(right_dummy, row_y + 0.3, "Metal4", "Metal5", "vss")
+
+# in: reset and dummy strips, input gate, the input plate
+in_run = in_v4
+rect("Metal1", R1N.strip(0) - 0.08, R1N.y, R1N.strip(0) + 0.08, D1N.top, "in")
+rect("Metal1", D1N.strip(0) - 0.08, D1N.top - 0.16, D1N.strip(1) + 0.08, D1N.top + 0.06, "in")
+d1n_x = (D1N.strip(0) + D1N.strip(1)) / 2
+via(d1n_x, D1N.top - 0.05, "Metal1", "Metal4", "in")
+in_link = D1P.y + 0.15
+rect("Metal1", R1P.strip(1) - 0.08, R1P.y, R1P.strip(1) + 0.08, D1P.y + 0.2, "in")
+rect("Metal1", R1P.strip(1) - 0.08, D1P.y + 0.04, D1P.strip(1) + 0.08, D1P.y + 0.2, "in")
+via(D1P.strip(0), in_link, "Metal1", "Metal4", "in", tall=True)
+via(D1P.strip(1), in_link, "Metal1", "Metal3", "in")
+wire("Metal3", [(D1P.strip(0), in_link), (D1P.strip(1), in_link)], "in")
+in_gate_x = sum(M12.fingers[2]) / 2
+via(in_gate_x, in_gate_y, "Metal1", "Metal4", "in")
+in_left = row_x - 1.9
+wire("Metal4", [(in_gate_x, in_gate_y), (in_gate_x, 23.8), (in_left, 23.8), (in_left, in_run),
+                (D1P.strip(0), in_run), (D1P.strip(0), in_link)], "in")
+wire("Metal4", [(d1n_x, D1N.top - 0.05), (d1n_x, in_run)], "in")
+via(in_x, in_v4, "Metal4", "Metal5", "in")
 
 # Ports
 for layer_name, x, y, text in (
-        ("TopMetal1", centre(3), dummy_y + 0.6, "in"), ("Metal1", SEL.strip(0), SEL.y + 1.0, "out"),
-        ("Metal3", 14.0, vref_bus, "vref"), ("Metal5", centre(3), active_y + 0.2, "vinj"),
+        ("TopMetal1", centre[2], row_y + 0.6, "in"), ("Metal1", SEL.strip(0), SEL.y + 1.0, "out"),
+        ("Metal3", 14.0, vref_bus, "vref"), ("Metal5", centre[2], row_y - 0.3, "vinj"),
         ("Metal2", rail_set, 25.0, "intrst"), ("Metal2", rail_clear, 25.0, "intrst_b"),
         ("Metal1", SN.fingers[0][0] + 0.3, sh_y, "sh"), ("Metal1", SP.fingers[0][0] + 0.25, sh_b_y, "sh_b"),
         ("Metal1", SEL.fingers[0][0] + 0.3, sel_y, "sel"), ("Metal1", rail_set + 0.25, 20.2, "range5"),
