@@ -135,7 +135,7 @@ class Mos:
     def strip(self, index):
         return self.strips[index]
 
-    def gate(self, fingers, net, below=False, reach=None):
+    def gate(self, fingers, net, below=False, reach=None, lift=0.0):
         """Poly bar over the chosen fingers, above the device or below it, with one contact on each
         finger and a Metal1 bar that reach stretches sideways to that x. Returns the via centre y."""
         edge = self.y if below else self.top
@@ -146,14 +146,17 @@ class Mos:
         for cx in centres:
             cx = round(cx * 200) / 200
             rect("Cont", cx - 0.08, edge + sign * 0.14, cx + 0.08, edge + sign * 0.30)
-            rect("Metal1", cx - 0.13, edge + sign * 0.14, cx + 0.13, edge + sign * 0.30, net)
+            rect("Metal1", cx - 0.13, edge + sign * 0.14, cx + 0.13, edge + sign * (0.30 + lift), net)
+        if reach == "none":     # contact pad only, widened for its minimum area
+            rect("Metal1", centres[0] - 0.15, edge + sign * 0.14, centres[0] + 0.15, edge + sign * (0.30 + lift), net)
+            return edge + sign * (0.26 + lift)
         x0, x1 = centres[0], centres[-1]
         if reach is not None:
             x0, x1 = min(x0, reach - 0.145), max(x1, reach + 0.145)
         if x1 - x0 < 0.6:
             x0, x1 = (x0 + x1) / 2 - 0.3, (x0 + x1) / 2 + 0.3
-        rect("Metal1", x0, edge + sign * 0.20, x1, edge + sign * 0.36, net)
-        return edge + sign * 0.26
+        rect("Metal1", x0, edge + sign * (0.20 + lift), x1, edge + sign * (0.36 + lift), net)
+        return edge + sign * (0.26 + lift)
 
 
 def shared_gate(lower, upper, fingers, net):
@@ -210,7 +213,7 @@ SEL = Mos(["SEL"], SF.strip(1) + 0.15 - (SIZES["SEL"][2] + 0.68), SF.top + 0.75,
 
 # Switch pairs: NMOS column on the left, PMOS column on the right, a gate channel between.
 # Each row's inner strips carry one net on a Metal1 link, the outer strips go on Metal3.
-nmos_x = SEL.x1 + 1.62
+nmos_x = SEL.x1 + 1.56
 pmos_x = PITCH - 0.62 - 1.26
 SN = Mos(["SN"], nmos_x, SF.y, ["hold", "ctia"])
 SP = Mos(["SP"], pmos_x, SF.y, ["ctia", "hold"])
@@ -221,7 +224,7 @@ KP = Mos(["KP"], pmos_x, KN.y, ["mid", "vref"])
 R2N = Mos(["R2N"], nmos_x, max(KN.top, KP.top) + 0.75, ["ctia", "mid"])
 R2P = Mos(["R2P"], pmos_x, R2N.y, ["mid", "ctia"])
 R1N = Mos(["R1N"], nmos_x, R2N.top + 1.3, ["in", "mid"])
-D1N = Mos(["D1N"], nmos_x, R1N.top + 0.95, ["in", "in"])
+D1N = Mos(["D1N"], nmos_x, R1N.top + 1.15, ["in", "in"])
 column_well_top = R2P.top + 0.62
 island_y = column_well_top + 1.8
 R1P = Mos(["R1P"], pmos_x, island_y + 0.62, ["mid", "in"])
@@ -261,10 +264,10 @@ range5_n = RP.gate([0], "range5", reach=rail_set + 0.25)
 range5_p = RS.gate([0], "range5", reach=rail_set + 0.25)
 rect("Metal1", rail_set + 0.17, range5_n - 0.08, rail_set + 0.33, range5_p + 0.08, "range5")
 kn_y = KN.gate([0], "intrst_b", reach=gate_left)
-kp_y = KP.gate([0], "intrst", reach=rail_set)
-r2n_y = R2N.gate([0], "intrst", reach=gate_left - 0.45)
+kp_y = KP.gate([0], "intrst", reach=rail_set, lift=0.18)
+r2n_y = R2N.gate([0], "intrst", reach="none", lift=0.18)
 r2p_y = R2P.gate([0], "intrst_b", reach=rail_clear)
-r1n_y = R1N.gate([0], "intrst", reach=rail_set)
+r1n_y = R1N.gate([0], "intrst", reach=rail_set, lift=0.18)
 d1n_y = D1N.gate([0], "intrst_b", below=True, reach=rail_clear)
 r1p_y = R1P.gate([0], "intrst_b", reach=rail_clear)
 d1p_y = D1P.gate([0], "intrst", reach=rail_set)
@@ -404,8 +407,9 @@ via(rail_clear, kn_y, "Metal2", "Metal3", "intrst_b")
 for y in (r2p_y, d1n_y, r1p_y):
     via(rail_clear, y, "Metal1", "Metal2", "intrst_b")
 wire("Metal2", [(rail_clear, kn_y), (rail_clear, r1p_y)], "intrst_b")
-via(gate_left - 0.45, r2n_y, "Metal1", "Metal3", "intrst")
-wire("Metal3", [(gate_left - 0.45, r2n_y), (rail_set, r2n_y)], "intrst")
+r2n_x = sum(R2N.fingers[0]) / 2
+via(r2n_x, r2n_y, "Metal1", "Metal3", "intrst")
+wire("Metal3", [(r2n_x, r2n_y), (rail_set, r2n_y)], "intrst")
 via(rail_set, r2n_y, "Metal2", "Metal3", "intrst")
 for y in (kp_y, r1n_y, d1p_y):
     via(rail_set, y, "Metal1", "Metal2", "intrst")
