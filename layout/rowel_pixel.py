@@ -335,7 +335,7 @@ for x in (MPC2.strip(0), MPC2.strip(2), MPC2.strip(4)):
     via(x, 26.4, "Metal1", "Metal2", "top2")
 
 # ctia: OTA output, cascode drains, switch pairs and the integration units
-ctia_track = 25.2
+ctia_track = 25.5
 via(MC2.strip(1), 7.1, "Metal1", "Metal4", "ctia")
 link_x = (SN.strip(1) + SP.strip(0)) / 2 + 0.1
 rect("Metal1", SN.strip(1), SN.y + 0.2, SP.strip(0), SN.y + 0.4, "ctia")
@@ -428,7 +428,7 @@ rect("TopVia1", 25.24, hold_y - 0.21, 25.66, hold_y + 0.21)
 # and added 1 to 2 fF to Cint, and a dummy row above needs a third TopMetal1 band, which
 # the pitch does not hold next to the neighbouring pixel's hold plate.
 unit_pitch = 2.65
-row_y = 25.3                        # input plate 1.64 um above the hold plate's TopMetal1
+row_y = 25.8                        # input plate 3.6 um above the hold plate's trimmed TopMetal1
 units = ["ctia", "cb", "vinj", "cb", "ctia"]
 row_x1 = 24.76
 row_x = row_x1 - (len(units) - 1) * unit_pitch - UNIT
@@ -516,14 +516,17 @@ for name, space in SPACE.items():
                 print(f"clash {name} {first}/{second} near ({box.center().x / 1000:.2f}, {box.center().y / 1000:.2f})")
 
 # One flat cell, under one thick-oxide region that is open around the well ties (NW.e1).
-# The PCells' own text (device names on poly, 'well', 'sub!') is dropped, because
-# the extractor reads it as net labels and joins every gate that carries the same device name.
 top.flatten(True)
-for index in layout.layer_indexes():
-    if layout.get_info(index).datatype != 25:
-        texts = [shape for shape in top.shapes(index).each() if shape.is_text()]
-        for shape in texts:
-            top.shapes(index).erase(shape)
+
+# The hold plate's TopMetal1 and its top row of Vmims stop 1.4 um short of the MIM's top
+# edge, 3.6 um from the input plate, which cuts their coupling from 0.9 fF to the value below.
+hold_cut = db.Box(0, um(HOLD - 0.84), um(HOLD + 1.2), um(HOLD + 1.2))
+for name in ("TopMetal1", "Vmim"):
+    kept = db.Region(top.shapes(layer(name))) - db.Region(hold_cut)
+    if name == "Vmim":
+        kept = db.Region(top.shapes(layer(name))).not_interacting(db.Region(hold_cut))
+    top.shapes(layer(name)).clear()
+    top.shapes(layer(name)).insert(kept)
 oxide = db.Region(db.Box(0, 0, um(PITCH), um(PITCH)))
 for x, y in (left_tap, right_tap, vref_tap):
     x0, x1 = (0, x + 1.3) if x < 2 else (x - 0.3, PITCH)
