@@ -481,10 +481,11 @@ via(D1P.strip(0), in_link, "Metal1", "Metal4", "in", tall=True)
 via(D1P.strip(1), in_link, "Metal1", "Metal3", "in")
 wire("Metal3", [(D1P.strip(0), in_link), (D1P.strip(1), in_link)], "in")
 in_gate_x = sum(M12.fingers[2]) / 2
-via(in_gate_x, in_gate_y, "Metal1", "Metal4", "in")
-in_left = row_x - 1.9
-wire("Metal4", [(in_gate_x, in_gate_y), (in_gate_x, 23.8), (in_left, 23.8), (in_left, in_run),
-                (D1P.strip(0), in_run), (D1P.strip(0), in_link)], "in")
+in_riser = M12.fingers[2][1]        # over the gate poly, clear of the cascode's strips and vias
+via(in_gate_x, in_gate_y, "Metal1", "Metal3", "in")
+wire("Metal3", [(in_gate_x, in_gate_y), (in_riser, in_gate_y), (in_riser, in_run)], "in")
+via(in_riser, in_run, "Metal3", "Metal4", "in")
+wire("Metal4", [(in_riser, in_run), (D1P.strip(0), in_run), (D1P.strip(0), in_link)], "in")
 wire("Metal4", [(d1n_x, D1N.top - 0.05), (d1n_x, in_run)], "in")
 via(in_x, in_v4, "Metal4", "Metal5", "in")
 
