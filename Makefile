@@ -5,7 +5,7 @@ CONFIG := signoff/rowel.toml
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 
-.PHONY: all rtl layout frame test pytest signoff logic results clean
+.PHONY: all rtl layout layout-png frame test pytest signoff logic results clean
 
 all: rtl
 
@@ -15,11 +15,14 @@ build/rowel_timing_cosim: rtl/rowel_timing_cosim.sv rtl/rowel_timing.sv
 	mkdir -p build
 	iverilog -g2012 -s rowel_timing_cosim -o $@ rtl/rowel_timing_cosim.sv rtl/rowel_timing.sv
 
-# drawn pixel, from the kit's PCells
+# drawn pixel, from the kit's PCells, and its plot
 layout: build/gds/rowel_pixel.gds
 
 build/gds/rowel_pixel.gds: layout/rowel_pixel.py
 	$(PYTHON_EXE) layout/rowel_pixel.py
+
+layout-png: layout
+	$(PYTHON_EXE) scripts/layout_png.py
 
 # main job: the whole channel over a frame at typical
 frame: rtl
@@ -31,8 +34,9 @@ logic:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run signoff/pixel.toml
 
 test: pytest signoff
 	@echo "open items (signoff/pending):"

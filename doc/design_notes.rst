@@ -118,3 +118,93 @@ These runs were made by hand on the first cut and are not repeated in CI.
   and stuck at 0.82 V. A copy with 1.2/0.5 um latch pull-ups switched at
   3.0 V and stuck at 3.6 V, which is the planted fault
   ``shifter_strong_pullup``.
+
+Drawn pixel
+-----------
+
+The pixel is drawn by ``layout/rowel_pixel.py`` from the kit's PCells at a pitch
+of 30 x 30 um, and ``signoff run signoff/pixel.toml`` runs DRC, LVS,
+extraction (capacitance only) and the pedestal row on the extracted netlist.
+These notes keep what the layout met on the way. Extracted figures come from
+``signoff sim signoff/rowel.toml BENCH`` with the pixel's layout set in
+signoff/rowel.toml.
+
+Floor plan and its slack
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first-cut sizes fill the pitch. Summed over the 25 transistors, the gate
+area is 512 um2, the active area 573 um2 and the PCells' own extents (with
+their thick-oxide or n-well margins) 793 um2 of the 900 um2. The folding sinks
+(4/24 um) and the tail (18/8 um, three fingers) each take a band across the
+pixel, and the OTA's three PMOS rows end 1.5 um below the top edge. Every
+position follows the size table at the top of the script, so a size change is
+one edit there and in the cell file. An input pair of 12/2.2 um (a third more
+area) was drawn that way and passed DRC and LVS with no other change. Its row
+is as tall as the mirror's up to W = 12 um, and each 0.1 um of length moves
+the switch columns 0.4 um to the right, where about 0.1 um is left before the
+dummy NMOS meets the VREF well's spacing. A pair of twice the area does not
+fit.
+
+Capacitor row
+~~~~~~~~~~~~~
+
+The hold capacitor's Metal5 plate takes 24.24 um of each side, which leaves
+a 5.76 um strip for the units. TopMetal1 needs 1.64 um of width and of space
+(TM1.a, TM1.b), so that strip holds only one TopMetal1 band besides the hold
+plate's. The first row had dummies shorted on the input node, a second row of
+them above, and one input plate over both rows. ``signoff extract`` then put
+3.05 fF between the input and CTIA nodes, 1.67 fF to ``cb`` and 0.78 fF to
+``vinj``, most of it across the 0.21 um Metal5 gaps between the dummies'
+plates and the units' bottom plates: 30 % more Cint and a test-mode ratio
+11 % low. The dummies are now MIMs shorted on vss, one at each end of the row
+at the row's own spacing, with their own TopMetal1 pads, and the input plate
+lands on a Metal5 island above Ctest. A dummy row above the units does not
+fit: it needs a third TopMetal1 band, and the neighbouring pixel's hold plate
+is 0.59 um past the edge.
+
+Even a lone unit with its minimum TopMetal1 pad extracts 0.14 fF between its
+plates beside the 2.5 fF device, and the row's plate adds more. The first
+``frame`` run at tt on the extracted pixel gave a signal of 0.533 V
+(schematic 0.653 V), with 0.77 fF from the input to CTIA, 0.72 fF to ``cb``
+and 0.87 fF to ``hold``. Three changes took the input's coupling to 0.60,
+0.69 and 0.51 fF: the row moved up 0.5 um, the hold plate's TopMetal1 and its
+top row of Vmims stop 1.4 um short of the MIM's top edge, and the input
+gate's lead rises straight to the plate on Metal3 instead of running on
+Metal4 beside the cascodes. The signal is now 0.555 V at tt, against a
+limit of 0.55 V.
+
+DRC and LVS on the way
+~~~~~~~~~~~~~~~~~~~~~~
+
+* LVS first found every OTA gate on one net and every switch gate on
+  another. Rows 0.6 um apart let a gate's contact bar meet the next row's
+  poly, which reaches 0.18 um past its active area (Gat.b). Rows in one
+  column are now 0.75 um apart and the bars 0.30 um high.
+* The follower's source and the select device's drain were drawn apart, which
+  LVS reported as a split net.
+* Thick oxide: single PCells leave gaps under 0.86 um between their
+  ThickGateOx (TGO.e) and taps closer than 0.27 um (TGO.b). One ThickGateOx
+  region covers the pixel, open around the well ties, because a tie inside
+  it needs 0.62 um of n-well around it (NW.e1).
+* NBL.b: the deck grows a buried layer inside any n-well wider than about
+  3 um, and the first vdd tie's own nBuLay sat 0.96 um from it. The ties now
+  sit where the two overlap. LU.a then asked for a second vdd tie within
+  20 um of the PMOS on the left.
+* Minimum areas of lone via pads (M1.d to M4.d) and MIM.h (every MIM needs a
+  Vmim) came up once each.
+
+Pedestal on the extracted pixel
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first extracted pixel read 12.3 mV at tt in ``pedestal`` (schematic
+-5.0 mV), and 22.7 to 41.3 mV over the corners in the pixel's sign-off run.
+The reset gates' wiring coupled unevenly: 0.53 fF from INTRST and 0.45 fF
+from INTRST_B onto the middle node, and 0.68 fF against 0.40 fF onto CTIA.
+The output-side NMOS now takes its gate through a via on its own contact, and
+the gate bars of the clamp PMOS and the input-side NMOS cross the middle
+node's strips 0.18 um higher. The pedestal is 9.4 mV at tt. With every
+coupling to the reset gates taken out of the netlist it reads 9.0 mV, and
+with the extracted transistors run at the models' ``pre_layout=1`` it reads
+-2.1 mV. So the rest of the shift is the transistors' overlap capacitance,
+which the models lower for an extracted netlist (``pre_layout=0``) and which
+the T-switch sizes were balanced without.

@@ -48,8 +48,8 @@ OUT = "build/gds/rowel_pixel.gds"
 
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal2": (10, 0),
-    "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0), "TopVia1": (125, 0),
-    "TopMetal1": (126, 0), "NWell": (31, 0), "Via4": (66, 0), "ThickGateOx": (44, 0), "MIM": (36, 0), "Vmim": (129, 0),
+    "Metal3": (30, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0),
+    "TopMetal1": (126, 0), "MIM": (36, 0), "Vmim": (129, 0), "NWell": (31, 0), "ThickGateOx": (44, 0),
 }
 TEXT = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25), "Metal4": (50, 25),
         "Metal5": (67, 25), "TopMetal1": (126, 25)}
@@ -130,7 +130,6 @@ class Mos:
         for sx, net in zip(self.strips, strips):
             drawn.setdefault(("Metal1", net), db.Region()).insert(
                 db.Box(um(sx - 0.08), um(y), um(sx + 0.08), um(self.top)))
-        self.nets = strips
 
     def strip(self, index):
         return self.strips[index]
@@ -185,22 +184,15 @@ band_top = MN2.top
 # PMOS rows in the vdd well: tail, then mirror and input pair, then cascodes
 well_y = band_top + 0.62
 MT = Mos(["MT"], 2.2, well_y + 0.62, ["vdd", "tail", "vdd", "tail"])
-vbp_y = MT.gate([0, 1, 2], "vbp")
 row4 = MT.top + 0.75
 MP = Mos(["MP1", "MP2"], 0.9, row4, ["top1", "vdd", "top2"])
 M12 = Mos(["M1", "M2"], MP.x1 + 0.3, row4, ["tail", "fold1", "tail", "fold2", "tail"])
-mirror_y = MP.gate([0, 1], "mirror")
-vref_gate_y = M12.gate([0, 1], "vref")
-in_gate_y = M12.gate([2, 3], "in")
 row5 = max(MP.top, M12.top) + 0.75
 MPC1 = Mos(["MPC1"], 0.9, row5, ["top1", "mirror", "top1", "mirror", "top1"])
 MPC2 = Mos(["MPC2"], MPC1.x1 + 0.3, row5, ["top2", "ctia", "top2", "ctia", "top2"])
-vbpc_y = MPC1.gate([0, 1, 2, 3], "vbpc")
-rect("GatPoly", MPC1.fingers[3][1], vbpc_y - 0.16, MPC2.fingers[0][0], vbpc_y + 0.24)
-MPC2.gate([0, 1, 2, 3], "vbpc")
 
 well_top = max(MPC1.top, MPC2.top) + 0.62
-upper_well_right = MPC2.x1 + 0.62
+upper_well_right = max(M12.x1, MPC2.x1) + 0.62
 lower_well_top = MT.top + 0.62
 right_tap = (MT.x1 + 0.66, 11.5)
 left_tap = (0.6, 12.9)
@@ -213,7 +205,7 @@ SEL = Mos(["SEL"], SF.strip(1) + 0.15 - (SIZES["SEL"][2] + 0.68), SF.top + 0.75,
 
 # Switch pairs: NMOS column on the left, PMOS column on the right, a gate channel between.
 # Each row's inner strips carry one net on a Metal1 link, the outer strips go on Metal3.
-nmos_x = SEL.x1 + 1.56
+nmos_x = SEL.x1 + 1.5
 pmos_x = PITCH - 0.62 - 1.26
 SN = Mos(["SN"], nmos_x, SF.y, ["hold", "ctia"])
 SP = Mos(["SP"], pmos_x, SF.y, ["ctia", "hold"])
@@ -237,7 +229,6 @@ rect("NWell", 0.28, well_y, PITCH - 0.02, lower_well_top)
 rect("NWell", 0.28, lower_well_top - 1.0, upper_well_right, well_top)
 rect("NWell", pmos_x - 0.62, lower_well_top - 1.0, PITCH - 0.02, column_well_top)
 rect("NWell", pmos_x - 0.62, island_y, PITCH - 0.02, vref_tap[1] + 1.24)
-
 
 # Substrate ties
 for ty in (0.9, 3.0, 5.1, 7.2):
@@ -481,7 +472,7 @@ via(D1P.strip(0), in_link, "Metal1", "Metal4", "in", tall=True)
 via(D1P.strip(1), in_link, "Metal1", "Metal3", "in")
 wire("Metal3", [(D1P.strip(0), in_link), (D1P.strip(1), in_link)], "in")
 in_gate_x = sum(M12.fingers[2]) / 2
-in_riser = M12.fingers[2][1]        # over the gate poly, clear of the cascode's strips and vias
+in_riser = (MPC2.strip(2) + MPC2.strip(3)) / 2     # between the cascode's strips, clear of its vias
 via(in_gate_x, in_gate_y, "Metal1", "Metal3", "in")
 wire("Metal3", [(in_gate_x, in_gate_y), (in_riser, in_gate_y), (in_riser, in_run)], "in")
 via(in_riser, in_run, "Metal3", "Metal4", "in")
@@ -500,7 +491,7 @@ for layer_name, x, y, text in (
         ("Metal1", 10.0, vbn_y, "vbn"), ("Metal3", 10.0, vdd_y, "vdd"), ("Metal1", 1.0, 3.0, "vss")):
     label(layer_name, x, y, text)
 
-# Wiring check: shapes of different nets on one metal must keep the metal's spacing
+# Wiring check: the script's own shapes of different nets must keep each metal's spacing
 clashes = 0
 for name, space in SPACE.items():
     nets = {net: region.merged() for (layer_name, net), region in drawn.items() if layer_name == name}
@@ -513,21 +504,29 @@ for name, space in SPACE.items():
                 hit += close.bbox()
             if not hit.empty():
                 clashes += 1
-                box = hit
-                print(f"clash {name} {first}/{second} near ({box.center().x / 1000:.2f}, {box.center().y / 1000:.2f})")
+                print(f"clash {name} {first}/{second} near ({hit.center().x / 1000:.2f}, {hit.center().y / 1000:.2f})")
+if clashes:
+    sys.exit(f"{clashes} wiring clashes, no GDS written")
 
 # One flat cell, under one thick-oxide region that is open around the well ties (NW.e1).
+# The PCells' own text (device names, 'well', 'sub!') is dropped, because the extractor reads
+# it as labels, and a tie's 'sub!' lands on the hold capacitor's top plate above it.
 top.flatten(True)
+for index in layout.layer_indexes():
+    if layout.get_info(index).datatype != 25:
+        texts = [shape for shape in top.shapes(index).each() if shape.is_text()]
+        for shape in texts:
+            top.shapes(index).erase(shape)
 
-# The hold plate's TopMetal1 and its top row of Vmims stop 1.4 um short of the MIM's top
-# edge, 3.6 um from the input plate, which cuts their coupling from 0.9 fF to the value below.
-hold_cut = db.Box(0, um(HOLD - 0.84), um(HOLD + 1.2), um(HOLD + 1.2))
-for name in ("TopMetal1", "Vmim"):
-    kept = db.Region(top.shapes(layer(name))) - db.Region(hold_cut)
-    if name == "Vmim":
-        kept = db.Region(top.shapes(layer(name))).not_interacting(db.Region(hold_cut))
+# The hold plate's TopMetal1 and its top row of Vmims stop 1.4 um short of the MIM's top edge,
+# so that the input plate is 3.6 um away (0.51 fF from the input to hold, 0.87 fF at 1.64 um).
+hold_cut = db.Region(db.Box(0, um(HOLD - 0.84), um(HOLD + 1.2), um(HOLD + 1.2)))
+kept_metal = db.Region(top.shapes(layer("TopMetal1"))) - hold_cut
+kept_vias = db.Region(top.shapes(layer("Vmim"))).not_interacting(hold_cut)
+for name, kept in (("TopMetal1", kept_metal), ("Vmim", kept_vias)):
     top.shapes(layer(name)).clear()
     top.shapes(layer(name)).insert(kept)
+
 oxide = db.Region(db.Box(0, 0, um(PITCH), um(PITCH)))
 for x, y in (left_tap, right_tap, vref_tap):
     x0, x1 = (0, x + 1.3) if x < 2 else (x - 0.3, PITCH)

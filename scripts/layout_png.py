@@ -17,14 +17,15 @@ view.load_layout(GDS)
 view.load_layer_props(LYP)
 view.max_hier()
 
-# fills hide the devices under the capacitors, so MIM and the top metals are drawn as outlines
-hollow = {(36, 0), (126, 0), (67, 0), (125, 0), (129, 0), (44, 0), (51, 0), (63, 0)}
+# Fills would hide the devices under the capacitors, so MIM and the upper metals are outlines.
+outline = {(36, 0): 3, (126, 0): 1, (67, 0): 1, (129, 0): 1, (125, 0): 1, (66, 0): 1}
+hidden = {(44, 0), (51, 0), (63, 0), (14, 0), (32, 0), (40, 0)}
 for node in view.each_layer():
-    info = (node.source_layer, node.source_datatype)
-    if info in hollow:
+    key = (node.source_layer, node.source_datatype)
+    if key in outline:
         node.dither_pattern = 1
-        node.width = 1
-    if info in {(44, 0), (51, 0), (63, 0), (14, 0)}:
+        node.width = outline[key]
+    if key in hidden or node.source_datatype not in (0, 25):
         node.visible = False
 
 view.zoom_fit()
