@@ -141,9 +141,9 @@ position follows the size table at the top of the script, so a size change is
 one edit there and in the cell file. An input pair of 12/2.2 um (a third more
 area) was drawn that way and passed DRC and LVS with no other change. Its row
 is as tall as the mirror's up to W = 12 um, and each 0.1 um of length moves
-the switch columns 0.4 um to the right, where about 0.1 um is left before the
-dummy NMOS meets the VREF well's spacing. A pair of twice the area does not
-fit.
+the switch columns 0.4 um to the right. At L = 2.3 um the reset wiring
+between the switch columns clashes (the script's own wiring check stops
+there), so a pair of twice the area does not fit.
 
 Capacitor row
 ~~~~~~~~~~~~~
