@@ -167,7 +167,7 @@ plates beside the 2.5 fF device, and the row's plate adds more. The first
 ``frame`` run at tt on the extracted pixel gave a signal of 0.533 V
 (schematic 0.653 V), with 0.77 fF from the input to CTIA, 0.72 fF to ``cb``
 and 0.87 fF to ``hold``. Three changes took the input's coupling to 0.60,
-0.69 and 0.51 fF: the row moved up 0.5 um, the hold plate's TopMetal1 and its
+0.70 and 0.51 fF: the row moved up 0.5 um, the hold plate's TopMetal1 and its
 top row of Vmims stop 1.4 um short of the MIM's top edge, and the input
 gate's lead rises straight to the plate on Metal3 instead of running on
 Metal4 beside the cascodes. The signal is now 0.555 V at tt, against a
@@ -202,9 +202,9 @@ The reset gates' wiring coupled unevenly: 0.53 fF from INTRST and 0.45 fF
 from INTRST_B onto the middle node, and 0.68 fF against 0.40 fF onto CTIA.
 The output-side NMOS now takes its gate through a via on its own contact, and
 the gate bars of the clamp PMOS and the input-side NMOS cross the middle
-node's strips 0.18 um higher. The pedestal is 9.4 mV at tt. With every
+node's strips 0.18 um higher. The pedestal is 8.4 mV at tt. With every
 coupling to the reset gates taken out of the netlist it reads 9.0 mV, and
 with the extracted transistors run at the models' ``pre_layout=1`` it reads
--2.1 mV. So the rest of the shift is the transistors' overlap capacitance,
+-3.1 mV. So the rest of the shift is the transistors' overlap capacitance,
 which the models lower for an extracted netlist (``pre_layout=0``) and which
 the T-switch sizes were balanced without.
