@@ -391,20 +391,16 @@ tap_cx, tap_cy = vref_tap[0] + 0.5, vref_tap[1] + 0.5
 via(tap_cx, tap_cy, "Metal1", "Metal2", "vref")
 wire("Metal2", [(tap_cx, tap_cy), (vref_x, tap_cy), (vref_x, vref_bus)], "vref")
 
-# reset gate channels
-via(gate_left, kn_y, "Metal1", "Metal3", "intrst_b")
-wire("Metal3", [(gate_left, kn_y), (rail_clear, kn_y)], "intrst_b")
-via(rail_clear, kn_y, "Metal2", "Metal3", "intrst_b")
-for y in (r2p_y, d1n_y, r1p_y):
-    via(rail_clear, y, "Metal1", "Metal2", "intrst_b")
-wire("Metal2", [(rail_clear, kn_y), (rail_clear, r1p_y)], "intrst_b")
+# reset gate channels: a rail for each between the columns, fed from an NMOS gate on Metal3
 r2n_x = sum(R2N.fingers[0]) / 2
-via(r2n_x, r2n_y, "Metal1", "Metal3", "intrst")
-wire("Metal3", [(r2n_x, r2n_y), (rail_set, r2n_y)], "intrst")
-via(rail_set, r2n_y, "Metal2", "Metal3", "intrst")
-for y in (kp_y, r1n_y, d1p_y):
-    via(rail_set, y, "Metal1", "Metal2", "intrst")
-wire("Metal2", [(rail_set, kp_y), (rail_set, d1p_y)], "intrst")
+for net, rail, (fx, fy), taps in (("intrst_b", rail_clear, (gate_left, kn_y), (r2p_y, d1n_y, r1p_y)),
+                                  ("intrst", rail_set, (r2n_x, r2n_y), (kp_y, r1n_y, d1p_y))):
+    via(fx, fy, "Metal1", "Metal3", net)
+    wire("Metal3", [(fx, fy), (rail, fy)], net)
+    via(rail, fy, "Metal2", "Metal3", net)
+    for y in taps:
+        via(rail, y, "Metal1", "Metal2", net)
+    wire("Metal2", [(rail, min((fy,) + taps)), (rail, max((fy,) + taps))], net)
 
 # Hold capacitor over the devices; its Metal5 plate is vss
 pcell("cmim", {"w": f"{HOLD}u", "l": f"{HOLD}u"}, 0.6, 0.6)
