@@ -5,11 +5,14 @@ CONFIG := signoff/rowel.toml
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 
+# The layout needs KLayout's Python module, which the machine's EDA Python has.
+PYTHON_EXE ?= /opt/eda/bin/python3
+
 # The benches' post scripts run as python3 from signoff, so the environment's
 # interpreter goes first on the path for every target that calls signoff.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all rtl venv frame test pytest signoff logic results soa crossings clean
+.PHONY: all rtl venv layout layout-png frame test pytest signoff logic results soa crossings clean
 
 all: rtl
 
@@ -27,6 +30,15 @@ build/rowel_timing_cosim: rtl/rowel_timing_cosim.sv rtl/rowel_timing.sv
 	mkdir -p build
 	iverilog -g2012 -s rowel_timing_cosim -o $@ rtl/rowel_timing_cosim.sv rtl/rowel_timing.sv
 
+# drawn pixel, from the kit's PCells, and its plot
+layout: build/gds/rowel_pixel.gds
+
+build/gds/rowel_pixel.gds: layout/rowel_pixel.py
+	$(PYTHON_EXE) layout/rowel_pixel.py
+
+layout-png: layout
+	$(PYTHON_EXE) scripts/layout_png.py
+
 # main job: the whole channel over a frame at typical
 frame: rtl venv
 	$(SIGNOFF) sim $(CONFIG) frame --corner tt
@@ -37,8 +49,9 @@ logic:
 pytest: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl venv
+signoff: rtl venv layout
 	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run signoff/pixel.toml
 
 test: pytest signoff
 	@echo "open items (signoff/pending):"
