@@ -94,20 +94,36 @@ def cds_variance(frequency, psd, interval):
     return float(np.sum(width * (s0 + s1) - 2 * cosine_part))
 
 
-def classify(name):
-    """Contributor of one noise source, from its ngspice vector name."""
+STAGES = ("integrate", "read")
+
+
+def classify(name, stage):
+    """Contributor of one noise source, from its ngspice vector name and the run's stage.
+
+    The extracted pixel is flat, with its devices renumbered, so a pixel
+    device whose schematic name is gone is placed by the stage instead: in
+    the integrate run (output at the hold node) it can only be the CTIA's,
+    and in the read run (output at OUT) only the followers'.
+    """
+    if stage not in STAGES:
+        raise MeasurementError(f"unknown noise stage {stage!r}")
     path = name[len("onoise_"):] if name.startswith("onoise_") else name
     dotted = "." + path
+    flicker = path.endswith(FLICKER_SOURCES)
     if path.endswith(SHOT_SOURCES):
         return "leakage_simulated"
     if path == DETECTOR or path.startswith(DETECTOR + "_"):
         return "detector"
     if any("." + prefix in dotted for prefix in AMPLIFIER):
-        return "ctia_flicker" if path.endswith(FLICKER_SOURCES) else "ctia_thermal"
+        return "ctia_flicker" if flicker else "ctia_thermal"
     if any("." + prefix in dotted for prefix in FOLLOWERS):
         return "followers"
     if any("." + prefix in dotted for prefix in SAMPLE_SWITCH):
         return "csh_ktc"
+    if re.search(r"\.xpix\.x\d+\.", dotted):
+        if stage == "read":
+            return "followers"
+        return "ctia_flicker" if flicker else "ctia_thermal"
     return "other"
 
 
@@ -119,7 +135,7 @@ def source_columns(names):
             if name.startswith("onoise_") and name != "onoise_spectrum" and name not in totals]
 
 
-def contributor_variances(names, values, interval):
+def contributor_variances(names, values, interval, stage):
     """CDS variance at the plot's output, in V^2, for each contributor."""
     if "frequency" not in names or "onoise_spectrum" not in names:
         raise MeasurementError("noise plot lacks frequency or onoise_spectrum")
@@ -136,7 +152,7 @@ def contributor_variances(names, values, interval):
 
     variances = dict.fromkeys(CONTRIBUTORS, 0.0)
     for column in source_columns(names):
-        variances[classify(names[column])] += cds_variance(frequency, values[:, column] ** 2, interval)
+        variances[classify(names[column], stage)] += cds_variance(frequency, values[:, column] ** 2, interval)
     return variances
 
 
@@ -188,8 +204,8 @@ def report(folder):
     """Lines to print for the bench run in folder."""
     inputs = read_inputs(os.path.join(folder, "noise_inputs.txt"))
     interval = inputs["cds_interval_s"]
-    integrate = contributor_variances(*read_raw(os.path.join(folder, "integrate.raw")), interval)
-    read = contributor_variances(*read_raw(os.path.join(folder, "read.raw")), interval)
+    integrate = contributor_variances(*read_raw(os.path.join(folder, "integrate.raw")), interval, "integrate")
+    read = contributor_variances(*read_raw(os.path.join(folder, "read.raw")), interval, "read")
 
     offset = operating_point_error(inputs)
     if offset > inputs["op_limit"]:

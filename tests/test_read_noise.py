@@ -121,7 +121,29 @@ def test_grid_must_rise():
     ("onoise_n.xpix.xkn.nsg13_hv_nmos_idid", "other"),
 ])
 def test_contributor_of_each_source(name, contributor):
-    assert read_noise.classify(name) == contributor
+    assert read_noise.classify(name, "integrate") == contributor
+
+
+# The extracted pixel is flat and renumbers its devices (xpix.x12 for xpix.xota.xm1).
+@pytest.mark.parametrize("name, stage, contributor", [
+    ("onoise_n.xpix.x12.nsg13_hv_pmos_idid", "integrate", "ctia_thermal"),
+    ("onoise_n.xpix.x12.nsg13_hv_pmos_flicker", "integrate", "ctia_flicker"),
+    ("onoise_n.xpix.x12.nsg13_hv_pmos_idid", "read", "followers"),
+    ("onoise_n.xpix.x12.nsg13_hv_pmos_flicker", "read", "followers"),
+    ("onoise_n.xpix.x12.nsg13_hv_pmos_ibd", "integrate", "leakage_simulated"),
+    ("onoise_n.xpix.x12.nsg13_hv_pmos_ibd", "read", "leakage_simulated"),
+    ("onoise_n.xcol.xfollow.nsg13_hv_pmos_idid", "integrate", "followers"),
+    ("onoise_n.xbias.xrn.nsg13_hv_nmos_idid", "read", "ctia_thermal"),
+    ("onoise_n.xpix.xkn.nsg13_hv_nmos_idid", "read", "other"),
+    ("onoise_n.x12.nsg13_hv_pmos_idid", "integrate", "other"),
+])
+def test_extracted_pixel_devices_go_by_stage(name, stage, contributor):
+    assert read_noise.classify(name, stage) == contributor
+
+
+def test_unknown_stage_fails():
+    with pytest.raises(MeasurementError):
+        read_noise.classify(OTA_THERMAL, "hold")
 
 
 def test_device_totals_and_sum_are_left_out():
