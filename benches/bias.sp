@@ -10,9 +10,9 @@ RX4 x4_src x4 1k
 XBIAS iref x2 x4 vbp vbpc vbnc vbn vbcol vbbuf vdd 0 rowel_bias
 
 * loads copied from their blocks, drains held near their working levels
-XTAIL dtail vbp vdd vdd sg13_hv_pmos w=12u l=8u
+XTAIL dtail vbp vdd vdd sg13_hv_pmos w=6u l=4u
 VTAIL vdd dtail 0.7
-XSINK dsink vbn 0 0 sg13_hv_nmos w=4u l=24u
+XSINK dsink vbn 0 0 sg13_hv_nmos w=3u l=18u
 VSINK dsink 0 0.8
 XCOLS dcol vbcol 0 0 sg13_hv_nmos w=20u l=10u
 VCOLS dcol 0 0.5

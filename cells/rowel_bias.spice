@@ -27,7 +27,7 @@ XPCOL2 vbcol master vdd vdd sg13_hv_pmos w=8u l=16u
 XPNM nmaster master vdd vdd sg13_hv_pmos w=8u l=16u
 
 * NMOS replicas of the loads
-XRN vbn vbn vss vss sg13_hv_nmos w=4u l=24u             $ replica of the OTA sink, 1 uA
+XRN vbn vbn vss vss sg13_hv_nmos w=3u l=18u             $ replica of the OTA sink, 1 uA
 XRNC vbnc vbnc vss vss sg13_hv_nmos w=1u l=30u          $ long diode, puts the folding nodes near 0.5 V at x1 and 0.85 V at x4, above the sinks' saturation
 XRCOL vbcol vbcol vss vss sg13_hv_nmos w=20u l=10u      $ replica of the column sink, 2 uA
 
@@ -41,7 +41,7 @@ XNBUF3 vbbuf nmaster vss vss sg13_hv_nmos w=4u l=16u
 XNBUF4 vbbuf nmaster vss vss sg13_hv_nmos w=4u l=16u
 
 * PMOS replicas of the loads
-XRP vbp vbp vdd vdd sg13_hv_pmos w=12u l=8u             $ unit replica of the OTA tail, which is 1.5 units wide, 1 uA
+XRP vbp vbp vdd vdd sg13_hv_pmos w=6u l=4u             $ unit replica of the OTA tail, which is 1.5 units wide, 1 uA
 XRPC vbpc vbpc vdd vdd sg13_hv_pmos w=2u l=4u           $ sets the OTA's mirror drains about 0.2 V from vdd at x1 and 0.3 V at x4
 XRBUF vbbuf vbbuf vdd vdd sg13_hv_pmos w=10u l=5u       $ replica of the column buffer source, 4 uA
 .ends rowel_bias

@@ -32,7 +32,14 @@ XKP mid intrst vref vdd sg13_hv_pmos w=0.3u l=0.5u
 * sample and hold
 XSN ctia sh hold vss sg13_hv_nmos w=0.6u l=0.6u
 XSP ctia sh_b hold vdd sg13_hv_pmos w=0.6u l=0.5u
-XCSH hold vss cap_cmim w=23.04u l=23.04u                 $ 800 fF sets the sampled CTIA noise, F kT / (beta C)
+XCSH hold vss cap_cmim w=23.04u l=23.04u                 $ 800 fF MIM over the devices
+
+* hold MOS capacitors under the MIM, 0.42 to 0.46 pF each
+* They double the load that the CTIA drives while SH tracks, which halves its
+* sampled thermal noise, F kT / (beta C). The hold node never falls below VREF,
+* so their channels stay inverted and vary by 3 % over the swing.
+XCM1 vss hold vss vss sg13_hv_nmos w=10u l=10u
+XCM2 vss hold vss vss sg13_hv_nmos w=10u l=10u
 
 * pixel follower and row select
 XSF vdd hold source vss sg13_hv_nmos w=4u l=1u           $ 2 uA from the column sink, wide enough to keep the dark column level near 0.35 V cold

@@ -82,6 +82,108 @@ by hand. Csh kT/C is 0.8 e- (budget 7 e-) and the followers 8 e- (budget
 at ff_hot, so this term is pessimistic, and we keep it until the pixel is
 extracted.
 
+Read-noise repair
+-----------------
+
+The first cut read 105, 95 and 116 e- at tt, ss_cold and ff_hot against the
+specification's 120 e-, and the hot crossings were worse: 119.8 e- at ss_cold
+with 105 C and 116.6 e- at ff_hot with 3.0 V. Extraction adds capacitance to
+the input node and lowers beta, so we set the schematic figure at 88 e- or
+less everywhere. At ff_hot the per-device split of the ``noise`` bench was
+input-pair thermal 58 e- and flicker 57 e-, folding-sink thermal 43 e-, mirror
+thermal 33 e- and input-pair induced gate noise 32 e-, with the sinks' flicker
+at 21 e-. The leakage term of 33 e- (0.2 pA over 860 us), the detector
+(15 e-) and the followers (8 e-) were left as they are, which leaves about
+80 e- for the CTIA.
+
+We made three attempts, each with the ``noise`` bench at ff_hot.
+
+1. The input pair went from 10/2 um to 40/1 um (four fingers). At W/L of 40
+   it runs in weak inversion, and its gm at 0.76 uA rose from 9.5 to 15.2 uS
+   at ff_hot, so the sinks' and the mirror's share fell by a third and the
+   pair's flicker halved with the doubled area. Read noise was 98.8 e-
+   (CTIA thermal 81.2 e-, flicker 42.3 e-). What remains is mostly the pair's
+   own n kT / (beta C_L), which no sizing of the OTA removes, so the load had
+   to grow. A trial with Csh as a 1.6 pF MIM read 80.0 e-, but that MIM is
+   32.6 um square and does not fit the pitch.
+2. Two NMOS capacitors of 10/10 um were put under the MIM on the hold node
+   (0.42 to 0.46 pF each over the swing and corners, so about 1.65 pF in all).
+   Their area came from the tail (18/8 to 9/4 um, same W/L) and the sinks
+   (4/24 to 2/12 um, same W/L), whose noise is common mode or small. Read
+   noise was 81.2 e- at ff_hot (thermal 55.1 e-, flicker 46.7 e-) and 87.6 e-
+   at ss_cold with 105 C. The ``stability`` bench then read a reset phase
+   margin of 52.4 deg at ss_cold, code x4 (53.9 at tt, 54.8 at ff_hot),
+   against 55 deg. The pair's gm now grows fourfold from x1 to x4 while the
+   mirror's grows less, and the reset crossover at x4 (12 MHz) came up to the
+   mirror pole. Moving the MOS capacitors to the CTIA output halved the
+   crossover but still read 51.8 deg, because the reset switch's resistance
+   into the 545 fF input node then makes a pole of its own. With the
+   capacitors back on the hold node, shortening the PMOS cascodes from 16/2
+   to 8/1 um (same W/L) took their drain capacitance off the mirror node and
+   gave 58.3 deg.
+3. The sinks went to 3/18 um, which brought their flicker back down, and the
+   mirror from 6/4 to 4.5/3 um (same W/L), which bought 3 deg of margin for
+   0.6 e-. Read noise is 79.2 e- at ff_hot (thermal 55.2 e-, flicker
+   43.1 e-) and the reset margin is 61 deg or more at every corner.
+
+Some options were tried and dropped. A 2 uA tail with 1.25 uA sinks gave
+86.5 e- against 87.6 e- at ss_cold with 105 C, but cost 1.6 deg of margin
+and 1.7 uW.
+Pairs of 56/0.7 and 80/0.5 um read 86.6 and 86.7 e- there, with margins of
+55.9 and 54.0 deg. Band-limiting the CTIA output ahead of the sample was
+worked by hand only and not simulated. A pole of a few microseconds on
+800 fF needs several megohms (4 MOhm for 3 us), about 3000 squares of the
+kit's high-ohmic poly, or a MOS resistor near threshold whose value moves
+several-fold over the swing and the corners.
+
+The hot slow crossing stays the worst case. The slow corner's Cint is 20 %
+larger than the fast corner's, which lowers the conversion gain from 17.6 to
+14.6 uV per electron, while the temperature is that of ff_hot. The sampled thermal noise is still
+1.3 to 1.4 times the hand figure F kT / (beta C_L) with F = 2, mostly from
+the pair's induced gate noise and the sinks.
+
+========================  ==========  =======  =======  =======  ========  =========  =========
+Point                     Read noise  CTIA     CTIA     Leakage  Detector  Followers  First cut
+                                      thermal  flicker
+========================  ==========  =======  =======  =======  ========  =========  =========
+tt                        74.2        50.8     39.9     32.8     13.6      7.7        105.4
+ss_cold                   68.8        46.1     36.4     32.8     12.0      7.5        95.1
+ff_hot                    79.2        55.2     43.1     32.8     15.2      7.9        115.9
+ss_cold at 105 C          85.4        60.5     47.2     32.8     15.2      9.8        119.8
+ff_hot at 3.0 V           80.1        56.1     43.5     32.8     15.2      7.9        116.6
+========================  ==========  =======  =======  =======  ========  =========  =========
+
+All figures are in electrons rms on the schematic, estimates from .noise.
+The other rows still hold at their worst corners (table below). The pixel's
+total gate area went from 512 to 491 um2, of which 200 um2 are the MOS
+capacitors, and the OTA's own from 504 to 283 um2. The bias generator's
+replicas followed the tail and the sinks (tail replica 6/4 um, sink replica
+3/18 um, both at 1 uA), and so did the load copies in the ``bias`` bench. The
+PMOS cascode replica (2/4 um) was kept, since the shorter cascodes still put
+the mirror drains 0.23 V below vdd at x1 and 0.28 V at x4.
+
+==================  ==========================  ==========================
+Row                 First cut (worst corner)    Now (worst corner)
+==================  ==========================  ==========================
+swing               1.142 V (ff_hot, 3.0 V)     1.170 V (ff_hot, 3.0 V)
+ota_gain            95.1 dB (ss_cold)           97.5 dB (tt)
+pm_reset            64.9 deg (ss_cold)          61.1 deg (ss_cold)
+pm_integrate        78.6 deg (ss_cold)          74.3 deg (ss_cold)
+signal              0.596 V (ss_cold)           0.594 V (ss_cold)
+nonlinearity        0.190 % (ff_hot)            0.204 % (ff_hot)
+signal_x4           0.593 V (ss_cold)           0.591 V (ss_cold)
+nonlinearity_x4     0.144 % (ss_cold)           0.135 % (ss_cold)
+range5_signal       0.593 V (ss_cold)           0.589 V (ss_cold)
+pedestal            7.2 mV (ff_hot)             8.1 mV (ff_hot)
+leakage             0.016 pA (ff_hot)           0.013 pA (ff_hot)
+test_5ff            0.171 % (ff_hot)            0.495 % (ff_hot)
+test_10ff           0.085 % (ff_hot)            0.249 % (ff_hot)
+settle              0.633 us (ff_hot)           0.633 us (ff_hot)
+follower_share      0.189 % (ff_hot)            0.189 % (ff_hot)
+power               64.1 uW (tt)                64.1 uW (tt)
+bias_mismatch       3.56 % (tt)                 3.56 % (tt)
+==================  ==========================  ==========================
+
 Bias mirrors without cascodes
 -----------------------------
 
