@@ -128,19 +128,21 @@ We made three attempts, each with the ``noise`` bench at ff_hot.
 
 Some options were tried and dropped. A 2 uA tail with 1.25 uA sinks gave
 86.5 e- against 87.6 e- at ss_cold with 105 C, but cost 1.6 deg of margin
-and 1.7 uW.
-Pairs of 56/0.7 and 80/0.5 um read 86.6 and 86.7 e- there, with margins of
-55.9 and 54.0 deg. Band-limiting the CTIA output ahead of the sample was
+and 1.7 uW. Pairs of 56/0.7 and 80/0.5 um read 86.6 and 86.7 e- there, with
+margins of 55.9 and 54.0 deg. Band-limiting the CTIA output ahead of the sample was
 worked by hand only and not simulated. A pole of a few microseconds on
 800 fF needs several megohms (4 MOhm for 3 us), about 3000 squares of the
-kit's high-ohmic poly, or a MOS resistor near threshold whose value moves
+kit's high-ohmic poly at 1.36 kOhm per square, or a MOS resistor near threshold whose value moves
 several-fold over the swing and the corners.
 
 The hot slow crossing stays the worst case. The slow corner's Cint is 20 %
 larger than the fast corner's, which lowers the conversion gain from 17.6 to
-14.6 uV per electron, while the temperature is that of ff_hot. The sampled thermal noise is still
-1.3 to 1.4 times the hand figure F kT / (beta C_L) with F = 2, mostly from
-the pair's induced gate noise and the sinks.
+14.6 uV per electron, while the temperature is that of ff_hot. At ff_hot the
+sampled thermal noise is 55.2 e- against 47.7 e- for the hand figure
+F kT / (beta C_L) with F = 2, now worked with C_L of 1.65 pF in the ``noise``
+bench. The OTA's excess
+factor is therefore about 2.7 (3.5 in the first cut), mostly from the pair's
+induced gate noise and the sinks.
 
 ========================  ==========  =======  =======  =======  ========  =========  =========
 Point                     Read noise  CTIA     CTIA     Leakage  Detector  Followers  First cut
@@ -160,7 +162,7 @@ capacitors, and the OTA's own from 504 to 283 um2. The bias generator's
 replicas followed the tail and the sinks (tail replica 6/4 um, sink replica
 3/18 um, both at 1 uA), and so did the load copies in the ``bias`` bench. The
 PMOS cascode replica (2/4 um) was kept, since the shorter cascodes still put
-the mirror drains 0.23 V below vdd at x1 and 0.28 V at x4.
+the mirror drains 0.23 V below vdd at x1 and 0.29 V at x4.
 
 ==================  ==========================  ==========================
 Row                 First cut (worst corner)    Now (worst corner)
@@ -178,6 +180,8 @@ pedestal            7.2 mV (ff_hot)             8.1 mV (ff_hot)
 leakage             0.016 pA (ff_hot)           0.013 pA (ff_hot)
 test_5ff            0.171 % (ff_hot)            0.495 % (ff_hot)
 test_10ff           0.085 % (ff_hot)            0.249 % (ff_hot)
+test_5ff_mismatch   1.85 % (tt)                 2.75 % (tt)
+test_10ff_mismatch  2.35 % (tt)                 2.49 % (tt)
 settle              0.633 us (ff_hot)           0.633 us (ff_hot)
 follower_share      0.189 % (ff_hot)            0.189 % (ff_hot)
 power               64.1 uW (tt)                64.1 uW (tt)
