@@ -189,6 +189,9 @@ def budget(inputs, integrate, read):
     sampled = inputs["noise_factor"] * BOLTZMANN * kelvin / (beta * inputs["cl_f"])
     electrons["ctia_hand"] = math.sqrt(2 * sampled) / gain_hold
 
+    # the excess factor F that the simulated CTIA thermal noise implies
+    electrons["ctia_excess_factor"] = inputs["noise_factor"] * (electrons["ctia_thermal"] / electrons["ctia_hand"]) ** 2
+
     electrons["gain_hold_uv_per_e"] = gain_hold * 1e6
     electrons["gain_out_uv_per_e"] = gain_out * 1e6
     return electrons
@@ -216,7 +219,8 @@ def report(folder):
     lines = [f"{name}_e = {electrons[name]:.4g}" for name in
              ("ctia_thermal", "ctia_hand", "ctia_flicker", "followers", "detector",
               "leakage", "leakage_simulated", "leakage_input", "csh_ktc", "other")]
-    lines += [f"gain_hold_uv_per_e = {electrons['gain_hold_uv_per_e']:.4g}",
+    lines += [f"ctia_excess_factor = {electrons['ctia_excess_factor']:.4g}",
+              f"gain_hold_uv_per_e = {electrons['gain_hold_uv_per_e']:.4g}",
               f"gain_out_uv_per_e = {electrons['gain_out_uv_per_e']:.4g}",
               f"read_noise_e = {electrons['read_noise']:.4g}",
               "note: read_noise_e is an estimate from .noise, CDS of two samples a frame apart"]

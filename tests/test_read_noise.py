@@ -230,6 +230,18 @@ def test_hand_figure_matches_the_budget_at_105_c(tmp_path):
     assert figures(read_noise.report(cold))["ctia_hand_e"] == pytest.approx(75.1 * math.sqrt(233.15 / 378.15), rel=0.005)
 
 
+def test_excess_factor_from_thermal_against_hand(tmp_path):
+    # F = 2 (thermal / hand)^2, with the known thermal level of make_run
+    make_run(tmp_path)
+    result = figures(read_noise.report(tmp_path))
+    expected = 2 * (result["ctia_thermal_e"] / result["ctia_hand_e"]) ** 2
+    assert result["ctia_excess_factor"] == pytest.approx(expected, rel=1e-3)
+    hot = tmp_path / "hot"
+    hot.mkdir()
+    make_run(hot, inputs={"temperature_c": 105 + 378.15})
+    assert figures(read_noise.report(hot))["ctia_excess_factor"] == pytest.approx(expected / 2, rel=1e-3)
+
+
 def test_detector_shunt_from_its_spectrum(tmp_path):
     # 1.5 Tohm at 105 C on 10 fF over 860 us: 15.3 e-
     frequency = np.logspace(0, 9, 451)
