@@ -333,3 +333,21 @@ with the extracted transistors run at the models' ``pre_layout=1`` it reads
 -3.1 mV. So the rest of the shift is the transistors' overlap capacitance,
 which the models lower for an extracted netlist (``pre_layout=0``) and which
 the T-switch sizes were balanced without.
+
+Image lag through the input node
+--------------------------------
+
+A review of the read-noise change worked the case of capacitance C_c from the
+input node to the hold node. When SH closes, 100 us before the end of
+integration, the hold node jumps from the previous frame's sample to the
+CTIA output. C_c times that jump is integrated on Cint, so the sample keeps
+C_c / (Cint + C_c) of the previous frame's signal. The frame bench repeats
+the same light every frame, so it cannot see this. The ``lag`` bench runs a
+full-scale frame then a dark frame, and the reverse, in both ranges, and
+reads the held samples. On the schematic at tt it reads 0.028 % (5 fF) and
+0.011 % (10 fF), which is the tracking residual of the S/H. On the first
+drawn pixel, whose extraction put 0.51 fF between the input and hold nets,
+it read 8.5 % and 4.4 % at tt, close to the 0.51 / (5 + 0.51) and
+0.51 / (10 + 0.51) of the hand figure. The row ``lag`` now holds it to
+0.05 % of full scale at every corner and in both ranges, and the second
+layout shields the input node (next notes).
