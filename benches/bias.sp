@@ -1,4 +1,4 @@
-ROWEL bias generator: output currents into one load of each kind, codes x1, x2 and x4
+ROWEL bias generator: output currents into one load of each kind, codes x1, x2 and x4, and their change from 3.0 to 3.6 V
 
 VDD vdd 0 {vdd}
 IREF vdd iref 1u
@@ -9,7 +9,9 @@ RX4 x4_src x4 1k
 
 XBIAS iref x2 x4 vbp vbpc vbnc vbn vbcol vbbuf vdd 0 rowel_bias
 
-* loads copied from their blocks, drains held near their working levels
+* Loads copied from their blocks, drains held near their working levels. The
+* PMOS loads' drains are held from vdd, so a supply step changes the generator
+* alone.
 XTAIL dtail vbp vdd vdd sg13_hv_pmos w=12u l=8u
 VTAIL vdd dtail 0.7
 XSINK dsink vbn 0 0 sg13_hv_nmos w=4u l=24u
@@ -17,29 +19,79 @@ VSINK dsink 0 0.8
 XCOLS dcol vbcol 0 0 sg13_hv_nmos w=20u l=10u
 VCOLS dcol 0 0.5
 XBUFS dbuf vbbuf vdd vdd sg13_hv_pmos w=10u l=5u
-VBUFS dbuf 0 {vdd - 1.2}
+VBUFS vdd dbuf 1.2
 
 .control
 set num_threads=1
+set low_tag = _3v0_ua_x
+set high_tag = _3v6_ua_x
+
+* results are made in const, which outlives the operating-point plots
+setplot const
+let vdd_level = @vdd[dc]
+let supply = 0
+let tail = 0
+let sink = 0
+let column = 0
+let buffer = 0
+let vbpc_level = 0
+let vbnc_level = 0
+
 foreach code 1 2 4
-  if $code = 2
-    alter vx2 dc = $&vdd
-  end
-  if $code = 4
+  foreach step nominal low high
+    strcmp not_nominal $step nominal
+    strcmp not_low $step low
+    if $not_nominal eq 0
+      let const.supply = vdd_level
+    else
+      if $not_low eq 0
+        let const.supply = 3.0
+      else
+        let const.supply = 3.6
+      end
+    end
+
+    * code pins at the supply in use
+    alter vdd dc = $&supply
     alter vx2 dc = 0
-    alter vx4 dc = $&vdd
+    alter vx4 dc = 0
+    if $code eq 2
+      alter vx2 dc = $&supply
+    end
+    if $code eq 4
+      alter vx4 dc = $&supply
+    end
+
+    op
+    let const.tail = abs(i(vtail))*1e6
+    let const.sink = abs(i(vsink))*1e6
+    let const.column = abs(i(vcols))*1e6
+    let const.buffer = abs(i(vbufs))*1e6
+    let const.vbpc_level = v(vbpc)
+    let const.vbnc_level = v(vbnc)
+    destroy all
+
+    if $not_nominal eq 0
+      echo tail_ua_x$code = $&tail
+      echo sink_ua_x$code = $&sink
+      echo column_ua_x$code = $&column
+      echo buffer_ua_x$code = $&buffer
+      echo vbpc_v_x$code = $&vbpc_level
+      echo vbnc_v_x$code = $&vbnc_level
+    else
+      if $not_low eq 0
+        echo tail$low_tag$code = $&tail
+        echo sink$low_tag$code = $&sink
+        echo column$low_tag$code = $&column
+        echo buffer$low_tag$code = $&buffer
+      else
+        echo tail$high_tag$code = $&tail
+        echo sink$high_tag$code = $&sink
+        echo column$high_tag$code = $&column
+        echo buffer$high_tag$code = $&buffer
+      end
+    end
   end
-  op
-  let tail = abs(i(vtail))*1e6
-  let sink = abs(i(vsink))*1e6
-  let column = abs(i(vcols))*1e6
-  let buffer = abs(i(vbufs))*1e6
-  echo tail_ua_x$code = $&tail
-  echo sink_ua_x$code = $&sink
-  echo column_ua_x$code = $&column
-  echo buffer_ua_x$code = $&buffer
-  echo vbpc_v_x$code = $&v(vbpc)
-  echo vbnc_v_x$code = $&v(vbnc)
 end
 .endc
 .end

@@ -1,47 +1,85 @@
-* rowel_bias: coded bias generator, x1 / x2 / x4 from IREF
+* rowel_bias: cascoded bias generator, x1 / x2 / x4 from IREF
 .subckt rowel_bias iref x2 x4 vbp vbpc vbnc vbn vbcol vbbuf vdd vss
 
+* Every mirror is a low-voltage cascode whose cascode gate is the mirror gate.
+* The cascode is wide and short, so its Vgs is 0.2 to 0.5 V below the mirror
+* device's, and that difference is the mirror device's drain voltage. Input and
+* outputs are built alike, so their drains match, no cascode bias branch is
+* needed, and nothing needs a start-up. A unit is a mirror device with its
+* cascode, and a half unit halves both widths.
+
 * IREF input, with an always-on copy of the code switch in its source
-XMI iref iref si vss sg13_hv_nmos w=4u l=16u            $ L of 16 um keeps mirror error from drain voltage under 0.5 %
+XMIC iref iref ni vss sg13_hv_nmos w=40u l=4u ng=4     $ weak inversion, holds ni at 0.22 to 0.27 V, L of 4 um for output resistance
+XMI ni iref si vss sg13_hv_nmos w=8u l=32u              $ 256 um2, 0.36 % pair sigma
 XSI si vdd vss vss sg13_hv_nmos w=10u l=0.6u            $ matches the drop of the unit switches below
 
 * code units into the PMOS master: 1, 2 or 4 units
-XMU1 master iref s1 vss sg13_hv_nmos w=4u l=16u
+XMUC1 master iref nu1 vss sg13_hv_nmos w=40u l=4u ng=4
+XMU1 nu1 iref s1 vss sg13_hv_nmos w=8u l=32u
 XS1 s1 vdd vss vss sg13_hv_nmos w=10u l=0.6u
-XMU2 master iref s2 vss sg13_hv_nmos w=4u l=16u
+XMUC2 master iref nu2 vss sg13_hv_nmos w=40u l=4u ng=4
+XMU2 nu2 iref s2 vss sg13_hv_nmos w=8u l=32u
 XS2A s2 x2 vss vss sg13_hv_nmos w=10u l=0.6u            $ x2 or x4 turns on the second unit
 XS2B s2 x4 vss vss sg13_hv_nmos w=10u l=0.6u
-XMU3 master iref s3 vss sg13_hv_nmos w=4u l=16u
+XMUC3 master iref nu3 vss sg13_hv_nmos w=40u l=4u ng=4
+XMU3 nu3 iref s3 vss sg13_hv_nmos w=8u l=32u
 XS3 s3 x4 vss vss sg13_hv_nmos w=10u l=0.6u
-XMU4 master iref s4 vss sg13_hv_nmos w=4u l=16u
+XMUC4 master iref nu4 vss sg13_hv_nmos w=40u l=4u ng=4
+XMU4 nu4 iref s4 vss sg13_hv_nmos w=8u l=32u
 XS4 s4 x4 vss vss sg13_hv_nmos w=10u l=0.6u
 
 * PMOS master, 1 uA per code step
-XMPM master master vdd vdd sg13_hv_pmos w=8u l=16u      $ 0.35 V overdrive at x1 for matching, still 1.4 V of Vsg at x4 cold
+XPMC master master pm vdd sg13_hv_pmos w=20u l=2u ng=2  $ holds pm 0.22 V (x1) to 0.40 V (x4) below vdd at ss_cold; L of 1 um failed the channel's operating point at ss_cold
+XPM pm master vdd vdd sg13_hv_pmos w=12u l=24u          $ 288 um2, 0.2 % pair sigma; 1.5 V of Vsg at x4 cold leaves the unit cascodes 1.3 V
 
-* PMOS outputs to the NMOS replicas
-XPN1 vbn master vdd vdd sg13_hv_pmos w=8u l=16u
-XPNC vbnc master vdd vdd sg13_hv_pmos w=4u l=16u        $ half a unit
-XPCOL1 vbcol master vdd vdd sg13_hv_pmos w=8u l=16u
-XPCOL2 vbcol master vdd vdd sg13_hv_pmos w=8u l=16u
-XPNM nmaster master vdd vdd sg13_hv_pmos w=8u l=16u
+* PMOS units to the NMOS replicas and the NMOS master
+XPNC vbn master pn vdd sg13_hv_pmos w=20u l=2u ng=2
+XPN pn master vdd vdd sg13_hv_pmos w=12u l=24u
+XPCOLC1 vbcol master pcol1 vdd sg13_hv_pmos w=20u l=2u ng=2
+XPCOL1 pcol1 master vdd vdd sg13_hv_pmos w=12u l=24u
+XPCOLC2 vbcol master pcol2 vdd sg13_hv_pmos w=20u l=2u ng=2
+XPCOL2 pcol2 master vdd vdd sg13_hv_pmos w=12u l=24u
+XPMNC nmaster master pmn vdd sg13_hv_pmos w=20u l=2u ng=2
+XPMN pmn master vdd vdd sg13_hv_pmos w=12u l=24u
+XPCNC vbnc master pcn vdd sg13_hv_pmos w=10u l=2u       $ half unit, 0.85 V across it with vbnc at 1.75 V (x4 cold)
+XPCN pcn master vdd vdd sg13_hv_pmos w=6u l=24u
 
-* NMOS replicas of the loads
-XRN vbn vbn vss vss sg13_hv_nmos w=4u l=24u             $ replica of the OTA sink, 1 uA
-XRNC vbnc vbnc vss vss sg13_hv_nmos w=1u l=30u          $ long diode, puts the folding nodes near 0.5 V at x1 and 0.85 V at x4, above the sinks' saturation
-XRCOL vbcol vbcol vss vss sg13_hv_nmos w=20u l=10u      $ replica of the column sink, 2 uA
+* NMOS master
+XNMC nmaster nmaster nm vss sg13_hv_nmos w=40u l=4u ng=4
+XNM nm nmaster vss vss sg13_hv_nmos w=8u l=32u
 
-* NMOS master and its outputs to the PMOS replicas
-XMNM nmaster nmaster vss vss sg13_hv_nmos w=4u l=16u
-XNP1 vbp nmaster vss vss sg13_hv_nmos w=4u l=16u
-XNPC vbpc nmaster vss vss sg13_hv_nmos w=2u l=16u       $ half a unit
-XNBUF1 vbbuf nmaster vss vss sg13_hv_nmos w=4u l=16u
-XNBUF2 vbbuf nmaster vss vss sg13_hv_nmos w=4u l=16u
-XNBUF3 vbbuf nmaster vss vss sg13_hv_nmos w=4u l=16u
-XNBUF4 vbbuf nmaster vss vss sg13_hv_nmos w=4u l=16u
+* NMOS units to the PMOS replicas
+XNPC vbp nmaster np vss sg13_hv_nmos w=40u l=4u ng=4
+XNP np nmaster vss vss sg13_hv_nmos w=8u l=32u
+XNBUFC1 vbbuf nmaster nbuf1 vss sg13_hv_nmos w=40u l=4u ng=4
+XNBUF1 nbuf1 nmaster vss vss sg13_hv_nmos w=8u l=32u
+XNBUFC2 vbbuf nmaster nbuf2 vss sg13_hv_nmos w=40u l=4u ng=4
+XNBUF2 nbuf2 nmaster vss vss sg13_hv_nmos w=8u l=32u
+XNBUFC3 vbbuf nmaster nbuf3 vss sg13_hv_nmos w=40u l=4u ng=4
+XNBUF3 nbuf3 nmaster vss vss sg13_hv_nmos w=8u l=32u
+XNBUFC4 vbbuf nmaster nbuf4 vss sg13_hv_nmos w=40u l=4u ng=4
+XNBUF4 nbuf4 nmaster vss vss sg13_hv_nmos w=8u l=32u
+XNPCC vbpc nmaster npc vss sg13_hv_nmos w=20u l=4u ng=2 $ half unit
+XNPCM npc nmaster vss vss sg13_hv_nmos w=4u l=32u
 
-* PMOS replicas of the loads
-XRP vbp vbp vdd vdd sg13_hv_pmos w=12u l=8u             $ unit replica of the OTA tail, which is 1.5 units wide, 1 uA
+* Replicas of the loads. Each is one diode with its load's W and L at its
+* load's current, so a change of a load's geometry is made here too.
+
+* OTA folding sink, 1 uA
+XRN vbn vbn vss vss sg13_hv_nmos w=4u l=24u
+
+* column sink, 2 uA
+XRCOL vbcol vbcol vss vss sg13_hv_nmos w=20u l=10u
+
+* OTA tail, one 12/8 um unit at 1 uA (the tail is 1.5 units)
+XRP vbp vbp vdd vdd sg13_hv_pmos w=12u l=8u
+
+* column buffer source, 4 uA
+XRBUF vbbuf vbbuf vdd vdd sg13_hv_pmos w=10u l=5u
+
+* OTA NMOS cascode gate, 0.5 uA
+XRNC vbnc vbnc vss vss sg13_hv_nmos w=1u l=30u          $ long diode, puts the folding nodes near 0.5 V at x1 and 0.85 V at x4
+
+* OTA PMOS cascode gate, 0.5 uA
 XRPC vbpc vbpc vdd vdd sg13_hv_pmos w=2u l=4u           $ sets the OTA's mirror drains about 0.2 V from vdd at x1 and 0.3 V at x4
-XRBUF vbbuf vbbuf vdd vdd sg13_hv_pmos w=10u l=5u       $ replica of the column buffer source, 4 uA
 .ends rowel_bias

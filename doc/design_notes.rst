@@ -82,17 +82,67 @@ by hand. Csh kT/C is 0.8 e- (budget 7 e-) and the followers 8 e- (budget
 at ff_hot, so this term is pessimistic, and we keep it until the pixel is
 extracted.
 
-Bias mirrors without cascodes
------------------------------
+Cascoded bias mirrors
+---------------------
 
-The plan asked for cascoded mirrors. A stacked cascode needs two gate
-voltages of headroom, about 2.2 V at x4 cold, and that leaves too little for
-the code units at 3.0 V. The generator uses simple mirrors with L of 16 um
-instead, where a 1 V drain change moves the current by 0.1 to 0.5 %. The
-bias rows hold at every corner (worst of 30 mismatch samples 4.0 % at
-ff_hot against 5 %). The generator draws 11 uA at x1 against the plan's
-3 uA, because each replica runs at its load's own current. The power at tt is
-64 uW against 130 uW.
+The first cut used simple mirrors with L of 16 um, because a stacked cascode
+needs about 2.2 V at x4 cold. The generator is now built from low-voltage
+cascodes in which the cascode's gate is the mirror gate. The cascode is wide
+and short, so its Vgs is 0.2 to 0.5 V below that of the long mirror device,
+and the difference holds the mirror device's drain. Input and outputs are built
+alike, so their drains match, and no cascode bias branch is needed. A separate
+cascode bias would have to be fed from the coded current, which makes a loop
+with a zero-current state, or from more branches of IREF. At x4, ss_cold and
+3.0 V the PMOS master sits 1.49 V below vdd, and the output with the least room
+(the half unit into vbnc at 1.75 V) still has 0.85 V across its cascode.
+
+The first try kept the first cut's mirror sizes (4/16 um NMOS and 8/16 um
+PMOS) under 10/1 um and 20/1 um cascodes. The ``bias`` bench read 1.5 % at
+x1, tt, and the worst of 30 mismatch samples was 5.1 % at tt and 5.4 % at
+ff_hot against 5 %. Ammeters in a copy of the cell (30 seeds at tt, x1) gave a
+pair sigma of 0.71 % for each NMOS mirror and 0.28 % for the PMOS one, against
+0.5 to 0.6 % for each replica and its load, which the loads' geometry fixes.
+Each NMOS stage also read 0.7 % high, because its output drain sits 1.4 V above
+its input and the 1 um cascode has too little output resistance there. The
+NMOS mirrors are now 8/32 um under 40/4 um cascodes, and the PMOS ones 12/24 um
+under 20/2 um cascodes. That gave a pair sigma of 0.36 % (NMOS) and 0.2 %
+(PMOS) and a systematic error below 0.2 % a stage.
+
+With 20/1 um PMOS cascodes the operating point of the channel decks failed at
+ss_cold. ``settle``, ``range5``, ``testmode`` and ``power`` fell back to a
+transient operating point, which drops the ``.ic`` levels, and the frame at
+x4 stopped with "timestep too small". The ``settle`` bench then held both rows
+at 0.84 V and read a settling time of 0.016 us, a pass on a dead column. The
+first cut also needs gmin stepping in these decks, so their convergence was
+already marginal. Either cascode side alone converged, and so did 2 um PMOS
+cascodes. With those, the operating point of ``frame`` (x1, x2, x4),
+``settle``, ``range5``, ``testmode`` and ``power`` at tt, ss_cold and ff_hot,
+and of ``testmode`` over 30 mismatch seeds at tt, came from gmin stepping.
+
+The ``bias`` bench gives these figures (worst load, schematic):
+
+========  ======  ======  ======  ==============  ================
+Corner    x1 %    x2 %    x4 %    30 samples %    3.0 to 3.6 V %
+========  ======  ======  ======  ==============  ================
+tt        0.27    0.30    0.38    2.11            0.26
+ss_cold   0.47    0.49    0.53    2.18            0.22
+ff_hot    0.51    0.27    0.24    2.21            0.32
+========  ======  ======  ======  ==============  ================
+
+The last column is the largest current change of any load and code when vdd
+steps from 3.0 to 3.6 V with the loads' drain voltages held. The first cut
+changed by up to 0.69 % (ff_hot) over the same step. The generator
+draws 11 uA of its own at x1 beside the 1 uA of IREF (22 uA at x2 and
+44 uA at x4). That is the first cut's current, since each replica runs at its
+load's own current, and the power at tt is 63.6 uW against 130 uW.
+
+A change of a load's geometry is carried by its replica, which is one diode in
+the last group of the cell. A new OTA sink of 4/30 um at 1 uA, for example,
+needs only ``XRN`` set to 4/30 um. A new current is set by the number of PMOS
+units into vbn (1 uA each at x1, or a half unit of 0.5 uA), and a new tail by
+``XRP`` at 1 uA a tail unit, with the OTA's tail kept at a whole or half
+number of units. The loads in the ``bias`` bench are copies and change with
+them.
 
 Leakage window
 --------------

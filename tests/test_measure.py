@@ -132,8 +132,11 @@ def test_frame_main_fails_on_missing_log(tmp_path):
 
 def bias_log(scale):
     loads = {"tail": 1.0, "sink": 1.0, "column": 2.0, "buffer": 4.0}
-    return "".join(f"{load}_ua_x{code} = {nominal * code * scale.get((load, code), 1.0)}\n"
+    text = "".join(f"{load}_ua_x{code} = {nominal * code * scale.get((load, code), 1.0)}\n"
                    for code in (1, 2, 4) for load, nominal in loads.items())
+    return text + "".join(f"{load}_{supply}_ua_x{code} = {nominal * code}\n"
+                          for code in (1, 2, 4) for load, nominal in loads.items()
+                          for supply in ("3v0", "3v6"))
 
 
 def test_bias_known_errors():
