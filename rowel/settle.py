@@ -8,6 +8,12 @@ from rowel.measure import MeasurementError, read_table, run_post, settling_time
 
 BAND_V = 2e-3
 
+# The rows hold a dark and a full-scale sample, about 0.65 V apart at OUT. A
+# much smaller step means the bench started from the wrong levels (for
+# example an operating point that fell back and dropped its .ic), and a
+# settling time taken from it would mean nothing.
+MIN_STEP_V = 0.3
+
 
 def crossing(times, signal, level, rising):
     """First time the signal crosses level in the given direction."""
@@ -30,6 +36,12 @@ def figures(table):
     if not to_full < to_dark:
         raise MeasurementError("the rows were selected out of order")
 
+    dark = float(out[-1])
+    full = float(np.interp(to_dark, time, out))
+    if abs(full - dark) < MIN_STEP_V:
+        raise MeasurementError(f"the rows step OUT by {abs(full - dark) * 1e3:.1f} mV, "
+                               f"less than {MIN_STEP_V * 1e3:.0f} mV, so they did not hold their levels")
+
     window = time <= to_dark
     rise = settling_time(time[window], out[window], to_full, BAND_V)
     fall = settling_time(time, out, to_dark, BAND_V)
@@ -37,8 +49,8 @@ def figures(table):
         "settle_us": 1e6 * max(rise, fall),
         "settle_to_full_us": 1e6 * rise,
         "settle_to_dark_us": 1e6 * fall,
-        "out_dark_v": float(out[-1]),
-        "out_full_v": float(np.interp(to_dark, time, out)),
+        "out_dark_v": dark,
+        "out_full_v": full,
     }
 
 

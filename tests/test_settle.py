@@ -60,3 +60,12 @@ def test_main_reads_ngspice_table(tmp_path, capsys):
     np.savetxt(path, record(), header="time v(out) v(sel1) v(sel2)", comments="")
     assert settle.main([str(path)]) == 0
     assert "settle_us = " in capsys.readouterr().out
+
+
+def test_rows_without_their_levels_fail():
+    # both rows stuck 0.8 mV apart, as after an operating point that dropped its .ic
+    with pytest.raises(MeasurementError):
+        settle.figures(record(full=1.4008, dark=1.4))
+    with pytest.raises(MeasurementError):
+        settle.figures(record(full=1.4, dark=1.6))
+    assert settle.figures(record(full=1.4, dark=2.0))["settle_us"] > 0
