@@ -4,8 +4,12 @@ Design review
 The channel plan was reviewed twice before design work, by reading the
 specification, the plan and the locked limits, with nothing simulated. Each
 fault below came with a worked failing case. The first ten were fixed in the
-plan. The last three came later and were checked against the first-cut
-circuits and logic, as the table says. No limit was eased for any of them.
+plan. R11 to R13 came later and were checked against the first-cut circuits
+and logic, as the table says. R14 to R17 came from a review of the first cut
+itself. The read-noise repair changed the pixel's hold capacitance and the
+noise budget, so that change went through the same kind of review, by
+reading the specification and the changed plan only, before it was merged;
+R18 to R20 are its faults. No limit was eased for any of them.
 
 .. list-table::
    :header-rows: 1
@@ -137,3 +141,85 @@ circuits and logic, as the table says. No limit was eased for any of them.
      - ``logic`` bench includes that pulse. The planted fault
        ``logic_ndr_sampled_at_int`` samples NDR only at INT rises and fails
        ``logic_failures``.
+   * - R14
+     - Read noise had no margin: 116 e- at ff_hot and 119.8 e- at ss, 3.0 V,
+       105 C on the schematic, against 120 e-. The CTIA's thermal share was
+       90 e- against a hand F kT / (beta C_L) of 68 e- (F near 3.5), flicker
+       63 e-, and extraction lowers beta further.
+     - high
+     - The input pair went to 40/1 um in weak inversion, two 10/10 um NMOS
+       capacitors under the hold MIM raised C_L to about 1.65 pF, and the
+       tail, sinks and mirror were resized to keep the area and the reset
+       phase margin (design notes, three recorded attempts). Design target
+       96 e- at every corner and crossing after extraction.
+     - ``noise`` at every corner on the extracted pixel, and at the crossings
+       (doc/crossings.md). It prints ``ctia_excess_factor`` beside the hand
+       figure.
+   * - R15
+     - The specification asks for a cascoded mirror bias generator, and the
+       first cut used simple 16 um mirrors.
+     - medium
+     - Rebuilt with low-voltage cascoded mirrors whose cascode gate is the
+       mirror gate, fed by IREF alone with no start-up state. Worst error
+       0.53 % over the codes and corners, 3.2 % over 30 mismatch samples.
+     - Rows ``bias_x1``, ``bias_x2``, ``bias_x4``, ``bias_mismatch``; the
+       ``bias`` bench also prints each load's change from 3.0 to 3.6 V
+       (``line_worst_pct``). ``signal_x4`` and ``nonlinearity_x4`` hold the
+       x4 headroom.
+   * - R16
+     - SEL and RANGE5 came from ideal sources with no source impedance in
+       frame, pedestal, leakage, settle, power and testmode, so settling was
+       timed from an ideal edge.
+     - medium
+     - Every SEL hangs on a row line (2 kohm driver and wire, 1.5 pF of wire
+       and 255 select gates) and settling is timed from SEL's 50 % point on
+       that line, at the pixel's gate. RANGE5 comes through 1 kohm.
+     - ``settle`` and the channel benches at every corner (settle 0.598 us at
+       tt, as before).
+   * - R17
+     - ``make test`` in a fresh clone failed with "No module named pytest",
+       because the README left the Python packages to a manual pip step.
+     - medium
+     - make builds build/venv from requirements.txt before any target that
+       needs Python, and .ci/run installs system packages only, then calls
+       ``make test``.
+     - CI on a fresh clone with an empty HOME.
+   * - R18
+     - Capacitance C_c from the input node to the hold node keeps
+       C_c / (Cint + C_c) of the previous frame in the next sample, because
+       the hold node jumps to the CTIA output when SH closes during
+       integration. 0.05 fF gives 0.5 % lag in the 10 fF range and 1 % in the
+       5 fF range, and the frame bench, which repeats its light, cannot see
+       it. The first drawn pixel had 0.51 fF and read 4.4 % and 8.5 % lag.
+     - high
+     - The second layout shields the input node from the hold, CTIA and
+       range-capacitor nets (design notes). Lag is held to 0.05 % of full
+       scale.
+     - Row ``lag`` (bench ``lag``: full scale then dark and the reverse, both
+       ranges, every corner, extracted pixel). On the schematic it reads
+       0.028 % and 0.011 % at tt, the S/H's tracking residual.
+   * - R19
+     - Tiled into an array, the pixel exceeds the kit's maximum density
+       rules: Activ about 63 % against 55 % global (AFil.g1) and 65 % in any
+       800 um window (AFil.g3), and the hold MIM's Metal5 plate about 65 %
+       against 60 % (M5.k). A DRC of the single cell with density off does
+       not show it.
+     - medium
+     - Not fixed in this change. Moving hold capacitance off Activ and
+       Metal5 (metal-finger capacitors) or lowering it costs read noise,
+       and the choice is left open in signoff/pending with the drawn
+       pixel's densities.
+     - The drawn pixel's layer densities, recorded in the design notes. A
+       density run on a tiled block is not made yet (signoff/pending).
+   * - R20
+     - The plan's noise text gave F = 2.7 at ff_hot where its own table
+       implies about 2.2, and the 96 e- target rests on the assumed 0.2 pA
+       of input leakage. At the leakage row's 0.5 pA the shot term is
+       51.8 e- and the worst corner about 94 e- on the schematic.
+     - low
+     - The noise bench prints the excess factor it implies at each corner
+       (``ctia_excess_factor``), and the design notes give the figure with
+       0.5 pA of leakage.
+     - ``noise`` at every corner; the 0.5 pA case is recorded in the design
+       notes.
+
