@@ -282,17 +282,26 @@ The SOA run of ``frame`` at ff_hot (``make soa``, doc/soa.rst) put 4.18 V on
 the gates of the shifter's latch pull-ups, 0.6 V more than the supply. A
 probe of the ``shifter`` bench at ff_hot and 3.6 V showed why. When the
 input switches, the latch node that is about to rise first dips to -0.6 V,
-where its drain junction clamps it, for about a nanosecond. The node that
-falls pulls it down through the gate capacitance of the long pull-up
-(0.5/3 um), which is in triode with its channel tied to that node, and the
-released pull-down adds its own gate-drain charge. Slowing the input buffer
-(L of 1 um on its four LV devices) cut the dip to -0.35 V at ff_hot but left
--0.6 V at ss, -40 C, where the pull-down turns off earlier in the edge, so
-that change was not kept. By a hand estimate, ground capacitance on the
-latch nodes large enough to hold the dip under 0.3 V (about 20 fF, charged
-by a pull-up of a few microamps) would push the rising delay past the 10 ns
-row. That was not simulated. The undershoot is open, and the SOA record
-lists the devices it affects.
+where its drain junction clamps it, for about a nanosecond. At that moment
+the node is held by nothing: its pull-down is turning off and its pull-up is
+not on yet, so the pull-down's channel charge and gate-drain charge (a 6/0.6
+um device, about 12 fC) land on a node of about 15 fF. Three changes were
+tried on the probe and none was kept:
+
+* L of 1 um on the input buffer's four LV devices, for slower gate edges,
+  cut the dip to -0.35 V at ff_hot but left -0.6 V at ss, -40 C, where the
+  pull-down turns off earlier in the edge.
+* Pull-ups of 0.3/1.8 um instead of 0.5/3 um (same W/L, a third of the gate
+  capacitance) left the dip at -0.49 to -0.58 V, which shows that the
+  pull-up's coupling is not the main path.
+* 2/2 um NMOS capacitors on both latch nodes left -0.41 to -0.49 V, because
+  near 0 V such a capacitor is depleted and gives little of its oxide
+  capacitance. Delay went from 4.5 to 6.7 ns at ss_cold.
+
+A PMOS capacitor (full oxide capacitance near 0 V) of about 40 fF on each
+latch node, or a half-size dummy pull-down in antiphase, should hold the dip
+near 0.3 V by a hand estimate. Neither was simulated. The undershoot is
+open, and the SOA record lists the devices it affects.
 
 Drawn pixel
 -----------
