@@ -285,7 +285,7 @@ input switches, the latch node that is about to rise first dips to -0.6 V,
 where its drain junction clamps it, for about a nanosecond. At that moment
 the node is held by nothing: its pull-down is turning off and its pull-up is
 not on yet, so the pull-down's channel charge and gate-drain charge (a 6/0.6
-um device, about 12 fC) land on a node of about 15 fF. Three changes were
+um device, about 12 fC by hand) land on a node of about 15 fF. Three changes were
 tried on the probe and none was kept:
 
 * L of 1 um on the input buffer's four LV devices, for slower gate edges,
