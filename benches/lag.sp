@@ -40,6 +40,11 @@ XPIXD ind col vref vinj intrst intrst_b sh sh_b sel range5 vbp vbpc vbnc vbn vdd
 .ic v(inc)=1.45 v(xpixc.ctia)=1.45 v(xpixc.hold)=1.45
 .ic v(ind)=1.45 v(xpixd.ctia)=1.45 v(xpixd.hold)=1.45
 
+* The lag row is 0.05 %, about 0.4 mV on the hold node. Two pixels with the
+* same history differ here by 0.1 to 0.2 mV of solver error after 800 us of
+* integration, at reltol 1e-4 and at 1e-5 alike, so the figure resolves
+* about 0.02 to 0.03 %.
+
 .control
 set num_threads=1
 save v(xpixa.hold) v(xpixb.hold) v(xpixc.hold) v(xpixd.hold) v(sh)
