@@ -410,3 +410,27 @@ it read 8.5 % and 4.4 % at tt, close to the 0.51 / (5 + 0.51) and
 0.51 / (10 + 0.51) of the hand figure. The row ``lag`` now holds it to
 0.05 % of full scale at every corner and in both ranges, and the second
 layout shields the input node (next notes).
+
+Lag from the S/H's tracking at ff_hot
+-------------------------------------
+
+With the read-noise sizes, the ``lag`` bench on the schematic read 0.028 %
+(5 fF) and 0.011 % (10 fF) at tt but 0.070 % in the 5 fF range at ff_hot,
+against the 0.05 % row. SH tracks for 100 us, and the CTIA settles the
+1.65 pF hold load with a time constant of C_L (Cint + Cin) / (Cint gm),
+about 14 us in the 5 fF range at ff_hot. A tail of 2 uA with 1.25 uA sinks
+read 0.029 %, but a review of that change found that sinks 5/4 of the tail
+leave the branch current, and with it the reset-loop margin (58.4 deg at
+ss_cold, x4), too sensitive to a few per cent of bias error. The sinks are
+now 4/18 um, 4/3 of the 3/18 um replica, which keeps the sink-to-tail ratio
+of the first cut: 2 uA tail, 1.33 uA sinks, 0.33 uA in each branch, 2.67 uA
+in all. On the schematic the lag is 0.023 % (ff_hot) and 0.012 % (tt) in the
+5 fF range, the reset margin 60.7 deg, the swing 1.135 V, and read noise
+80.1 e- at ff_hot and 86.2 e- at ss, 3.0 V, 105 C.
+
+The lag bench itself resolves about 0.02 to 0.03 %. Pixels b and c see the
+same light in the first frame and their first samples differ by 0.2 mV at
+tt, and a run at reltol 1e-5 moved the figures by as much in either
+direction. A longer tracking window (SH rising earlier in the frame, so
+that the hold still has 128 clocks for readout) would take the tracking
+residual to nothing, but changes the timing generator and was not made.
