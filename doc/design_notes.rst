@@ -434,3 +434,13 @@ tt, and a run at reltol 1e-5 moved the figures by as much in either
 direction. A longer tracking window (SH rising earlier in the frame, so
 that the hold still has 128 clocks for readout) would take the tracking
 residual to nothing, but changes the timing generator and was not made.
+
+An over-range frame before a dark one
+-------------------------------------
+
+A review asked what a frame at three times full scale leaves behind, since
+the CTIA then saturates and the hold node sits near the supply. The ``lag``
+bench with 30 pA (``--at full=30p``) at ff_hot on the schematic read the
+hold at 3.58 V after the bright frame, and the dark frame after it kept
+0.006 % (10 fF) and 0.001 % (5 fF) of the 2.1 V step, inside the bench's
+resolution.

@@ -9,7 +9,9 @@ and logic, as the table says. R14 to R17 came from a review of the first cut
 itself. The read-noise repair changed the pixel's hold capacitance and the
 noise budget, so that change went through the same kind of review, by
 reading the specification and the changed plan only, before it was merged;
-R18 to R20 are its faults. No limit was eased for any of them.
+R18 to R20 are its faults. A second change, more OTA current for the
+sample-and-hold's tracking, was reviewed the same way; R21 to R25 are its
+faults. No limit was eased for any of them.
 
 .. list-table::
    :header-rows: 1
@@ -222,4 +224,49 @@ R18 to R20 are its faults. No limit was eased for any of them.
        0.5 pA of leakage.
      - ``noise`` at every corner; the 0.5 pA case is recorded in the design
        notes.
+   * - R21
+     - With a 2 uA tail and 1.25 uA sinks, the 0.25 uA branch current is the
+       difference of two currents in the ratio 5 to 4. Sinks 2.5 % low and
+       the tail 2.5 % high (within the bias rows) cut it by 22 %, and the
+       mirror pole with it, which takes the reset-loop margin at ss_cold, x4
+       from 58.4 deg to about 55 deg by a hand estimate.
+     - medium
+     - Sinks of 4/18 um, 4/3 of the 3/18 um replica, so sink and tail keep
+       the first cut's ratio of 4 to 3 and each branch carries 0.33 uA.
+       Reset margin 60.7 deg on the schematic at ss_cold.
+     - ``stability`` at every corner and code, on the extracted pixel.
+   * - R22
+     - Most of the remaining lag after the current change is not tracking
+       residual, which should be near 0.01 % at ff_hot, and an over-range
+       frame leaves the hold node near 3.3 V, so a dark frame after it
+       starts from a larger step.
+     - low
+     - The remainder is the bench's own resolution, about 0.02 to 0.03 %
+       (two pixels with the same history differ by 0.2 mV; design notes).
+       A lag run with 30 pA (three times full scale) at ff_hot read
+       0.006 % (10 fF) and 0.001 % (5 fF) of a 2.1 V step on the schematic.
+     - Row ``lag`` at every corner, both ranges. The over-range run is
+       recorded in the design notes; it is not a row.
+   * - R23
+     - The change adds 39 um2 of gate area and the plan did not show that
+       the pixel still fits 30 x 30 um.
+     - low
+     - The pixel was redrawn with these sizes at 30 x 30 um.
+     - ``signoff run signoff/pixel.toml`` (DRC, LVS, extraction).
+   * - R24
+     - The change page gave F = 2.7 at ff_hot while its table implied 2.2.
+     - low
+     - The noise bench prints the excess factor at each corner; it reads
+       2.6 at ff_hot on the schematic.
+     - ``noise`` at every corner (``ctia_excess_factor``).
+   * - R25
+     - The kit recommends at most 174,800 um2 of MIM on a chip. One column
+       of 256 hold capacitors of 529 um2 already takes about 135,000 um2,
+       so an array of several columns is over it. This is a fault of the
+       plan, not of the change.
+     - medium
+     - Not fixed. The hold capacitance would have to move off MIM (MOS or
+       metal-finger capacitors), which meets the density fault R19. Both
+       stay open in signoff/pending.
+     - None yet; open in signoff/pending.
 
