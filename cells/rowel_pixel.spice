@@ -32,7 +32,11 @@ XKP mid intrst vref vdd sg13_hv_pmos w=0.3u l=0.5u
 * sample and hold
 XSN ctia sh hold vss sg13_hv_nmos w=0.6u l=0.6u
 XSP ctia sh_b hold vdd sg13_hv_pmos w=0.6u l=0.5u
-XCSH hold vss cap_cmim w=23.04u l=23.04u                 $ 800 fF MIM over the devices
+* The hold MIM has its TopMetal1 plate on vss, which shields the input plate
+* above it, so its top plate, which LVS takes first, is vss. It is drawn
+* 0.5 um shorter than square at the same area, to keep its Metal5 edge away
+* from the input plate.
+XCSH vss hold cap_cmim w=23.55u l=22.54u                 $ 800 fF MIM over the devices
 
 * hold MOS capacitors under the MIM, 0.42 to 0.46 pF each
 * They double the load that the CTIA drives while SH tracks, which halves its

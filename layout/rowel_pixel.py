@@ -11,17 +11,17 @@ import sg13g2_pycell_lib  # noqa: F401  (registers the SG13_dev library)
 # Device sizes of cells/rowel_pixel.spice and cells/rowel_ota.spice: (PCell, w, l, fingers)
 SIZES = {
     # OTA
-    "MT": ("pmosHV", 18, 8, 3),
-    "M1": ("pmosHV", 10, 2, 2),
-    "M2": ("pmosHV", 10, 2, 2),
-    "MN1": ("nmosHV", 4, 24, 1),
-    "MN2": ("nmosHV", 4, 24, 1),
-    "MC1": ("nmosHV", 4, 2, 1),
-    "MC2": ("nmosHV", 4, 2, 1),
-    "MP1": ("pmosHV", 6, 4, 1),
-    "MP2": ("pmosHV", 6, 4, 1),
-    "MPC1": ("pmosHV", 16, 2, 4),
-    "MPC2": ("pmosHV", 16, 2, 4),
+    "MT": ("pmosHV", 9, 4, 1),
+    "M1": ("pmosHV", 40, 1, 4),
+    "M2": ("pmosHV", 40, 1, 4),
+    "MN1": ("nmosHV", 3, 18, 1),
+    "MN2": ("nmosHV", 3, 18, 1),
+    "MC1": ("nmosHV", 4, 2, 2),
+    "MC2": ("nmosHV", 4, 2, 2),
+    "MP1": ("pmosHV", 4.5, 3, 1),
+    "MP2": ("pmosHV", 4.5, 3, 1),
+    "MPC1": ("pmosHV", 8, 1, 2),
+    "MPC2": ("pmosHV", 8, 1, 2),
     # range switches
     "RS": ("pmosHV", 1, 0.5, 1),
     "RP": ("nmosHV", 0.5, 0.6, 1),
@@ -39,9 +39,13 @@ SIZES = {
     "SP": ("pmosHV", 0.6, 0.5, 1),
     "SF": ("nmosHV", 4, 1, 1),
     "SEL": ("nmosHV", 2, 0.6, 1),
+    # hold MOS capacitors
+    "CM1": ("nmosHV", 10, 10, 1),
+    "CM2": ("nmosHV", 10, 10, 1),
 }
 UNIT = 1.24     # integration and test capacitor unit, w = l
-HOLD = 23.04    # hold capacitor, w = l
+HOLD = 23.04    # side of the square the hold capacitor had, the reference for the row above it
+HOLD_W, HOLD_L = 23.55, 22.54   # hold capacitor as drawn, same area
 
 PITCH = 30.0
 OUT = "build/gds/rowel_pixel.gds"
@@ -158,54 +162,56 @@ class Mos:
         return edge + sign * (0.26 + lift)
 
 
-def shared_gate(lower, upper, fingers, net):
+def shared_gate(lower, upper, fingers, net, contacts=None):
     """Poly bar between two stacked devices whose gates are joined, contacts away from the strips."""
-    y0 = lower.top + 0.07
+    y0, y1 = lower.top + 0.07, upper.y - 0.07
+    yc = (lower.top + upper.y) / 2
     left, right = lower.fingers[fingers[0]][0], lower.fingers[fingers[-1]][1]
-    rect("GatPoly", left, y0, right, y0 + 0.30)
-    x0, x1 = left + 0.35, right - 0.35
+    rect("GatPoly", left, y0, right, max(y1, y0 + 0.30))
+    reach = contacts or fingers
+    x0, x1 = lower.fingers[reach[0]][0] + 0.35, lower.fingers[reach[-1]][1] - 0.35
     count = max(1, int((x1 - x0) / 1.0))
     for k in range(count + 1):
         cx = round((x0 + (x1 - x0) * k / max(count, 1)) * 200) / 200
-        rect("Cont", cx - 0.08, y0 + 0.07, cx + 0.08, y0 + 0.23)
-    rect("Metal1", x0 - 0.13, y0 + 0.07, x1 + 0.13, y0 + 0.23, net)
-    return y0 + 0.15
+        rect("Cont", cx - 0.08, yc - 0.08, cx + 0.08, yc + 0.08)
+    rect("Metal1", x0 - 0.13, yc - 0.08, x1 + 0.13, yc + 0.08, net)
+    return yc
 
 
-# Folding sinks and cascodes, bottom band; each cascode shares its source strip with its sink's drain
-MN1 = Mos(["MN1"], 1.5, 0.7, ["vss", "fold1"])
+# Hold MOS capacitors, bottom band, one PCell of two fingers with the gate contacts below
+CM = Mos(["CM1", "CM2"], 0.66, 0.6, ["vss", "vss", "vss"])
+
+# Tail in a vdd well of its own beside them
+MT = Mos(["MT"], 22.96, 0.9, ["tail", "vdd"])
+tail_tap = (MT.x1 + 0.66, 4.5)
+
+# Folding sinks and cascodes; the cascodes sit 0.5 um off so that their gate end caps clear the sinks
+MN1 = Mos(["MN1"], 1.5, CM.top + 0.6, ["vss", "fold1"])
 MN2 = Mos(["MN2"], 1.5, MN1.top + 0.44, ["vss", "fold2"])
-MC1 = Mos(["MC1"], MN1.x1 - 0.30, MN1.y, ["fold1", "mirror"])
-MC2 = Mos(["MC2"], MN2.x1 - 0.30, MN2.y, ["fold2", "ctia"])
+MC1 = Mos(["MC1"], MN1.x1 + 0.5, MN1.y, ["fold1", "mirror", "fold1"])
+MC2 = Mos(["MC2"], MN2.x1 + 0.5, MN2.y, ["fold2", "ctia", "fold2"])
 vbn_y = shared_gate(MN1, MN2, [0], "vbn")
-vbnc_y = shared_gate(MC1, MC2, [0], "vbnc")
-band_top = MN2.top
+vbnc_y = shared_gate(MC1, MC2, [0, 1], "vbnc", contacts=[0])
 
-# PMOS rows in the vdd well: tail, then mirror and input pair, then cascodes
-well_y = band_top + 0.62
-MT = Mos(["MT"], 2.2, well_y + 0.62, ["vdd", "tail", "vdd", "tail"])
-row4 = MT.top + 0.75
-MP = Mos(["MP1", "MP2"], 0.9, row4, ["top1", "vdd", "top2"])
-M12 = Mos(["M1", "M2"], MP.x1 + 0.3, row4, ["tail", "fold1", "tail", "fold2", "tail"])
-row5 = max(MP.top, M12.top) + 0.75
-MPC1 = Mos(["MPC1"], 0.9, row5, ["top1", "mirror", "top1", "mirror", "top1"])
-MPC2 = Mos(["MPC2"], MPC1.x1 + 0.3, row5, ["top2", "ctia", "top2", "ctia", "top2"])
-
-well_top = max(MPC1.top, MPC2.top) + 0.62
-upper_well_right = max(M12.x1, MPC2.x1) + 0.62
-lower_well_top = MT.top + 0.62
-right_tap = (MT.x1 + 0.66, 11.5)
-left_tap = (0.6, 12.9)
-for tap in (left_tap, right_tap):
-    pcell("ntap1", {"w": "1u", "l": "1u"}, *tap)
+# PMOS band in the vdd well: input pair on the left, mirror under its cascodes on the right
+well_y = MN2.top + 0.62
+row4 = well_y + 0.62
+M12 = Mos(["M1", "M2"], 0.9, row4, ["tail", "fold1", "tail", "fold1", "tail", "fold2", "tail", "fold2", "tail"])
+MP = Mos(["MP1", "MP2"], M12.x1 + 0.3, row4, ["top1", "vdd", "top2"])
+row5 = MP.top + 0.75
+MPC1 = Mos(["MPC1"], MP.x, row5, ["top1", "mirror", "top1"])
+MPC2 = Mos(["MPC2"], MPC1.x1 + 0.3, row5, ["top2", "ctia", "top2"])
+top_tap = (MPC2.x1 + 0.6, row5 + 0.5)
+well_top = M12.top + 0.62
+well_right = top_tap[0] + 1.62
 
 # Follower, with the select device turned so that it shares the source strip's column
-SF = Mos(["SF"], upper_well_right + 0.84, lower_well_top + 1.0, ["vdd", "source"])
+SF = Mos(["SF"], well_right + 0.84, 18.0, ["vdd", "source"])
 SEL = Mos(["SEL"], SF.strip(1) + 0.15 - (SIZES["SEL"][2] + 0.68), SF.top + 0.75, ["out", "source"])
 
 # Switch pairs: NMOS column on the left, PMOS column on the right, a gate channel between.
 # Each row's inner strips carry one net on a Metal1 link, the outer strips go on Metal3.
-nmos_x = SEL.x1 + 1.5
+nmos_x = 25.48
 pmos_x = PITCH - 0.62 - 1.26
 SN = Mos(["SN"], nmos_x, SF.y, ["hold", "ctia"])
 SP = Mos(["SP"], pmos_x, SF.y, ["ctia", "hold"])
@@ -222,29 +228,31 @@ island_y = column_well_top + 1.8
 R1P = Mos(["R1P"], pmos_x, island_y + 0.62, ["mid", "in"])
 D1P = Mos(["D1P"], pmos_x, R1P.top + 0.75, ["in", "in"])
 vref_tap = (pmos_x + 0.12, D1P.top + 0.75)
-pcell("ntap1", {"w": "1u", "l": "1u"}, *vref_tap)
+column_tap = (pmos_x + 0.18, SP.y - 1.8)
+for tap in (tail_tap, top_tap, column_tap, vref_tap):
+    pcell("ntap1", {"w": "1u", "l": "1u"}, *tap)
 
-# Wells: vdd over the PMOS rows and the column, VREF over the input-side PMOS
-rect("NWell", 0.28, well_y, PITCH - 0.02, lower_well_top)
-rect("NWell", 0.28, lower_well_top - 1.0, upper_well_right, well_top)
-rect("NWell", pmos_x - 0.62, lower_well_top - 1.0, PITCH - 0.02, column_well_top)
+# Wells: vdd over the PMOS band, the tail and the column, VREF over the input-side PMOS
+rect("NWell", 0.28, well_y, well_right, well_top)
+rect("NWell", MT.x - 0.62, 0.28, PITCH - 0.02, MT.top + 0.62)
+rect("NWell", pmos_x - 0.62, column_tap[1] - 0.24, PITCH - 0.02, column_well_top)
 rect("NWell", pmos_x - 0.62, island_y, PITCH - 0.02, vref_tap[1] + 1.24)
 
 # Substrate ties
-for ty in (0.9, 3.0, 5.1, 7.2):
+for ty in (MN1.y + 0.1, MN1.y + 2.2, MN2.y + 0.6):
     pcell("ptap1", {"w": "0.78u", "l": "0.78u"}, 0.3, ty)
-pcell("ptap1", {"w": "0.78u", "l": "0.78u"}, MC1.x1 + 0.34, 0.9)
-sub_tap = (SEL.x1 + 0.22, R2N.top + 0.7)
+sub_tap = (MC1.x1 + 0.34, MC1.y)
 pcell("ptap1", {"w": "0.78u", "l": "0.78u"}, *sub_tap)
 
 # Gates
-vbp_y = MT.gate([0, 1, 2], "vbp")
+hold_cap_y = CM.gate([0, 1], "hold", below=True, reach=1.5)
+vbp_y = MT.gate([0], "vbp")
+vref_gate_y = M12.gate([0, 1, 2, 3], "vref", below=True, reach=20.9)
+in_gate_y = M12.gate([4, 5, 6, 7], "in")
 mirror_y = MP.gate([0, 1], "mirror")
-vref_gate_y = M12.gate([0, 1], "vref")
-in_gate_y = M12.gate([2, 3], "in")
-vbpc_y = MPC1.gate([0, 1, 2, 3], "vbpc")
-rect("GatPoly", MPC1.fingers[3][1], vbpc_y - 0.16, MPC2.fingers[0][0], vbpc_y + 0.24)
-MPC2.gate([0, 1, 2, 3], "vbpc")
+vbpc_y = MPC1.gate([0, 1], "vbpc")
+rect("GatPoly", MPC1.fingers[1][1], vbpc_y - 0.16, MPC2.fingers[0][0], vbpc_y + 0.24)
+MPC2.gate([0, 1], "vbpc")
 hold_gate_y = SF.gate([0], "hold")
 sel_y = SEL.gate([0], "sel")
 sh_y = SN.gate([0], "sh")
@@ -263,71 +271,81 @@ d1n_y = D1N.gate([0], "intrst_b", below=True, reach=rail_clear)
 r1p_y = R1P.gate([0], "intrst_b", reach=rail_clear)
 d1p_y = D1P.gate([0], "intrst", reach=rail_set)
 
-# Supplies and substrate
-rect("Metal1", 0.44, MN1.y, 1.73, MN2.top, "vss")
-via(1.1, 5.0, "Metal1", "Metal5", "vss")
-via(1.1, 1.29, "Metal1", "Metal3", "vss")
-via(MC1.x1 + 0.73, 1.29, "Metal1", "Metal3", "vss")
-wire("Metal3", [(1.1, 1.29), (PITCH - 0.25, 1.29)], "vss")
-tap_x, tap_y = sub_tap[0] + 0.39, sub_tap[1] + 0.39
-via(tap_x, tap_y, "Metal1", "Metal4", "vss")
-wire("Metal4", [(tap_x, tap_y), (23.8, tap_y)], "vss")
-via(23.8, tap_y, "Metal4", "Metal5", "vss")
+# vss: MOS capacitor strips, sink sources, ties, and a Metal3 bus across to the right edge
+vss_bus = MN1.y + 0.39
+vss_x = PITCH - 0.25
+rect("Metal1", CM.x, CM.top - 0.15, CM.x1, CM.top + 0.25, "vss")
+rect("Metal1", 0.44, CM.top - 0.15, 1.73, MN2.top, "vss")
+via(1.1, vss_bus, "Metal1", "Metal3", "vss")
+via(sub_tap[0] + 0.39, vss_bus, "Metal1", "Metal3", "vss")
+wire("Metal3", [(1.1, vss_bus), (vss_x, vss_bus)], "vss")
+via(vss_x, vss_bus, "Metal3", "Metal4", "vss")
 
-vdd_y = 12.0
-for x in (MT.strip(0), MT.strip(2)):
-    via(x, vdd_y, "Metal1", "Metal3", "vdd")
-for x, y in ((MP.strip(1), row4 + 0.5), (SF.strip(0), SF.y + 0.5)):
-    via(x, y, "Metal1", "Metal2", "vdd")
-    wire("Metal2", [(x, y), (x, vdd_y)], "vdd")
-    via(x, vdd_y, "Metal2", "Metal3", "vdd")
-via(right_tap[0] + 0.5, vdd_y, "Metal1", "Metal3", "vdd")
-via(left_tap[0] + 0.5, left_tap[1] + 0.5, "Metal1", "Metal3", "vdd")
-wire("Metal3", [(left_tap[0] + 0.5, left_tap[1] + 0.5), (left_tap[0] + 0.5, vdd_y)], "vdd")
-wire("Metal3", [(0.8, vdd_y), (right_tap[0] + 0.5, vdd_y)], "vdd")
+# vdd: mirror source, follower drain, the three vdd wells
+vdd_y = 21.0
+via(MP.strip(1), vdd_y, "Metal1", "Metal3", "vdd")
+via(SF.strip(0), vdd_y, "Metal1", "Metal3", "vdd")
+wire("Metal3", [(MP.strip(1), vdd_y), (SF.strip(0), vdd_y)], "vdd")
+top_tap_c = (top_tap[0] + 0.5, top_tap[1] + 0.5)
+via(*top_tap_c, "Metal1", "Metal2", "vdd")
+wire("Metal2", [top_tap_c, (top_tap_c[0], vdd_y)], "vdd")
+via(top_tap_c[0], vdd_y, "Metal2", "Metal3", "vdd")
+column_c = (column_tap[0] + 0.5, column_tap[1] + 0.5)
+tail_c = (tail_tap[0] + 0.5, tail_tap[1] + 0.5)
+via(*column_c, "Metal1", "Metal2", "vdd")
+via(*tail_c, "Metal1", "Metal2", "vdd")
+wire("Metal2", [(SF.strip(0), vdd_y), (SF.strip(0), column_c[1]), column_c, tail_c], "vdd")
+wire("Metal1", [(MT.strip(1), tail_c[1]), tail_c], "vdd", width=0.3)
 
-# OTA nets
-tail_y = 15.0
-for x in (MT.strip(1), MT.strip(3)):
-    via(x, tail_y - 1.0, "Metal1", "Metal3", "tail")
-    wire("Metal3", [(x, tail_y - 1.0), (x, tail_y)], "tail")
-for x in (M12.strip(0), M12.strip(2), M12.strip(4)):
-    via(x, row4 + 0.4, "Metal1", "Metal2", "tail")
-    wire("Metal2", [(x, row4 + 0.4), (x, tail_y)], "tail")
-    via(x, tail_y, "Metal2", "Metal3", "tail")
-wire("Metal3", [(min(MT.strip(1), M12.strip(0)), tail_y), (MT.strip(3), tail_y)], "tail")
+# tail: pair sources on Metal2, down to the tail device on Metal4
+tail_y = row4 + 0.6
+for k in (0, 2, 4, 6, 8):
+    via(M12.strip(k), tail_y, "Metal1", "Metal2", "tail")
+wire("Metal2", [(M12.strip(0), tail_y), (M12.strip(8), tail_y)], "tail")
+via(M12.strip(0), tail_y, "Metal2", "Metal4", "tail")
+tail_run = 5.0
+wire("Metal4", [(M12.strip(0), tail_y), (M12.strip(0), tail_run), (MT.strip(0), tail_run)], "tail")
+via(MT.strip(0), tail_run, "Metal1", "Metal4", "tail")
 
-via(MN1.strip(1), 3.3, "Metal1", "Metal4", "fold1")
-wire("Metal4", [(MN1.strip(1), 3.3), (MN1.strip(1), 16.5), (M12.strip(1), 16.5), (M12.strip(1), row4 + 1.4)], "fold1")
-via(M12.strip(1), row4 + 1.4, "Metal1", "Metal4", "fold1")
+# fold1 and fold2: pair drains on Metal2, down on Metal3 to the sinks, cascode strips joined on Metal2
+fold_y = row4 + 2.6
+for net, pair, sink, casc, bend in (("fold1", (1, 3), MN1, MC1, MN1.y + 1.6), ("fold2", (5, 7), MN2, MC2, MN2.y + 1.56)):
+    for k in pair:
+        via(M12.strip(k), fold_y, "Metal1", "Metal2", net)
+    wire("Metal2", [(M12.strip(pair[0]), fold_y), (M12.strip(pair[1]), fold_y)], net)
+    riser = M12.strip(pair[0] if net == "fold1" else pair[1])
+    via(riser, fold_y, "Metal2", "Metal3", net)
+    wire("Metal3", [(riser, fold_y), (riser, bend), (sink.strip(1), bend)], net)
+    via(sink.strip(1), bend, "Metal1", "Metal3", net)
+    link = sink.y + 0.9
+    rect("Metal1", sink.strip(1), link - 0.15, casc.strip(0), link + 0.15, net)
+    join = casc.y + 0.3
+    for k in (0, 2):
+        via(casc.strip(k), join, "Metal1", "Metal2", net)
+    wire("Metal2", [(casc.strip(0), join), (casc.strip(2), join)], net)
 
-via(MN2.strip(1), 7.1, "Metal1", "Metal2", "fold2")
-wire("Metal2", [(MN2.strip(1), 7.1), (25.0, 7.1), (25.0, 17.5)], "fold2")
-via(25.0, 17.5, "Metal2", "Metal3", "fold2")
-wire("Metal3", [(25.0, 17.5), (M12.strip(3), 17.5)], "fold2")
-via(M12.strip(3), 17.5, "Metal1", "Metal3", "fold2")
+# mirror: cascode drain in the sink band, up on Metal4 to the mirror gate and the PMOS cascode drain
+mirror_x = MC1.x - 0.25
+mirror_low = MC1.y + 1.2
+via(MC1.strip(1), mirror_low, "Metal1", "Metal4", "mirror")
+mirror_via = MP.fingers[1][0] + 0.6
+via(mirror_via, mirror_y, "Metal1", "Metal4", "mirror")
+wire("Metal4", [(MC1.strip(1), mirror_low), (mirror_x, mirror_low), (mirror_x, mirror_y), (mirror_via, mirror_y)], "mirror")
+rect("Metal1", MPC1.strip(1) - 0.08, mirror_y - 0.08, sum(MP.fingers[0]) / 2, MPC1.y + 0.3, "mirror")
 
-mirror_top = 24.5
-via(MC1.strip(1), 2.7, "Metal1", "Metal3", "mirror")
-wire("Metal3", [(MC1.strip(1), 2.7), (0.3, 2.7), (0.3, mirror_top), (MPC1.strip(3), mirror_top)], "mirror")
-for x in (MPC1.strip(1), MPC1.strip(3)):
-    via(x, mirror_top, "Metal1", "Metal3", "mirror")
-mirror_x = sum(MP.fingers[0]) / 2
-via(mirror_x, mirror_y, "Metal1", "Metal3", "mirror")
-wire("Metal3", [(mirror_x, mirror_y), (mirror_x, mirror_top)], "mirror")
-
+# top1 and top2: mirror drains to the PMOS cascode sources
 rect("Metal1", MP.strip(0) - 0.08, MP.top, MP.strip(0) + 0.08, MPC1.y, "top1")
-for x in (MPC1.strip(0), MPC1.strip(2), MPC1.strip(4)):
-    via(x, 27.0, "Metal1", "Metal2", "top1")
-wire("Metal2", [(MPC1.strip(0), 27.0), (MPC1.strip(4), 27.0)], "top1")
-via(MP.strip(2), 22.5, "Metal1", "Metal2", "top2")
-wire("Metal2", [(MP.strip(2), 22.5), (MP.strip(2), 26.4), (MPC2.strip(4), 26.4)], "top2")
-for x in (MPC2.strip(0), MPC2.strip(2), MPC2.strip(4)):
-    via(x, 26.4, "Metal1", "Metal2", "top2")
+wire("Metal1", [(MP.strip(2), MP.top), (MP.strip(2), MP.top + 0.45), (MPC2.strip(2), MP.top + 0.45),
+                (MPC2.strip(2), MPC2.y + 0.2)], "top2", width=0.16)
+for dev, net, y in ((MPC1, "top1", MPC1.y + 3.1), (MPC2, "top2", MPC2.y + 2.5)):
+    for k in (0, 2):
+        via(dev.strip(k), y, "Metal1", "Metal2", net)
+    wire("Metal2", [(dev.strip(0), y), (dev.strip(2), y)], net)
 
 # ctia: OTA output, cascode drains, switch pairs and the integration units
-ctia_track = 25.5
-via(MC2.strip(1), 7.1, "Metal1", "Metal4", "ctia")
+ctia_run, ctia_up = 24.6, 24.0    # under the vss shield between the hold plate and the row
+ctia_low = MC2.y + 1.0
+via(MC2.strip(1), ctia_low, "Metal1", "Metal4", "ctia")
 link_x = (SN.strip(1) + SP.strip(0)) / 2 + 0.1
 rect("Metal1", SN.strip(1), SN.y + 0.2, SP.strip(0), SN.y + 0.4, "ctia")
 via(link_x, SN.y + 0.3, "Metal1", "Metal4", "ctia")
@@ -335,37 +353,32 @@ via(RS.strip(1), RS.y + 0.5, "Metal1", "Metal4", "ctia")
 row4_link = R2N.y + 0.15
 via(R2N.strip(0), row4_link, "Metal1", "Metal3", "ctia", tall=True)
 via(R2P.strip(1), row4_link, "Metal1", "Metal3", "ctia")
-ctia_riser = nmos_x - 0.4
-wire("Metal3", [(ctia_riser, row4_link), (R2P.strip(1), row4_link)], "ctia")
+wire("Metal3", [(R2N.strip(0), row4_link), (R2P.strip(1), row4_link)], "ctia")
 via(R2P.strip(1), row4_link, "Metal3", "Metal4", "ctia")
-via(ctia_riser, row4_link, "Metal3", "Metal4", "ctia")
-wire("Metal4", [(MC2.strip(1), 7.1), (MC2.strip(1), SN.y + 0.3), (link_x, SN.y + 0.3)], "ctia")
+wire("Metal4", [(MC2.strip(1), ctia_low), (MC2.strip(1), SN.y + 0.3), (link_x, SN.y + 0.3)], "ctia")
 wire("Metal4", [(MC2.strip(1), SN.y + 0.3), (MC2.strip(1), RS.y + 0.5), (RS.strip(1), RS.y + 0.5),
                 (R2P.strip(1), row4_link)], "ctia")
-wire("Metal4", [(ctia_riser, row4_link), (ctia_riser, ctia_track), (MPC2.strip(1), ctia_track)], "ctia")
-for x in (MPC2.strip(1), MPC2.strip(3)):
-    via(x, ctia_track, "Metal1", "Metal4", "ctia")
 
 rect("Metal1", SF.strip(1) - 0.08, SF.top, SF.strip(1) + 0.08, SEL.y, "source")
 
-# hold: follower gate, S/H pair, hold capacitor
+# hold: follower gate, S/H pair, MOS capacitor gates, all up to the hold capacitor's Metal5 plate
 hold_y = SN.y + 0.3
 gx = SF.fingers[0][0] + SIZES["SF"][2] / 2
-via(gx, hold_gate_y, "Metal1", "Metal3", "hold")
+via(gx, hold_gate_y, "Metal1", "Metal5", "hold")
 via(SN.strip(0), hold_y, "Metal1", "Metal3", "hold")
 wire("Metal3", [(gx, hold_gate_y), (gx, hold_y), (SN.strip(0), hold_y), (SN.strip(0), SN.y - 0.3)], "hold")
 via(SN.strip(0), SN.y - 0.3, "Metal2", "Metal3", "hold")
 wire("Metal2", [(SN.strip(0), SN.y - 0.3), (SP.strip(1), SN.y - 0.3), (SP.strip(1), hold_y)], "hold")
 via(SP.strip(1), hold_y, "Metal1", "Metal2", "hold")
-via(24.8, hold_y, "Metal3", "Metal5", "hold")
+via(1.5, hold_cap_y, "Metal1", "Metal5", "hold")
 
 # cb: range pair and the Cint_b units
 cb_y = RP.y + 0.2
 cb_x = SEL.x1 + 0.02
 rect("Metal1", RP.strip(1), RP.y + 0.1, RS.strip(0), RP.y + 0.3, "cb")
 via(rail_set + 0.25, cb_y, "Metal1", "Metal2", "cb")
-wire("Metal2", [(rail_set + 0.25, cb_y), (cb_x, cb_y), (cb_x, 26.1)], "cb")
-via(cb_x, 26.1, "Metal2", "Metal4", "cb")
+wire("Metal2", [(rail_set + 0.25, cb_y), (cb_x, cb_y), (cb_x, ctia_run)], "cb")
+via(cb_x, ctia_run, "Metal2", "Metal3", "cb")
 
 # mid: inner strips of the T-switch rows, joined on Metal1, and the VREF-well PMOS on Metal3
 rect("Metal1", KN.strip(1) - 0.08, KN.y, KN.strip(1) + 0.08, R1N.top, "mid")
@@ -376,16 +389,15 @@ via(R1P.strip(0), R1P.y + 0.1, "Metal1", "Metal3", "mid")
 wire("Metal3", [(R2P.strip(0), R2P.top - 0.4), (R1P.strip(0), R1P.y + 0.1)], "mid")
 
 # vref: clamp and shunt strips, input-pair gate, the VREF well
-vref_bus, vref_x = 16.2, PITCH - 0.2
+vref_bus, vref_x = column_tap[1] + 0.9, PITCH - 0.2
 rect("Metal1", RP.strip(0) - 0.08, RP.y, RP.strip(0) + 0.08, KN.top, "vref")
 row3_link = KN.y + 0.15
 via(KN.strip(0), row3_link, "Metal1", "Metal3", "vref")
 via(KP.strip(1), row3_link, "Metal1", "Metal3", "vref", tall=True)
 wire("Metal3", [(KN.strip(0), row3_link), (vref_x, row3_link)], "vref")
 via(vref_x, row3_link, "Metal2", "Metal3", "vref")
-vref_gate_x = sum(M12.fingers[0]) / 2
-via(vref_gate_x, vref_gate_y, "Metal1", "Metal3", "vref")
-wire("Metal3", [(vref_gate_x, vref_gate_y), (vref_gate_x, vref_bus), (vref_x, vref_bus)], "vref")
+via(20.9, vref_gate_y, "Metal1", "Metal3", "vref")
+wire("Metal3", [(20.9, vref_gate_y), (20.9, vref_bus), (vref_x, vref_bus)], "vref")
 via(vref_x, vref_bus, "Metal2", "Metal3", "vref")
 tap_cx, tap_cy = vref_tap[0] + 0.5, vref_tap[1] + 0.5
 via(tap_cx, tap_cy, "Metal1", "Metal2", "vref")
@@ -402,11 +414,13 @@ for net, rail, (fx, fy), taps in (("intrst_b", rail_clear, (gate_left, kn_y), (r
         via(rail, y, "Metal1", "Metal2", net)
     wire("Metal2", [(rail, min((fy,) + taps)), (rail, max((fy,) + taps))], net)
 
-# Hold capacitor over the devices; its Metal5 plate is vss
-pcell("cmim", {"w": f"{HOLD}u", "l": f"{HOLD}u"}, 0.6, 0.6)
-rect("TopMetal1", 23.0, hold_y - 0.82, 26.1, hold_y + 0.82)
-rect("Metal5", 24.46, hold_y - 0.62, 25.9, hold_y + 0.62, "hold")
-rect("TopVia1", 25.24, hold_y - 0.21, 25.66, hold_y + 0.21)
+# Hold capacitor over the devices, with its Metal5 plate on hold and its TopMetal1 plate on vss.
+# The vss plate then stands between the hold node and the input plate of the row above it.
+pcell("cmim", {"w": f"{HOLD_W}u", "l": f"{HOLD_L}u"}, 0.6, 0.6)
+rect("TopMetal1", 23.0, vss_bus - 0.82, 26.69, vss_bus + 0.82)
+rect("Metal5", 25.05, vss_bus - 0.62, 26.49, vss_bus + 0.62, "vss")
+rect("TopVia1", 25.83, vss_bus - 0.21, 26.25, vss_bus + 0.21)
+via(25.44, vss_bus, "Metal3", "Metal5", "vss")
 
 # Integration and test units in one row, crossed about Ctest: A B T B A on a pitch of 2.65 um,
 # with a dummy at each end at the same spacing and the hold capacitor's MIM below. The dummies
@@ -415,7 +429,7 @@ rect("TopVia1", 25.24, hold_y - 0.21, 25.66, hold_y + 0.21)
 # and added 1 to 2 fF to Cint, and a dummy row above needs a third TopMetal1 band, which
 # the pitch does not hold next to the neighbouring pixel's hold plate.
 unit_pitch = 2.65
-row_y = 25.8                        # input plate 3.6 um above the hold plate's trimmed TopMetal1
+row_y = 26.14
 units = ["ctia", "cb", "vinj", "cb", "ctia"]
 row_x1 = 24.76
 row_x = row_x1 - (len(units) - 1) * unit_pitch - UNIT
@@ -428,35 +442,49 @@ centre = [x + UNIT / 2 for x in unit_x]
 # input plate over the row, with a tab up to a Metal5 island of the input node above Ctest
 plate = (row_x - 0.01, row_y - 0.01, row_x1 + 0.01, row_y - 0.01 + 1.64)
 rect("TopMetal1", *plate)
-landing_y = row_y + UNIT + 0.81     # 0.21 um above the units' bottom plates
-in_x, in_tv, in_v4 = centre[2], landing_y + 0.31, landing_y + 0.85
+landing_y = row_y + UNIT + 0.96     # 0.36 um above the units' bottom plates
+in_x, in_tv, in_v4 = centre[2], landing_y + 0.31, centre[2] + 0.62   # TopVia1 and Via4 side by side
 rect("TopMetal1", in_x - 0.82, plate[3], in_x + 0.82, in_tv + 0.63)
-rect("Metal5", in_x - 0.31, landing_y, in_x + 0.31, in_v4 + 0.2, "in")
+rect("Metal5", in_x - 0.31, landing_y, in_v4 + 0.31, landing_y + 0.62, "in")
 rect("TopVia1", in_x - 0.21, in_tv - 0.21, in_x + 0.21, in_tv + 0.21)
 
-# dummies: MIM, Vmim at the outer side under a TopMetal1 pad, TopVia1 to their own Metal5 above
+# vss shields on Metal5, joined by the dummies' Metal5: one between the hold plate and the row,
+# one along the top edge, below the next pixel's hold plate
+# The hold plate and the next pixel's are wider than 5 um, so both keep 0.6 um (M5.f).
+shield_low, shield_top = 0.6 + HOLD_L + 1.2, PITCH - 0.6
+rect("Metal5", 0.3, shield_low, row_x1 + 3.25, row_y - 0.84, "vss")
+rect("Metal5", 0.3, shield_top - 0.2, row_x1 + 3.25, shield_top, "vss")
+rect("TopMetal1", 0.6, HOLD - 0.6, HOLD + 1.26, row_y - 1.66)    # vss plate over the hold plate's edges
+rect("TopMetal1", HOLD - 1.04, 1.0, PITCH - 1.7, row_y - 1.66)
+
+# dummies: MIM, Vmim at the outer side under a TopMetal1 pad, TopVia1 to their own Metal5 above.
+# The left pad reaches down to the hold capacitor's vss plate.
 for side, x in ((-1, row_x - 1.41 - UNIT), (1, row_x1 + 1.41)):
     rect("MIM", x, row_y, x + UNIT, row_y + UNIT)
     vx = x + UNIT - 0.31 if side > 0 else x + 0.31
     rect("Vmim", vx - 0.21, row_y + 0.41, vx + 0.21, row_y + 0.83)
     pad = (plate[2] + 1.64, plate[2] + 3.28) if side > 0 else (plate[0] - 3.28, plate[0] - 1.64)
-    rect("TopMetal1", pad[0], plate[1], pad[1], plate[3] + 0.9)
-    rect("Metal5", x - 0.6, row_y - 0.6 if side > 0 else HOLD, x + UNIT + 0.6, plate[3] + 0.58, "vss")
+    rect("TopMetal1", pad[0], plate[1] if side > 0 else HOLD, pad[1], plate[3] + 0.9)
+    rect("Metal5", x - 0.6, shield_low, x + UNIT + 0.6, shield_top, "vss")
     rect("TopVia1", vx - 0.21, plate[3] + 0.06, vx + 0.21, plate[3] + 0.48)
 right_dummy = row_x1 + 1.41 + UNIT / 2
 
 # bottom plates down to Metal4
-for k, y in ((0, ctia_track), (4, ctia_track), (1, 26.1), (3, 26.1), (2, 26.85)):
-    via(centre[k], y, "Metal4", "Metal5", units[k])
-rect("Metal4", centre[2] - 0.19, 26.66, centre[2] + 0.19, 27.04, "vinj")
-wire("Metal4", [(centre[1], 26.1), (cb_x, 26.1)], "cb")
-vss_x = PITCH - 0.25
-wire("Metal4", [(vss_x, 1.29), (vss_x, row_y + 0.3), (right_dummy, row_y + 0.3)], "vss")
-via(vss_x, 1.29, "Metal3", "Metal4", "vss")
+# bottom plates down to ctia on Metal4 and cb on Metal3, both under the vss shield
+plate_via = row_y - 0.35
+wire("Metal4", [(MC2.strip(1), RS.y + 0.5), (ctia_up, RS.y + 0.5), (ctia_up, ctia_run), (centre[4], ctia_run),
+                (centre[0], ctia_run)], "ctia")
+via(MPC2.strip(1), ctia_run + 0.7, "Metal1", "Metal4", "ctia")
+wire("Metal4", [(MPC2.strip(1), ctia_run), (MPC2.strip(1), ctia_run + 0.7)], "ctia")
+wire("Metal3", [(cb_x, ctia_run), (centre[1], ctia_run)], "cb")
+for k, low, upper in ((0, "Metal4", "ctia"), (4, "Metal4", "ctia"), (1, "Metal3", "cb"), (3, "Metal3", "cb")):
+    wire(low, [(centre[k], ctia_run), (centre[k], plate_via)], upper)
+    via(centre[k], plate_via, low, "Metal5", upper)
+wire("Metal4", [(vss_x, vss_bus), (vss_x, row_y + 0.3), (right_dummy, row_y + 0.3)], "vss")
 via(right_dummy, row_y + 0.3, "Metal4", "Metal5", "vss")
 
 # in: reset and dummy strips, input gate, the input plate
-in_run = in_v4
+in_run = in_tv
 rect("Metal1", R1N.strip(0) - 0.08, R1N.y, R1N.strip(0) + 0.08, D1N.top, "in")
 rect("Metal1", D1N.strip(0) - 0.08, D1N.top - 0.16, D1N.strip(1) + 0.08, D1N.top + 0.06, "in")
 d1n_x = (D1N.strip(0) + D1N.strip(1)) / 2
@@ -467,24 +495,40 @@ rect("Metal1", R1P.strip(1) - 0.08, D1P.y + 0.04, D1P.strip(1) + 0.08, D1P.y + 0
 via(D1P.strip(0), in_link, "Metal1", "Metal4", "in", tall=True)
 via(D1P.strip(1), in_link, "Metal1", "Metal3", "in")
 wire("Metal3", [(D1P.strip(0), in_link), (D1P.strip(1), in_link)], "in")
-in_gate_x = sum(M12.fingers[2]) / 2
-in_riser = (MPC2.strip(2) + MPC2.strip(3)) / 2     # between the cascode's strips, clear of its vias
-via(in_gate_x, in_gate_y, "Metal1", "Metal3", "in")
-wire("Metal3", [(in_gate_x, in_gate_y), (in_riser, in_gate_y), (in_riser, in_run)], "in")
-via(in_riser, in_run, "Metal3", "Metal4", "in")
-wire("Metal4", [(in_riser, in_run), (D1P.strip(0), in_run), (D1P.strip(0), in_link)], "in")
+in_gate_x = sum(M12.fingers[7]) / 2
+via(in_gate_x, in_gate_y, "Metal1", "Metal2", "in")
+wire("Metal2", [(in_gate_x, in_gate_y), (in_v4, in_gate_y), (in_v4, in_run)], "in")
+via(in_v4, in_run, "Metal2", "Metal5", "in")
+wire("Metal4", [(in_v4, in_run), (D1P.strip(0), in_run), (D1P.strip(0), in_link)], "in")
 wire("Metal4", [(d1n_x, D1N.top - 0.05), (d1n_x, in_run)], "in")
-via(in_x, in_v4, "Metal4", "Metal5", "in")
+
+# vss shield over the input gate, against the next pixel's MOS capacitor gates
+rect("Metal1", 0.3, PITCH - 0.44, in_gate_x + 1.0, PITCH - 0.2, "vss")
+via(0.45, shield_top - 0.19, "Metal1", "Metal5", "vss")
+rect("Metal1", 0.26, shield_top - 0.38, 0.64, PITCH - 0.2, "vss")
+
+# vss plane on Metal4 over the input pair, under the hold plate, tied down to the sink sources
+rect("Metal4", 0.9, row4 + 1.0, M12.x1 + 0.75, M12.top + 0.3, "vss")
+rect("Metal4", M12.x1 + 0.5, MN2.top - 1.0, MP.x1 - 1.0, MP.top - 0.3, "vss")
+rect("Metal4", M12.strip(0) + 0.42, MN2.top - 1.0, M12.x1 + 0.96, row4 + 1.0, "vss")
+via(2.0, vss_bus, "Metal3", "Metal4", "vss")
+wire("Metal4", [(2.0, vss_bus), (2.0, well_y + 0.2)], "vss", width=0.4)
+
+# vss line on Metal4 between the hold plate's corner and the input-side reset switches
+wire("Metal4", [(vss_x, 23.0), (24.65, 23.0), (24.65, row_y - 1.34)], "vss", width=0.4)
+wire("Metal4", [(24.65, 21.0), (24.65, 23.0)], "vss", width=0.4)
+via(24.65, row_y - 1.34, "Metal4", "Metal5", "vss")
 
 # Ports
 for layer_name, x, y, text in (
         ("TopMetal1", centre[2], row_y + 0.6, "in"), ("Metal1", SEL.strip(0), SEL.y + 1.0, "out"),
-        ("Metal3", 14.0, vref_bus, "vref"), ("Metal5", centre[2], row_y - 0.3, "vinj"),
+        ("Metal1", 8.0, vref_gate_y, "vref"), ("Metal5", centre[2], row_y - 0.3, "vinj"),
         ("Metal2", rail_set, 25.0, "intrst"), ("Metal2", rail_clear, 25.0, "intrst_b"),
         ("Metal1", SN.fingers[0][0] + 0.3, sh_y, "sh"), ("Metal1", SP.fingers[0][0] + 0.25, sh_b_y, "sh_b"),
         ("Metal1", SEL.fingers[0][0] + 0.3, sel_y, "sel"), ("Metal1", rail_set + 0.25, 20.2, "range5"),
-        ("Metal1", 13.0, vbp_y, "vbp"), ("Metal1", 6.0, vbpc_y, "vbpc"), ("Metal1", 27.0, vbnc_y, "vbnc"),
-        ("Metal1", 10.0, vbn_y, "vbn"), ("Metal3", 10.0, vdd_y, "vdd"), ("Metal1", 1.0, 3.0, "vss")):
+        ("Metal1", sum(MT.fingers[0]) / 2, vbp_y, "vbp"), ("Metal1", MPC1.x + 1.0, vbpc_y, "vbpc"),
+        ("Metal1", MC1.fingers[0][0] + 1.0, vbnc_y, "vbnc"),
+        ("Metal1", 10.0, vbn_y, "vbn"), ("Metal2", tail_c[0], 10.0, "vdd"), ("Metal1", 1.0, MN1.y + 1.5, "vss")):
     label(layer_name, x, y, text)
 
 # Wiring check: the script's own shapes of different nets must keep each metal's spacing
@@ -514,9 +558,9 @@ for index in layout.layer_indexes():
         for shape in texts:
             top.shapes(index).erase(shape)
 
-# The hold plate's TopMetal1 and its top row of Vmims stop 1.4 um short of the MIM's top edge,
-# so that the input plate is 3.6 um away (0.51 fF from the input to hold, 0.87 fF at 1.64 um).
-hold_cut = db.Region(db.Box(0, um(HOLD - 0.84), um(HOLD + 1.2), um(HOLD + 1.2)))
+# The hold plate's TopMetal1 and its bottom row of Vmims start 0.25 um up, so that the input
+# plate's tab keeps TM1.b to the next pixel's hold plate.
+hold_cut = db.Region(db.Box(0, 0, um(HOLD + 1.2), um(0.85)))
 kept_metal = db.Region(top.shapes(layer("TopMetal1"))) - hold_cut
 kept_vias = db.Region(top.shapes(layer("Vmim"))).not_interacting(hold_cut)
 for name, kept in (("TopMetal1", kept_metal), ("Vmim", kept_vias)):
@@ -524,10 +568,10 @@ for name, kept in (("TopMetal1", kept_metal), ("Vmim", kept_vias)):
     top.shapes(layer(name)).insert(kept)
 
 oxide = db.Region(db.Box(0, 0, um(PITCH), um(PITCH)))
-for x, y in (left_tap, right_tap, vref_tap):
-    x0, x1 = (0, x + 1.3) if x < 2 else (x - 0.3, PITCH)
+for x, y in (tail_tap, top_tap, column_tap, vref_tap):
+    x1 = x + 1.3 if (x, y) == top_tap else PITCH
     y0, y1 = y - 0.4, (y + 1.4 if y + 1.4 < PITCH - 0.86 else PITCH)
-    oxide -= db.Region(db.Box(um(x0), um(y0), um(x1), um(y1)))
+    oxide -= db.Region(db.Box(um(x - 0.3), um(y0), um(x1), um(y1)))
 top.shapes(layer("ThickGateOx")).clear()
 top.shapes(layer("ThickGateOx")).insert(oxide)
 
