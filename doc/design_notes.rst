@@ -188,17 +188,67 @@ power               64.1 uW (tt)                64.1 uW (tt)
 bias_mismatch       3.56 % (tt)                 3.56 % (tt)
 ==================  ==========================  ==========================
 
-Bias mirrors without cascodes
------------------------------
+Cascoded bias mirrors
+---------------------
 
-The plan asked for cascoded mirrors. A stacked cascode needs two gate
-voltages of headroom, about 2.2 V at x4 cold, and that leaves too little for
-the code units at 3.0 V. The generator uses simple mirrors with L of 16 um
-instead, where a 1 V drain change moves the current by 0.1 to 0.5 %. The
-bias rows hold at every corner (worst of 30 mismatch samples 4.0 % at
-ff_hot against 5 %). The generator draws 11 uA at x1 against the plan's
-3 uA, because each replica runs at its load's own current. The power at tt is
-64 uW against 130 uW.
+The first cut used simple mirrors with L of 16 um, because a stacked cascode
+needs about 2.2 V at x4 cold. The generator is now built from low-voltage
+cascodes in which the cascode's gate is the mirror gate. The cascode is wide
+and short, so its Vgs is 0.2 to 0.5 V below that of the long mirror device,
+and the difference holds the mirror device's drain. Input and outputs are built
+alike, so their drains match, and no cascode bias branch is needed. A separate
+cascode bias would have to be fed from the coded current, which makes a loop
+with a zero-current state, or from more branches of IREF. At x4, ss_cold and
+3.0 V the PMOS master sits 1.49 V below vdd, and the output with the least room
+(the half unit into vbnc at 1.75 V) still has 0.85 V across its cascode.
+
+The first try kept the first cut's mirror sizes (4/16 um NMOS and 8/16 um
+PMOS) under 10/1 um and 20/1 um cascodes. The ``bias`` bench read 1.5 % at
+x1, tt, and the worst of 30 mismatch samples was 5.1 % at tt and 5.4 % at
+ff_hot against 5 %. Ammeters in a copy of the cell (30 seeds at tt, x1) gave a
+pair sigma of 0.71 % for each NMOS mirror and 0.28 % for the PMOS one, against
+0.5 to 0.6 % for each replica and its load, which the loads' geometry fixes.
+Each NMOS stage also read 0.7 % high, because its output drain sits 1.4 V above
+its input and the 1 um cascode has too little output resistance there. The
+NMOS mirrors are now 8/32 um under 40/4 um cascodes, and the PMOS ones 12/24 um
+under 20/2 um cascodes. That gave a pair sigma of 0.36 % (NMOS) and 0.2 %
+(PMOS) and a systematic error below 0.2 % a stage.
+
+With 20/1 um PMOS cascodes the operating point of the channel decks failed at
+ss_cold. ``settle``, ``range5``, ``testmode`` and ``power`` fell back to a
+transient operating point, which drops the ``.ic`` levels, and the frame at
+x4 stopped with "timestep too small". The ``settle`` bench then held both rows
+at 0.84 V and read a settling time of 0.016 us, a pass on a dead column. The
+first cut also needs gmin stepping in these decks, so their convergence was
+already marginal. Either cascode side alone converged, and so did 2 um PMOS
+cascodes. With those, the operating point of ``frame`` (x1, x2, x4),
+``settle``, ``range5``, ``testmode`` and ``power`` at tt, ss_cold and ff_hot,
+and of ``testmode`` over 30 mismatch seeds at tt, came from gmin stepping.
+
+The ``bias`` bench gives these figures (worst load, schematic):
+
+========  ======  ======  ======  ==============  ================
+Corner    x1 %    x2 %    x4 %    30 samples %    3.0 to 3.6 V %
+========  ======  ======  ======  ==============  ================
+tt        0.27    0.30    0.38    2.11            0.26
+ss_cold   0.47    0.49    0.53    2.18            0.22
+ff_hot    0.51    0.27    0.24    2.21            0.32
+========  ======  ======  ======  ==============  ================
+
+The last column is the largest current change of any load and code when vdd
+steps from 3.0 to 3.6 V with the loads' drain voltages held. The first cut
+changed by up to 0.69 % (ff_hot) over the same step. The generator
+draws 11 uA of its own at x1 beside the 1 uA of IREF (22 uA at x2 and
+44 uA at x4). That is the first cut's current, since each replica runs at its
+load's own current, and the power at tt is 63.6 uW against 130 uW.
+
+A change of a load's geometry is carried by its replica, which is one diode in
+the last group of the cell. A new OTA sink of 4/30 um at 1 uA, for example,
+needs only ``XRN`` set to 4/30 um. A new current is set by the number of PMOS
+units into vbn (1 uA each at x1, or a half unit of 0.5 uA), and a new tail by
+``XRP`` at 1 uA a tail unit, with the OTA's tail kept at a whole or half
+number of units. The loads in the ``bias`` bench are copies and change with
+them.
 
 Leakage window
 --------------
@@ -232,17 +282,26 @@ The SOA run of ``frame`` at ff_hot (``make soa``, doc/soa.rst) put 4.18 V on
 the gates of the shifter's latch pull-ups, 0.6 V more than the supply. A
 probe of the ``shifter`` bench at ff_hot and 3.6 V showed why. When the
 input switches, the latch node that is about to rise first dips to -0.6 V,
-where its drain junction clamps it, for about a nanosecond. The node that
-falls pulls it down through the gate capacitance of the long pull-up
-(0.5/3 um), which is in triode with its channel tied to that node, and the
-released pull-down adds its own gate-drain charge. Slowing the input buffer
-(L of 1 um on its four LV devices) cut the dip to -0.35 V at ff_hot but left
--0.6 V at ss, -40 C, where the pull-down turns off earlier in the edge, so
-that change was not kept. By a hand estimate, ground capacitance on the
-latch nodes large enough to hold the dip under 0.3 V (about 20 fF, charged
-by a pull-up of a few microamps) would push the rising delay past the 10 ns
-row. That was not simulated. The undershoot is open, and the SOA record
-lists the devices it affects.
+where its drain junction clamps it, for about a nanosecond. At that moment
+the node is held by nothing: its pull-down is turning off and its pull-up is
+not on yet, so the pull-down's channel charge and gate-drain charge (a 6/0.6
+um device, about 12 fC by hand) land on a node of about 15 fF. Three changes were
+tried on the probe and none was kept:
+
+* L of 1 um on the input buffer's four LV devices, for slower gate edges,
+  cut the dip to -0.35 V at ff_hot but left -0.6 V at ss, -40 C, where the
+  pull-down turns off earlier in the edge.
+* Pull-ups of 0.3/1.8 um instead of 0.5/3 um (same W/L, a third of the gate
+  capacitance) left the dip at -0.49 to -0.58 V, which shows that the
+  pull-up's coupling is not the main path.
+* 2/2 um NMOS capacitors on both latch nodes left -0.41 to -0.49 V, because
+  near 0 V such a capacitor is depleted and gives little of its oxide
+  capacitance. Delay went from 4.5 to 6.7 ns at ss_cold.
+
+A PMOS capacitor (full oxide capacitance near 0 V) of about 40 fF on each
+latch node, or a half-size dummy pull-down in antiphase, should hold the dip
+near 0.3 V by a hand estimate. Neither was simulated. The undershoot is
+open, and the SOA record lists the devices it affects.
 
 Drawn pixel
 -----------
@@ -333,3 +392,21 @@ with the extracted transistors run at the models' ``pre_layout=1`` it reads
 -3.1 mV. So the rest of the shift is the transistors' overlap capacitance,
 which the models lower for an extracted netlist (``pre_layout=0``) and which
 the T-switch sizes were balanced without.
+
+Image lag through the input node
+--------------------------------
+
+A review of the read-noise change worked the case of capacitance C_c from the
+input node to the hold node. When SH closes, 100 us before the end of
+integration, the hold node jumps from the previous frame's sample to the
+CTIA output. C_c times that jump is integrated on Cint, so the sample keeps
+C_c / (Cint + C_c) of the previous frame's signal. The frame bench repeats
+the same light every frame, so it cannot see this. The ``lag`` bench runs a
+full-scale frame then a dark frame, and the reverse, in both ranges, and
+reads the held samples. On the schematic at tt it reads 0.028 % (5 fF) and
+0.011 % (10 fF), which is the tracking residual of the S/H. On the first
+drawn pixel, whose extraction put 0.51 fF between the input and hold nets,
+it read 8.5 % and 4.4 % at tt, close to the 0.51 / (5 + 0.51) and
+0.51 / (10 + 0.51) of the hand figure. The row ``lag`` now holds it to
+0.05 % of full scale at every corner and in both ranges, and the second
+layout shields the input node (next notes).
