@@ -518,6 +518,8 @@ wire("Metal4", [(2.0, vss_bus), (2.0, well_y + 0.2)], "vss", width=0.4)
 wire("Metal4", [(vss_x, 23.0), (24.65, 23.0), (24.65, row_y - 1.34)], "vss", width=0.4)
 wire("Metal4", [(24.65, 21.0), (24.65, 23.0)], "vss", width=0.4)
 via(24.65, row_y - 1.34, "Metal4", "Metal5", "vss")
+rect("Metal1", 24.4, SEL.y - 0.15, 24.62, row_y - 0.9, "vss")
+via(24.51, SEL.y + 0.75, "Metal1", "Metal4", "vss")
 
 # Ports
 for layer_name, x, y, text in (
