@@ -316,24 +316,32 @@ signoff/rowel.toml.
 Floor plan and its slack
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-The first-cut sizes fill the pitch. Summed over the 25 transistors, the gate
-area is 512 um2, the active area 573 um2 and the PCells' own extents (with
-their thick-oxide or n-well margins) 793 um2 of the 900 um2. The folding sinks
-(4/24 um) and the tail (18/8 um, three fingers) each take a band across the
-pixel, and the OTA's three PMOS rows end 1.5 um below the top edge. Every
-position follows the size table at the top of the script, so a size change is
-one edit there and in the cell file. An input pair of 12/2.2 um (a third more
-area) was drawn that way and passed DRC and LVS with no other change. Its row
-is as tall as the mirror's up to W = 12 um, and each 0.1 um of length moves
-the switch columns 0.4 um to the right. At L = 2.3 um the reset wiring
-between the switch columns clashes (the script's own wiring check stops
-there), so a pair of twice the area does not fit.
+The layout follows the sizes of the read-noise repair. Summed over the 27
+transistors, the gate area is 491 um2 (200 um2 of it the two MOS
+capacitors), the active area 571 um2 and the PCells' own extents (with their
+thick-oxide or n-well margins) 782 um2 of the 900 um2. From the bottom edge up:
+
+* The MOS capacitors (XCM1 and XCM2) are one two-finger PCell of 20/10 um,
+  21 x 10 um, with their gate contacts below. The tail (9/4 um) sits beside
+  them in a vdd well of its own with its own tie.
+* The folding sinks (3/18 um) take two rows across the pixel. The NMOS
+  cascodes (4/2 um, two fingers) sit 0.5 um to their right and are joined to
+  the sinks' drains on Metal1, because a cascode sharing the sink's strip put
+  its gate end cap 0.04 um from the taller sink's active area.
+* The vdd well holds the input pair (80/1 um in eight fingers, M1 on the
+  left four and M2 on the right four, 10 um tall), then the mirror
+  (4.5/3 um, two fingers) under the PMOS cascodes (8/1 um, two fingers each),
+  then the follower and the switch columns as before.
+
+The pair's 10 um fingers set the height. The band of the MOS capacitors, the
+sinks and the pair takes 29.5 um of the 30 um, so none of them can grow
+taller. Every position still follows the size table at the top of the script.
 
 Capacitor row
 ~~~~~~~~~~~~~
 
-The hold capacitor's Metal5 plate takes 24.24 um of each side, which leaves
-a 5.76 um strip for the units. TopMetal1 needs 1.64 um of width and of space
+In the first layout the hold capacitor's Metal5 plate took 24.24 um of each
+side, which left a 5.76 um strip for the units. TopMetal1 needs 1.64 um of width and of space
 (TM1.a, TM1.b), so that strip holds only one TopMetal1 band besides the hold
 plate's. The first row had dummies shorted on the input node, a second row of
 them above, and one input plate over both rows. ``signoff extract`` then put
@@ -357,6 +365,136 @@ gate's lead rises straight to the plate on Metal3 instead of running on
 Metal4 beside the cascodes. The signal is now 0.555 V at tt, against a
 limit of 0.55 V.
 
+Input node coupling in the second layout
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first layout kept 0.51 fF between the input and hold nets, which gives
+the image lag of the note at the end, and about 1.3 fF from the input to the
+two Cint nets. The figures below are the sums of the C elements between two
+nets in the netlist of ``signoff extract signoff/pixel.toml rowel_pixel``
+(fF).
+
+===========  ============  =============
+Input to     First layout  Second layout
+===========  ============  =============
+hold         0.512         0.0031
+source       0.019         below 0.001
+ctia         0.598         0.539
+cb           0.702         0.488
+vinj         0.430         0.414
+xota_fold2   0.461         1.370
+xota_tail    0.379         1.315
+vdd          2.40          4.27
+vss          2.74          5.37
+all nets     10.1          15.2
+===========  ============  =============
+
+(The extractor leaves out couplings under about 1 aF.)
+
+The hold MIM now has its TopMetal1 plate on vss and its Metal5 plate on
+hold, so every hold lead rises straight to the Metal5 plate and the input
+plate of the row sees a vss plate below it. The schematic's XCSH lists vss
+first, since LVS takes a MIM's top plate first. The first extraction of the
+new floor plan read 0.30 fF to hold. The steps that took it down, each
+checked by extraction:
+
+1. The input pair's gate fingers lie under the hold plate, which now carries
+   hold. A vss plane on Metal4 over the pair took 0.215 fF to 0.069 fF, and
+   carried down to the sinks and over the mirror, to 0.0033 fF at the end.
+2. A vss Metal5 line between the hold plate and the row, joined by the
+   dummies' Metal5, and the vss TopMetal1 carried over the hold plate's top
+   and right edges up to 1.64 um from the input plate: 0.029 to 0.018 fF.
+3. The hold MIM is drawn 23.55 x 22.54 um instead of 23.04 um square (the same
+   area), which takes its Metal5 edge 0.5 um further from the input plate:
+   0.018 to 0.0045 fF.
+
+The pair's plane and a vss Metal1 line between the select device and the
+input-side reset NMOS (below) took it to 0.0031 fF.
+
+A trial extraction with the pair's gate lead cut read 0.0021 fF (before the
+Metal1 line), so about
+1.2 aF of the rest still comes through the pair and 2.1 aF through the row
+and the switch column. A hold MIM 0.4 um shorter again read 0.0028 fF. The
+2.5 aF aim is not reached.
+
+The input node of one pixel also faces the next pixel's hold plate, which a
+single-pixel extraction does not see. A vss Metal5 line along the top edge
+and a vss Metal1 line over the input gate stand between them, and the hold
+plate keeps 0.6 um (M5.f) from the neighbour's Metal5.
+
+A trial extraction with the input plate cut into separate 1.64 um pads put
+0.145 fF between each A unit's pad and ctia and 0.141 fF for each B unit, so
+0.57 fF of the ctia and cb figures is the four pads themselves. TM1.a
+(1.64 um) and MIM.c (0.6 um of Metal5 around a MIM) fix that overlap, and
+separate pads would need TM1.b (1.64 um) between them, which the 2.65 um unit
+pitch does not have, so the input plate stays one bar. The rest came down
+when the ctia and cb leads to the units moved under the vss Metal5 line
+(ctia on Metal4, cb on Metal3) and the ctia riser left the input-side reset
+switches. The sum for ctia, cb and the pads is 1.03 fF against an aim of
+0.3 fF. The landing of the input plate now sits 0.36 um above the vinj plate
+instead of 0.21 um.
+
+The eight 10 um fingers of the pair put 80 um of gate edge beside its drain
+and source strips, against 20 um before, which is where the fold2 and tail
+figures come from. They and the vdd and vss figures load the input node
+(about 5 fF more on about 545 fF) but do not feed the output back to it.
+
+Image lag on the second layout
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ``lag`` bench on the extracted second layout first read 0.247 % (5 fF)
+and 0.120 % (10 fF) at tt, about four times what 3.3 aF to the hold net
+explains. The ghost came through the follower's source. With SEL off, that
+node is left to the follower alone, so its level moves with the hold node's,
+and its 16 aF to the input net (its Metal1 strip 2 um from the input-side
+reset NMOS) acted as more hold coupling. A vss Metal1 line between the select
+device and that column, tied to a Metal4 vss line, took the coupling below
+the extractor's 1 aF, and the bench now reads 0.080 % and 0.025 % at tt. The
+5 fF range still misses the row's 0.05 %. The schematic reads 0.026 % there,
+and the 3.1 aF left to the hold net is worth about 0.06 % by the hand figure.
+
+Extracted pixel against the schematic
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+These runs use the second layout with every coupling change above, through
+``signoff sim signoff/rowel.toml BENCH`` (``--schematic`` for the other
+column). The column, bias, shifters and injector run on their schematics in
+both.
+
+================================  ==============  =========
+Bench figure (corner)             Extracted       Schematic
+================================  ==============  =========
+range5 signal (tt)                0.581 V         0.643 V
+range5 signal (ss_cold)           0.537 V         0.589 V
+frame signal (tt)                 0.589 V         0.650 V
+frame signal (ss_cold)            0.543 V         0.594 V
+frame nonlinearity (ss_cold)      0.147 %         0.152 %
+test-mode error, 10 fF (tt)       5.60 %          0.199 %
+test-mode error, 5 fF (tt)        5.01 %          0.403 %
+read noise (ff_hot)               81.1 e-         79.3 e-
+read noise (ss_cold at 105 C)     87.2 e-         85.4 e-
+pedestal (tt)                     +8.97 mV        -5.62 mV
+pedestal (ff_hot)                 +12.7 mV        -8.07 mV
+reset phase margin (ss_cold)      59.9 deg        61.1 deg
+integrate phase margin (ss_cold)  79.1 deg        74.4 deg
+leakage (ff_hot)                  0.029 pA        0.018 pA
+lag, 5 fF (tt)                    0.080 %         0.026 %
+lag, 10 fF (tt)                   0.025 %         0.003 %
+lag, 5 fF (ss_cold, ff_hot)       0.061, 0.123 %
+lag, 10 fF (ss_cold, ff_hot)      0.036, 0.040 %
+================================  ==============  =========
+
+The signals are 9 to 10 % below the schematic's, because 1.03 fF from the
+input to ctia and cb adds to Cint (the first layout lost 15 % at tt). The
+read noise stays 2 e- above the schematic and at most 87.2 e-. The test-mode
+error grew from 4.6 % on the first layout, although the coupling to ctia and
+cb fell, because the error is the ratio of Ctest to Cint. The 0.41 fF to
+vinj adds 16 % to Ctest while Cint gains 10 to 11 %, and before the two were
+closer (17 % and 12 to 13 %). The lag row misses in the 5 fF range at every
+corner (worst 0.123 % at ff_hot) and holds in the 10 fF range. The pedestal
+changed sign against the schematic's but stays under 13 mV, and the worst of
+30 mismatch samples was 16.5 mV at ff_hot (schematic 14.3 mV).
+
 DRC and LVS on the way
 ~~~~~~~~~~~~~~~~~~~~~~
 
@@ -376,6 +514,15 @@ DRC and LVS on the way
   20 um of the PMOS on the left.
 * Minimum areas of lone via pads (M1.d to M4.d) and MIM.h (every MIM needs a
   Vmim) came up once each.
+* Second layout: the oxide opening around the tie beside the PMOS cascodes
+  started 0.02 um from their active area (TGO.a, 0.27 um), and the vbp label
+  missed its gate bar, which LVS reported as a vbp port without its gate.
+* The first vss Metal5 line below the row sat 0.21 um from the hold plate.
+  M5.f asks 0.6 um beside a line wider than 5 um, and the first try also
+  shorted hold to vss through the dummies' Metal5, which LVS reported as a
+  missing hold net. The row moved up 0.34 um to make room.
+* A vss TopMetal1 strip 0.66 um wide beside the hold plate failed TM1.a. It is
+  now part of a plate carried over the whole right edge.
 
 Pedestal on the extracted pixel
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
