@@ -322,9 +322,10 @@ capacitors), the active area 571 um2 and the PCells' own extents (with their
 thick-oxide or n-well margins) 782 um2 of the 900 um2. From the bottom edge up:
 
 * The MOS capacitors (XCM1 and XCM2) are one two-finger PCell of 20/10 um,
-  21 x 10 um, with their gate contacts below. The tail (9/4 um) sits beside
-  them in a vdd well of its own with its own tie.
-* The folding sinks (3/18 um) take two rows across the pixel. The NMOS
+  21 x 10 um, with their gate contacts below. The tail (12/4 um, 12 um tall)
+  sits beside them in a vdd well of its own with its own tie, and reaches up
+  beside the NMOS cascodes.
+* The folding sinks (3/13.5 um) take two rows from the left edge. The NMOS
   cascodes (4/2 um, two fingers) sit 0.5 um to their right and are joined to
   the sinks' drains on Metal1, because a cascode sharing the sink's strip put
   its gate end cap 0.04 um from the taller sink's active area.
@@ -540,6 +541,48 @@ with the extracted transistors run at the models' ``pre_layout=1`` it reads
 which the models lower for an extracted netlist (``pre_layout=0``) and which
 the T-switch sizes were balanced without.
 
+Tail and sinks at the 2 uA sizes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+When the OTA went to a 2 uA tail, LVS on this layout reported the tail at
+9/4 um against 12/4 um and the sinks at 3/18 um against 4/18 um. The tail
+is now one 12/4 um finger, 12 um tall, in its old place, so its well reaches
+13.5 um and takes the right end of the sink rows. Sinks of 4/18 um need 1 um
+more in each row, and the band of MOS capacitors, sinks and pair had 0.5 um
+to spare. MOS capacitors 8 um tall (two fingers of 8/12.5 um) would free the
+2 um, but they are then 26 um wide and leave 3.3 um beside them, where
+neither a 12/4 um tail (4.7 x 12 um) nor two 6/4 um fingers (9.1 x 6 um)
+fit. The sinks are therefore 3/13.5 um, the same W/L as 4/18 um and so still
+4/3 of the 3/18 um replica, and their rows end at 15.7 um. Their gate area
+falls from 72 to 40.5 um2.
+
+What moved with them:
+
+* The NMOS cascodes sit 0.5 um right of the shorter sinks, 4.5 um left of
+  their old place.
+* The mirror lead keeps its Metal4 riser at x = 20.43 um, right of the vss
+  plane. The ctia lead leaves the cascode on Metal3 and rises on Metal4 at
+  x = 23.21 um as before, so the two do not cross.
+* The cascodes' substrate tie moved from under MC1 to the right of MC2, above
+  the tail's well, and reaches the vss bus on Metal3.
+
+A first try took the mirror riser up at the cascodes' left edge through a
+slot in the vss plane and the ctia riser up at the cascode's own strip. It
+read 3.48 aF from in to hold (3.14 aF before) and 2.09 fF from ctia to hold
+(1.35 fF before), and it left the plane's right part floating with 1.2 fF to
+hold, which LVS does not see. The slot also failed M4.e (0.24 um beside a
+line wider than 0.195 um). With the routes above, the extraction reads
+3.14 aF from in to hold and 0.539 fF and 0.488 fF to ctia and cb (1.03 fF,
+as before), and 1.49 fF from ctia to hold, 0.14 fF more than before, from the
+ctia lead's new run under the hold plate.
+
+On the extracted pixel, ``stability`` at ss_cold reads 59.0 deg (reset, x4)
+and 79.1 deg (integrate). ``noise`` at ss_cold and 105 C reads 89.0 e-, of
+which 50.6 e- is the CTIA's flicker noise, against 87.2 e- on the second
+layout with the 1.5 uA sizes. ``lag`` at ff_hot reads 0.084 % (5 fF) and
+0.045 % (10 fF), against 0.123 % and 0.040 % on the second layout, so the
+5 fF range still misses the row's 0.05 %.
+
 Image lag through the input node
 --------------------------------
 
@@ -573,7 +616,9 @@ now 4/18 um, 4/3 of the 3/18 um replica, which keeps the sink-to-tail ratio
 of the first cut: 2 uA tail, 1.33 uA sinks, 0.33 uA in each branch, 2.67 uA
 in all. On the schematic the lag is 0.023 % (ff_hot) and 0.012 % (tt) in the
 5 fF range, the reset margin 60.7 deg, the swing 1.135 V, and read noise
-80.1 e- at ff_hot and 86.2 e- at ss, 3.0 V, 105 C.
+80.1 e- at ff_hot and 86.2 e- at ss, 3.0 V, 105 C. The 4/18 um sinks do not
+fit the drawn pixel, so the cell now has them at 3/13.5 um, the same W/L
+(see the drawn pixel's notes on the tail and sinks).
 
 The lag bench itself resolves about 0.02 to 0.03 %. Pixels b and c see the
 same light in the first frame and their first samples differ by 0.2 mV at

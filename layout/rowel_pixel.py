@@ -11,11 +11,11 @@ import sg13g2_pycell_lib  # noqa: F401  (registers the SG13_dev library)
 # Device sizes of cells/rowel_pixel.spice and cells/rowel_ota.spice: (PCell, w, l, fingers)
 SIZES = {
     # OTA
-    "MT": ("pmosHV", 9, 4, 1),
+    "MT": ("pmosHV", 12, 4, 1),
     "M1": ("pmosHV", 40, 1, 4),
     "M2": ("pmosHV", 40, 1, 4),
-    "MN1": ("nmosHV", 3, 18, 1),
-    "MN2": ("nmosHV", 3, 18, 1),
+    "MN1": ("nmosHV", 3, 13.5, 1),
+    "MN2": ("nmosHV", 3, 13.5, 1),
     "MC1": ("nmosHV", 4, 2, 2),
     "MC2": ("nmosHV", 4, 2, 2),
     "MP1": ("pmosHV", 4.5, 3, 1),
@@ -241,7 +241,7 @@ rect("NWell", pmos_x - 0.62, island_y, PITCH - 0.02, vref_tap[1] + 1.24)
 # Substrate ties
 for ty in (MN1.y + 0.1, MN1.y + 2.2, MN2.y + 0.6):
     pcell("ptap1", {"w": "0.78u", "l": "0.78u"}, 0.3, ty)
-sub_tap = (MC1.x1 + 0.34, MC1.y)
+sub_tap = (MC2.x1 + 0.34, MC2.y)     # above the tail's well
 pcell("ptap1", {"w": "0.78u", "l": "0.78u"}, *sub_tap)
 
 # Gates
@@ -277,7 +277,8 @@ vss_x = PITCH - 0.25
 rect("Metal1", CM.x, CM.top - 0.15, CM.x1, CM.top + 0.25, "vss")
 rect("Metal1", 0.44, CM.top - 0.15, 1.73, MN2.top, "vss")
 via(1.1, vss_bus, "Metal1", "Metal3", "vss")
-via(sub_tap[0] + 0.39, vss_bus, "Metal1", "Metal3", "vss")
+via(sub_tap[0] + 0.39, sub_tap[1] + 0.39, "Metal1", "Metal3", "vss")
+wire("Metal3", [(sub_tap[0] + 0.39, sub_tap[1] + 0.39), (sub_tap[0] + 0.39, vss_bus)], "vss")
 wire("Metal3", [(1.1, vss_bus), (vss_x, vss_bus)], "vss")
 via(vss_x, vss_bus, "Metal3", "Metal4", "vss")
 
@@ -325,7 +326,7 @@ for net, pair, sink, casc, bend in (("fold1", (1, 3), MN1, MC1, MN1.y + 1.6), ("
     wire("Metal2", [(casc.strip(0), join), (casc.strip(2), join)], net)
 
 # mirror: cascode drain in the sink band, up on Metal4 to the mirror gate and the PMOS cascode drain
-mirror_x = MC1.x - 0.25
+mirror_x = 20.43     # between the cascodes and the ctia riser, right of the vss plane
 mirror_low = MC1.y + 1.2
 via(MC1.strip(1), mirror_low, "Metal1", "Metal4", "mirror")
 mirror_via = MP.fingers[1][0] + 0.6
@@ -345,7 +346,10 @@ for dev, net, y in ((MPC1, "top1", MPC1.y + 3.1), (MPC2, "top2", MPC2.y + 2.5)):
 # ctia: OTA output, cascode drains, switch pairs and the integration units
 ctia_run, ctia_up = 24.6, 24.0    # under the vss shield between the hold plate and the row
 ctia_low = MC2.y + 1.0
-via(MC2.strip(1), ctia_low, "Metal1", "Metal4", "ctia")
+via(MC2.strip(1), ctia_low, "Metal1", "Metal3", "ctia")
+ctia_x = 23.21      # riser beside the follower, right of the mirror riser
+wire("Metal3", [(MC2.strip(1), ctia_low), (ctia_x, ctia_low)], "ctia")
+via(ctia_x, ctia_low, "Metal3", "Metal4", "ctia")
 link_x = (SN.strip(1) + SP.strip(0)) / 2 + 0.1
 rect("Metal1", SN.strip(1), SN.y + 0.2, SP.strip(0), SN.y + 0.4, "ctia")
 via(link_x, SN.y + 0.3, "Metal1", "Metal4", "ctia")
@@ -355,8 +359,8 @@ via(R2N.strip(0), row4_link, "Metal1", "Metal3", "ctia", tall=True)
 via(R2P.strip(1), row4_link, "Metal1", "Metal3", "ctia")
 wire("Metal3", [(R2N.strip(0), row4_link), (R2P.strip(1), row4_link)], "ctia")
 via(R2P.strip(1), row4_link, "Metal3", "Metal4", "ctia")
-wire("Metal4", [(MC2.strip(1), ctia_low), (MC2.strip(1), SN.y + 0.3), (link_x, SN.y + 0.3)], "ctia")
-wire("Metal4", [(MC2.strip(1), SN.y + 0.3), (MC2.strip(1), RS.y + 0.5), (RS.strip(1), RS.y + 0.5),
+wire("Metal4", [(ctia_x, ctia_low), (ctia_x, SN.y + 0.3), (link_x, SN.y + 0.3)], "ctia")
+wire("Metal4", [(ctia_x, SN.y + 0.3), (ctia_x, RS.y + 0.5), (RS.strip(1), RS.y + 0.5),
                 (R2P.strip(1), row4_link)], "ctia")
 
 rect("Metal1", SF.strip(1) - 0.08, SF.top, SF.strip(1) + 0.08, SEL.y, "source")
@@ -472,7 +476,7 @@ right_dummy = row_x1 + 1.41 + UNIT / 2
 # bottom plates down to Metal4
 # bottom plates down to ctia on Metal4 and cb on Metal3, both under the vss shield
 plate_via = row_y - 0.35
-wire("Metal4", [(MC2.strip(1), RS.y + 0.5), (ctia_up, RS.y + 0.5), (ctia_up, ctia_run), (centre[4], ctia_run),
+wire("Metal4", [(ctia_x, RS.y + 0.5), (ctia_up, RS.y + 0.5), (ctia_up, ctia_run), (centre[4], ctia_run),
                 (centre[0], ctia_run)], "ctia")
 via(MPC2.strip(1), ctia_run + 0.7, "Metal1", "Metal4", "ctia")
 wire("Metal4", [(MPC2.strip(1), ctia_run), (MPC2.strip(1), ctia_run + 0.7)], "ctia")
