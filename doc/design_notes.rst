@@ -320,8 +320,8 @@ The layout follows the sizes of the read-noise repair. Summed over the 27
 transistors, the gate area was 491 um2 (200 um2 of it the two MOS
 capacitors), the active area 571 um2 and the PCells' own extents (with their
 thick-oxide or n-well margins) 782 um2 of the 900 um2. The 2 uA sizes (see
-"Tail and sinks at the 2 uA sizes") take the gate area to 476 um2 and the active area to 558 um2. From the
-bottom edge up:
+"Tail and sinks at the 2 uA sizes") take the gate area to 476 um2 and the
+active area to 558 um2. From the bottom edge up:
 
 * The MOS capacitors (XCM1 and XCM2) are one two-finger PCell of 20/10 um,
   21 x 10 um, with their gate contacts below. The tail (12/4 um, 12 um tall)
