@@ -10,7 +10,9 @@ RX4 x4_src x4 1k
 XBIAS iref x2 x4 vbp vbpc vbnc vbn vbcol vbbuf vdd 0 rowel_bias
 
 * Loads copied from their blocks, drains held near their working levels. The
-* PMOS loads' drains are held from vdd, so a supply step changes the generator
+* OTA's tail and sinks are taken as one unit of their replica (6/4 um and
+* 3/18 um at 1 uA), since the OTA sizes them as multiples of it. The PMOS
+* loads' drains are held from vdd, so a supply step changes the generator
 * alone.
 XTAIL dtail vbp vdd vdd sg13_hv_pmos w=6u l=4u
 VTAIL vdd dtail 0.7
