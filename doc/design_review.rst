@@ -231,9 +231,10 @@ faults. No limit was eased for any of them.
        mirror pole with it, which takes the reset-loop margin at ss_cold, x4
        from 58.4 deg to about 55 deg by a hand estimate.
      - medium
-     - Sinks of 4/18 um, 4/3 of the 3/18 um replica, so sink and tail keep
-       the first cut's ratio of 4 to 3 and each branch carries 0.33 uA.
-       Reset margin 60.7 deg on the schematic at ss_cold.
+     - Sinks at 4/3 of the 3/18 um replica, so sink and tail keep the first
+       cut's ratio of 4 to 3 and each branch carries 0.33 uA. They are drawn
+       at 3/13.5 um, the W/L of 4/18 um, which did not fit the pitch. Reset
+       margin 59.0 deg at ss_cold, x4, on the extracted pixel.
      - ``stability`` at every corner and code, on the extracted pixel.
    * - R22
      - Most of the remaining lag after the current change is not tracking
