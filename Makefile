@@ -61,11 +61,13 @@ test: pytest signoff
 crossings: rtl venv
 	$(PYTHON) scripts/crossings.py
 
-# SOA run of the frame bench at ff_hot, outside CI; the log runs to about 1 GB
+# SOA run of the frame bench at ff_hot, outside CI; the log runs to about 1 GB.
+# It runs the schematics, so that every device keeps the name it has in its cell.
 soa: rtl venv
 	mkdir -p build/soa
 	sed '1a .param swsoa=1' benches/frame.sp > build/soa/frame_soa.sp
-	$(SIGNOFF) sim crossings/soa.toml frame_soa --corner ff_hot -j 1 --out build/soa/run | tee build/soa/signoff.txt
+	$(SIGNOFF) sim crossings/soa.toml frame_soa --corner ff_hot --schematic -j 1 --out build/soa/run > build/soa/signoff.txt
+	cat build/soa/signoff.txt
 	$(PYTHON) scripts/soa_record.py build/soa/run/spec/frame_soa/ff_hot/run.log build/soa/signoff.txt doc/soa.rst
 
 # README results table from the last signoff run

@@ -638,3 +638,28 @@ bench with 30 pA (``--at full=30p``) at ff_hot on the schematic read the
 hold at 3.58 V after the bright frame, and the dark frame after it kept
 0.006 % (10 fF) and 0.001 % (5 fF) of the 2.1 V step, inside the bench's
 resolution.
+
+Lag row, three attempts
+-----------------------
+
+The ``lag`` row (0.05 % of full scale, both ranges, every corner) is met on
+the schematic but not on the drawn pixel in the 5 fF range. Three attempts
+are recorded above, each with the bench on the extracted pixel:
+
+1. First layout: 0.51 fF from the input node to the hold node, 8.5 % (5 fF)
+   and 4.4 % (10 fF) at tt.
+2. Second layout, with the hold MIM turned over (TopMetal1 on vss), shields
+   around the input node and 3.1 aF to the hold node, OTA at 1.5 uA:
+   0.123 % (5 fF) and 0.040 % (10 fF) at ff_hot.
+3. OTA at 2 uA with sinks at 4/3 of the replica, for faster tracking, on the
+   same coupling: 0.084 % (5 fF) and 0.045 % (10 fF) at ff_hot.
+
+What is left in the 5 fF range is about 0.06 % from the 3.1 aF of coupling
+(3.1 aF over 5 fF) and 0.02 to 0.03 % of tracking residual and bench
+resolution. The coupling left comes through the input pair's gate lead and
+the unit row (about 1.2 aF through the pair, by a trial extraction with its
+lead cut), and the 30 um pitch leaves no room to move them further from the
+hold plate. A reset of the hold node to VREF just before SH closes would
+make each sample start from the same level, which removes both causes, but
+it needs a new control line and timing, an architecture change that was not
+made. The row stays open in signoff/pending with its figures.
