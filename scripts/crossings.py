@@ -44,7 +44,8 @@ def run(crossing):
         "table": table.read_text().strip() if table.exists() else "",
         "netlists": netlists[0].removeprefix("Not a sign-off. ").split(";")[0] if netlists else "",
         "errors": [line for line in (result.stdout + result.stderr).splitlines()
-                   if "error" in line.lower() or "void" in line.lower()],
+                   if line.startswith(("Error", "SIGNOFF ERROR", "row ")) and "not measured" in line
+                   or "void because" in line or line.lower().startswith("error")],
     }
 
 
