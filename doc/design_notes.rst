@@ -663,3 +663,16 @@ hold plate. A reset of the hold node to VREF just before SH closes would
 make each sample start from the same level, which removes both causes, but
 it needs a new control line and timing, an architecture change that was not
 made. The row stays open in signoff/pending with its figures.
+
+Read noise with the leakage row's own 0.5 pA
+--------------------------------------------
+
+The noise bench counts 0.2 pA of input leakage as shot noise (32.8 e- over
+860 us), the budget's figure, while the leakage row allows 0.5 pA (51.8 e-).
+The leakage bench reads 0.03 pA on the extracted pixel at ff_hot, so 0.2 pA
+is already pessimistic. Worked by hand from the extracted figures of the
+drawn pixel at the 2 uA sizes, 0.5 pA in place of 0.2 pA takes the worst
+point (ss, 3.0 V, 105 C) from 89.0 to 97.6 e-, above the 96 e- design
+target and inside the specification's 120 e-, and ff_hot from 81.1 to
+90.5 e-. The 96 e- target therefore holds for input leakage up to about
+0.4 pA.
