@@ -54,7 +54,7 @@ def table(rows, limits, names, drawn=None):
             continue
         cells = []
         for corner in CORNERS:
-            values = [value for where, value in entries["values"] if where.split()[0] == corner]
+            values = [value for where, value in entries["values"] if where.split()[0].rstrip(",") == corner]
             cells.append(f"{worst(values, name, limits):.4g}" if values else "")
         low, high = limits.get(name, (None, None))
         bound = " and ".join(part for part in (f">= {low:g}" if low is not None else "",
