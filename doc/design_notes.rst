@@ -676,3 +676,22 @@ point (ss, 3.0 V, 105 C) from 89.0 to 97.6 e-, above the 96 e- design
 target and inside the specification's 120 e-, and ff_hot from 81.1 to
 90.5 e-. The 96 e- target therefore holds for input leakage up to about
 0.4 pA.
+
+Crossings
+---------
+
+``make crossings`` (doc/crossings.md) ran each block's shortest bench and the
+pixel's frame, noise, pedestal and leakage benches at nine crossings of the
+ranges, on the extracted pixel with the other cells on their schematics.
+Read noise stays at 89.0 e- or less (ss, 3.0 V, 105 C is the worst), the
+signal at 0.534 V or more against the 0.5 V row, and the pedestal at 29 mV
+or less (ss, 3.6 V, -40 C, where the reset gates swing the most). Only the
+typical-only row signal_typical reads under its 0.55 V there, which binds
+nothing. At fs, 3.0 V, -40 C the operating point of ota_dc, frame,
+testmode, settle and the x2 and x4 stability runs does not converge, with
+gmin and source stepping failing before the transient operating point, so
+those rows are not measured. A probe deck that takes the pixel's operating
+point from the same static set-up, code after code, found the OTA's nodes
+within 30 mV of ss_cold's at every code, so we read it as a convergence
+failure rather than a circuit that stops working. It is open in
+signoff/pending.
