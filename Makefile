@@ -12,7 +12,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 # interpreter goes first on the path for every target that calls signoff.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all rtl venv layout layout-png frame test pytest signoff logic results soa crossings clean
+.PHONY: all rtl venv layout layout-png frame test pytest signoff logic flow results soa crossings clean
 
 all: rtl
 
@@ -45,6 +45,10 @@ frame: rtl venv
 
 logic:
 	bash scripts/logic_bench.sh
+
+# timing generator through the kit's OpenROAD flow, in build/flow
+flow:
+	bash scripts/flow.sh
 
 pytest: venv
 	$(PYTHON) -m pytest -q tests

@@ -85,7 +85,8 @@ The open items, with their figures, are in [signoff/pending](signoff/pending).
 ## Running it
 
 The project needs the `signoff` sign-off command, ngspice 45 with XSPICE
-d_cosim, Icarus Verilog 13, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3
+d_cosim, Icarus Verilog 13, the IHP SG13G2 kit under `$PDK_ROOT`, OpenROAD and
+Yosys with the OpenROAD flow scripts under `$FLOW_HOME`, Python 3
 with its venv module, and a Python with KLayout's `klayout` module for the
 pixel layout (`PYTHON_EXE`, by default the machine's /opt/eda/bin/python3).
 make builds its own Python environment in build/venv (numpy, scipy and pytest
@@ -95,6 +96,7 @@ fresh clone needs no other set-up.
 ```
 make frame     # the whole channel with its logic over one frame at typical
 make layout    # the drawn pixel, which signoff/rowel.toml and signoff/pixel.toml read
+make flow      # the timing generator through the kit's OpenROAD flow, in build/flow
 make test      # the project's tests, then signoff run on signoff/rowel.toml and signoff/pixel.toml
 ```
 
@@ -114,6 +116,7 @@ of the supply, temperature and process ranges (doc/crossings.md), and
 |---|---|
 | cells/ | one SPICE subcircuit a block, and rowel_channel.spice that wires the column periphery for the benches |
 | rtl/ | the timing generator and its d_cosim wrapper |
+| flow/ | the OpenROAD flow's configuration, constraints and timing script for the timing generator |
 | layout/ | the klayout.db script that draws the pixel (`make layout` writes build/gds/rowel_pixel.gds) |
 | benches/ | ngspice decks, one a bench, and their shared stimulus |
 | rowel/ | Python measurements that the benches' post scripts run |
