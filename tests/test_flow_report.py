@@ -31,8 +31,8 @@ def case(name):
 
 
 def arguments(tmp_path, **replaced):
-    files = {"slow": "timing_slow.log", "fast": "timing_fast.log", "sdc": "applied.sdc",
-             "route": "route.json", "netlist": "tb_netlist.log"}
+    files = {"slow": "timing_slow.txt", "fast": "timing_fast.txt", "sdc": "applied.sdc",
+             "route": "route.json", "netlist": "tb_netlist.txt"}
     paths = {}
     for key, name in files.items():
         path = tmp_path / name
@@ -57,22 +57,22 @@ def test_known_answer(tmp_path, capsys):
 
 
 def test_corner_slacks():
-    assert flow_report.corner_slacks(case("timing_slow.log"), "slow") == \
+    assert flow_report.corner_slacks(case("timing_slow.txt"), "slow") == \
         {"setup": 998.1324, "hold": 0.4655}
-    assert flow_report.corner_slacks(case("timing_fast.log"), "fast") == \
+    assert flow_report.corner_slacks(case("timing_fast.txt"), "fast") == \
         {"setup": 999.1190, "hold": -0.0371}
 
 
 def test_swapped_corners_fail(tmp_path, capsys):
-    status, out, err = run(tmp_path, capsys, slow=case("timing_fast.log"),
-                           fast=case("timing_slow.log"))
+    status, out, err = run(tmp_path, capsys, slow=case("timing_fast.txt"),
+                           fast=case("timing_slow.txt"))
     assert status == 1
     assert out == ""
     assert "slow" in err
 
 
 def test_swapped_setup_and_hold_fail():
-    text = case("timing_slow.log").replace("worst slack max", "worst slack tmp") \
+    text = case("timing_slow.txt").replace("worst slack max", "worst slack tmp") \
         .replace("worst slack min", "worst slack max").replace("worst slack tmp", "worst slack min")
     with pytest.raises(FlowReportError):
         flow_report.corner_slacks(text, "slow")
@@ -82,7 +82,7 @@ def test_swapped_setup_and_hold_fail():
 
 @pytest.mark.parametrize("section", ["corner slow", "check_setup", "setup", "hold", "end"])
 def test_missing_section_fails(section):
-    text = case("timing_slow.log").replace(f"== {section}\n", "")
+    text = case("timing_slow.txt").replace(f"== {section}\n", "")
     with pytest.raises(FlowReportError):
         flow_report.corner_slacks(text, "slow")
 
@@ -101,7 +101,7 @@ def test_missing_section_fails(section):
     ("== hold\n", "== hold\n== hold\n"),
 ])
 def test_garbled_timing_fails(old, new):
-    text = case("timing_slow.log")
+    text = case("timing_slow.txt")
     assert old in text
     with pytest.raises(FlowReportError):
         flow_report.corner_slacks(text.replace(old, new), "slow")
@@ -183,7 +183,7 @@ def test_garbled_route_fails(text):
 
 
 def test_netlist_counts():
-    assert flow_report.sim_counts(case("tb_netlist.log")) == \
+    assert flow_report.sim_counts(case("tb_netlist.txt")) == \
         {"failures": 2, "edges": 52, "unknown_outputs": 1}
 
 
@@ -199,7 +199,7 @@ def test_netlist_counts():
 ])
 def test_garbled_netlist_log_fails(old, new):
     with pytest.raises(FlowReportError):
-        flow_report.sim_counts(case("tb_netlist.log").replace(old, new))
+        flow_report.sim_counts(case("tb_netlist.txt").replace(old, new))
 
 
 # Whole reports
