@@ -74,9 +74,9 @@ soa: rtl venv
 	cat build/soa/signoff.txt
 	$(PYTHON) scripts/soa_record.py build/soa/run/spec/frame_soa/ff_hot/run.log build/soa/signoff.txt doc/soa.rst
 
-# README results table from the last signoff run
+# README and datasheet results tables from the last signoff run; RUN names it
 results: venv
-	$(PYTHON) scripts/results_table.py build/signoff/rowel/spec/values.csv
+	$(PYTHON) scripts/results_table.py $(if $(RUN),--run "$(RUN)") build/signoff/rowel/spec/values.csv
 
 clean:
 	rm -rf build spec

@@ -1,0 +1,178 @@
+# ROWEL CTIA readout channel
+
+ROWEL is one column channel of a capacitive-transimpedance (CTIA) pixel
+readout for short-wave infrared detectors on IHP SG13G2. Each pixel integrates
+0 to 10 pA of detector photocurrent for 800 us on a 10 fF (or 5 fF) MIM
+capacitor, samples the result onto a 1.65 pF hold node and drives its column
+line through an NMOS follower. A PMOS buffer at the foot of the column drives
+2 pF at OUT. The analog blocks run from 3.0 to 3.6 V on the kit's sg13_hv
+devices over -40 to 105 C, and the timing generator runs on the 1.2 V logic
+supply. A charge-injection test mode lets a tester check every pixel's gain
+with no light, and non-destructive readout (NDR) lets the integration run on
+over many frames, with the photocurrent taken from the slope of the samples.
+
+The pixel is drawn at 30 x 30 um (layout below). Every figure in this sheet
+names where it comes from: the extracted pixel (capacitance only) with the
+other blocks on their schematics, the schematics alone, or the Python model,
+whose parameters come from block simulations made at the same corner.
+
+## Block diagram
+
+```
+            VREF        VINJ (test plate line)
+             |            |
+ detector  +-+-+        Ctest 2.5 fF            Csh 1.65 pF  column line (1.3 pF)
+ 500 fF || | OTA |--+---------+--[S/H TG]--+--||--+ NMOS SF --[SEL]--+--> column sink
+ 1.5 Tohm  +-+-+    |  Cint_a 5 fF        |                          |
+   IN -------+------+--||-----------------+                          +--> PMOS buffer --> OUT (2 pF)
+             |      +--||--[range]--------+
+             +-------[reset T-switch, TG + half dummies]--+
+ global: rowel_bias (IREF, X2, X4) -> vbp vbpc vbnc vbn vbcol vbbuf
+         rowel_timing (RTL, 1.2 V) -> rowel_shifter -> INTRST, SH, INJ and complements
+         rowel_inject: VINJ = VTESTH, or VTESTL while INJ
+```
+
+The CTIA is a PMOS-input folded-cascode OTA (2 uA at code x1) with its input
+pair in weak inversion. Photocurrent flows out of the input node, so the CTIA
+output rises from VREF as charge is collected. The reset is a T-switch: a
+transmission gate with half-size dummies on the input side, a second gate to
+the output and a clamp of the middle node to VREF. The S/H tracks for 25
+clocks at the end of each integration and holds for the rest of the frame,
+while rows are read.
+
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| IN | analog input | VREF | Detector node, one a pixel |
+| VREF | analog input | 1.45 V | CTIA reset and reference level |
+| OUT | analog output | 1.3 to 2.1 V | Column buffer output, 2 pF load |
+| SEL | digital input, one a row | 0 / 3.3 V | Row select from the row driver |
+| RANGE5 | digital input | 0 / VDD | High selects the 5 fF range |
+| IREF | analog input | 1 uA into the pin | Reference current of the bias generator |
+| X2, X4 | static inputs | 0 / VDD | Bias code x2 or x4 (both low for x1) |
+| VTESTH, VTESTL | analog inputs | 2.4 V, set by the tester | Test plate levels, the step is VTESTH - VTESTL |
+| INT | digital input | 1.2 V logic | Frame strobe, launched 20 ns after a CLK edge |
+| CLK | digital input | 1.2 V logic | 250 kHz clock, both edges used |
+| RST_P | digital input | 1.2 V logic | High holds every control output low |
+| NDR | digital input | 1.2 V logic | Non-destructive readout, see below |
+| TEST | digital input | 1.2 V logic | Test step in the next frame |
+| VDD | supply | 3.0 to 3.6 V | Analog supply |
+| VDD_CORE | supply | 1.08 to 1.32 V | Logic supply, shared with the array's logic |
+| VSS | supply | 0 V | Ground |
+
+## Timing
+
+CLK runs at 250 kHz (4 us). INT is high for 40.5 clocks and low for 174.5, so
+a frame is 215 clocks (860 us). Times count from the CLK edge that launched
+the INT edge named.
+
+| Event | Time | Note |
+|---|---|---|
+| SH rises | 1 clock after INT rises | hold node tracks the CTIA |
+| SH falls | 26 clocks after INT rises | integration ends, sample held |
+| INTRST rises | 33.5 clocks after INT rises | reset starts |
+| INTRST falls | 0.5 clock after INT falls | integration starts |
+| INJ rises | 10 clocks after INTRST falls, in a frame whose INT fell with TEST high | test step |
+| INJ falls | with the next INTRST rise | |
+
+```
+CLK     _|‾|_|‾|_|‾|_ ... _|‾|_|‾|_ ... _|‾|_|‾|_ ... _|‾|_
+INT     __|‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾|_____________ (40.5 clocks high)
+SH      ____|‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾|_______________________________ (1 to 26 clocks)
+INTRST  ________________________________|‾‾‾‾‾‾‾‾‾|__________ (33.5 to 41 clocks)
+integration  ... ==========|                      |========== ... (800 us)
+```
+
+The reset lasts 7.5 clocks and the integration exactly 200 clocks (800 us) in
+every frame. The hold lasts from SH's fall to the next SH rise, 190 clocks.
+Rows are read 2 us each (SEL steps on every CLK edge), so 256 rows take 128
+clocks, and OUT settles to 2 mV within 0.64 us of a row change at every
+corner.
+
+## Operating modes
+
+**Ranges.** RANGE5 low gives the 10 fF range (0 to 10 pA full scale, about
+12 uV/e- at OUT). RANGE5 high parks Cint_b on VREF and gives the 5 fF range (0
+to 5 pA, about 24 uV/e-).
+
+**Non-destructive readout.** With NDR set before an INT rise, that frame
+resets as usual and later frames keep INTRST low while SH still samples every
+frame. The integration then runs on across frames, and the photocurrent is the
+least-squares slope of the samples (up-the-ramp). For white noise on each
+sample the slope's error falls to 0.575 of the CDS error at 16 samples.
+Clearing NDR makes the next frame reset. The CTIA output must stay within its
+1.0 V swing, so a sequence of N frames holds N x 860 us x I of charge: in the
+10 fF range, 0.36 pA over 32 frames.
+
+**Test mode.** With TEST high when INT falls, INJ rises 10 clocks into that
+frame's integration and lowers the test plate line from VTESTH to VTESTL, so
+Ctest (2.5 fF) puts Ctest x (VTESTH - VTESTL) on the input. The CTIA step is
+within 10 % of Ctest x Vstep / Cint in both ranges before any trim. INJ stays
+high through frames without a reset, because lowering it then would take the
+test charge back out of the integrator.
+
+**Bias codes.** X2 or X4 scale every bias current by 2 or 4, for faster
+settling at higher power. Each code's currents stay within 5 % of nominal.
+
+## Electrical characteristics
+
+Each row is the worst value at each corner, with mismatch samples and swept
+points included. The corners are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C,
+worst-case passives) and ff_hot (ff, 3.6 V, 105 C, best-case passives). Read
+noise is an estimate from .noise (ngspice has no periodic noise analysis), so
+it is labelled as such. The Source column says where each figure comes from.
+
+<!-- results: generated by scripts/results_table.py, do not edit by hand -->
+<!-- end of results -->
+
+Rows from the model are made by `signoff run signoff/rowel.toml` at each
+corner: the model bench simulates the CTIA's capacitances and open-loop gain,
+the follower chain's transfer and the input leakage at five temperatures, then
+checks the model's conversion gain at 5 pA in the 5 fF range against a frame
+on transistors (row model_gain).
+
+## Curves
+
+The transfer curve and its deviation from a straight line, from the model at
+each corner:
+
+![Transfer curve and nonlinearity](datasheet_transfer.png)
+
+Read noise after CDS and its contributors, the estimate from .noise on the
+extracted pixel:
+
+![Read noise contributors](datasheet_noise.png)
+
+Leakage-equivalent input current against temperature, from the model:
+
+![Leakage against temperature](datasheet_leakage.png)
+
+Up-the-ramp slope noise against the number of samples, from the model at tt:
+
+![Up-the-ramp noise](datasheet_ramp.png)
+
+The drawn pixel (30 x 30 um), with the hold MIM over the devices and the
+integration and test capacitors in a common-centroid array:
+
+![Pixel layout](rowel_pixel_layout.png)
+
+## Limits of use
+
+At 3.6 V every gate that swings rail to rail (shifters, line drivers,
+injector) sees 3.6 V, which is over the 3.3 V gate rating that the process
+specification gives for these lengths. The SOA run of the frame at ff_hot
+(doc/soa.rst) lists each device over its rating, and the level shifters'
+latch pull-ups see 4.18 V from a 0.6 V dip of the latch nodes below ground.
+A supply above 3.3 V therefore shortens the gate-oxide lifetime, and we
+recommend 3.3 V for continuous operation.
+
+## Open items
+
+- Image lag in the 5 fF range is 0.084 % at ff_hot on the extracted pixel,
+  over our own 0.05 % row. The hold node keeps 3.1 aF of coupling from the
+  input, and a hold reset before SH closes is not built.
+- At the crossing fs, 3.0 V, -40 C the operating point of several benches does
+  not converge, so those rows are not measured there.
+- The density of a tiled array and the MIM area of a full column against the
+  kit's recommendations are not checked yet.
