@@ -12,7 +12,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 # interpreter goes first on the path for every target that calls signoff.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all rtl venv layout layout-png frame test pytest signoff logic flow results soa crossings clean
+.PHONY: all rtl venv layout layout-png frame test pytest signoff logic flow results plots soa crossings clean
 
 all: rtl
 
@@ -77,6 +77,12 @@ soa: rtl venv
 # README results table from the last signoff run
 results: venv
 	$(PYTHON) scripts/results_table.py build/signoff/rowel/spec/values.csv
+
+# datasheet plots in doc/ from a finished signoff run
+PLOT_RUN ?= build/signoff/rowel
+
+plots: venv
+	$(PYTHON) scripts/datasheet_plots.py $(PLOT_RUN)
 
 clean:
 	rm -rf build spec
