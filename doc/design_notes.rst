@@ -695,3 +695,66 @@ point from the same static set-up, code after code, found the OTA's nodes
 within 30 mV of ss_cold's at every code, so we read it as a convergence
 failure rather than a circuit that stops working. It is open in
 signoff/pending.
+
+Channel model
+-------------
+
+The model (rowel/model.py) takes its parameters from three block decks that
+the model bench runs at each corner on the extracted pixel: the CTIA with its
+input and output held by sources (capacitances and open-loop gain at 1 kHz,
+levels 0 to 1.0 V above VREF, both ranges), the follower chain's DC transfer,
+and the CTIA's drift after a reset at five temperatures. A frame on
+transistors at 5 pA in the 5 fF range is the reference. In single runs of
+``signoff sim signoff/rowel.toml model`` at each corner, the model's
+conversion gain was 0.79 % (tt), 0.67 % (ss_cold) and 1.08 % (ff_hot) above
+the transistors' against the 3 % row, and its full-scale signal (0.592,
+0.545, 0.648 V) lies within 0.5 % of the frame bench's.
+
+Most of that residual is in the CTIA: the model's CTIA step is 0.9 to 1.4 %
+above the transistors' at the three corners. The transistor figure is read
+1 us before SH falls, which accounts for 0.13 %. The rest is not explained
+yet. It is not the OTA's finite gain, which costs only 0.09 % with 592 fF on
+the input and 96 dB.
+
+Leakage against temperature first came from DC operating points with the
+input held at VREF, which gave currents of either sign that did not follow
+temperature (-21 fA at 105 C, 34 fA at 50 C). We read that as the operating
+point's residual at femtoampere level, so the model takes the CTIA's output
+slope after a reset instead, over 420 to 1020 us. That drift is 45 to 55 fA
+at tt from -40 to 105 C, nearly flat, so at these junction areas the
+simulated input current is set by the conductance that gmin (1e-15 S) adds
+at each junction rather than by the junctions' own leakage. The leakage
+bench reads 0.03 pA at ff_hot from the second frame under NDR.
+
+The model's noise terms are the sampled CTIA noise F kT / (beta C_L) with the
+design's F of 2, the hold's kT/C, the detector shunt over a frame and the
+leakage's shot noise. Flicker and follower noise need the devices' spectra
+and stay with the noise bench.
+
+The planted model fault (tests/faults/model_buffer_body_on_vdd.patch) puts
+the column buffer's bulk on vdd. Its body effect takes the chain gain at
+ss_cold from 0.82 to 0.60 and the model's conversion gain from 21.7 to
+15.9 uV/e-, so the model's full-scale signal falls to about 0.40 V against
+the 0.5 V row model_full_scale. The model still agrees with the transistors
+(0.71 %), because both see the same circuit. Its nonlinearity falls, since
+the buffer's body effect bends the other way from the pixel follower's.
+
+Two other slips were tried first and moved no model figure far enough to
+fail a row: the vbpc replica ten times longer (the OTA's gain fell by less
+than 0.3 dB) and the column sink at L = 1 um (chain gain 0.80, nonlinearity
+0.21 %). Slips inside the pixel do not reach these runs at all, because the
+pixel is simulated from its layout.
+
+Timing generator through the flow
+---------------------------------
+
+``scripts/flow.sh`` runs rtl/rowel_timing.sv through the kit's stock
+OpenROAD flow with CORNERS = slow fast and a 5 % derate, then times the
+routed design with each corner alone and runs the logic testbench on the
+routed netlist in Icarus with the kit's cell models (function only, since
+those models carry no delays). The first SDC set the clock period through a
+Tcl variable. The platform's configuration reads the synthesis period from
+the SDC's text, so it got zero and ABC ran with a zero delay target. The SDC
+now gives the period as a literal. The design has 219 cells after synthesis
+(30 flip-flops) and 261 after the flow, and the least margin is the fast
+corner's hold slack, 0.16 ns.

@@ -89,8 +89,8 @@ d_cosim, Icarus Verilog 13, the IHP SG13G2 kit under `$PDK_ROOT`, OpenROAD and
 Yosys with the OpenROAD flow scripts under `$FLOW_HOME`, Python 3
 with its venv module, and a Python with KLayout's `klayout` module for the
 pixel layout (`PYTHON_EXE`, by default the machine's /opt/eda/bin/python3).
-make builds its own Python environment in build/venv (numpy, scipy and pytest
-at the versions in requirements.txt) before anything that needs it, so a
+make builds its own Python environment in build/venv (numpy, scipy, matplotlib
+and pytest at the versions in requirements.txt) before anything that needs it, so a
 fresh clone needs no other set-up.
 
 ```
@@ -103,6 +103,10 @@ make test      # the project's tests, then signoff run on signoff/rowel.toml and
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. While
 rows are open it ends with `SIGNOFF OPEN`, and `make test` prints the pending
 list after it.
+
+`make results RUN="..."` writes the results tables of this page and of the
+datasheet (doc/datasheet.md) from the last `signoff run`, and `make plots`
+draws the datasheet's curves from the same run folder.
 
 Two runs are made outside CI and their results are committed with the script
 that writes them. `make crossings` runs the shortest benches at the crossings
@@ -119,8 +123,8 @@ of the supply, temperature and process ranges (doc/crossings.md), and
 | flow/ | the OpenROAD flow's configuration, constraints and timing script for the timing generator |
 | layout/ | the klayout.db script that draws the pixel (`make layout` writes build/gds/rowel_pixel.gds) |
 | benches/ | ngspice decks, one a bench, and their shared stimulus |
-| rowel/ | Python measurements that the benches' post scripts run |
+| rowel/ | the channel model (model.py), the up-the-ramp fit (ramp.py), and the Python measurements that the benches run |
 | tests/ | pytest tests, the logic testbench, planted faults and test inputs |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | crossings/ | configurations for the runs made outside CI (crossings and SOA), which add corners to the sign-off configuration |
-| doc/ | design review and design notes |
+| doc/ | datasheet, design review, design notes and the records of the runs outside CI |
