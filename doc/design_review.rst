@@ -271,5 +271,7 @@ faults. No limit was eased for any of them.
      - Not fixed. The hold capacitance would have to move off MIM (MOS or
        metal-finger capacitors), which meets the density fault R19. Both
        stay open in signoff/pending.
-     - None yet; open in signoff/pending.
+     - The drawn hold MIM, 23.55 x 22.54 um (530.8 um2) in the size table of
+       layout/rowel_pixel.py, times 256 rows, worked by hand. No chip-level
+       MIM area check is run, so the item stays in signoff/pending.
 
