@@ -696,6 +696,64 @@ within 30 mV of ss_cold's at every code, so we read it as a convergence
 failure rather than a circuit that stops working. It is open in
 signoff/pending.
 
+Density of the tiled pixel
+--------------------------
+
+The array tiles the pixel edge to edge, so the pixel's layer densities are
+the array's, and ``signoff/pixel.toml`` checks it as a finished tile. It
+misses eight of the kit's global density rules:
+
+=========  =========  ==============
+Layer      Drawn      Rule
+=========  =========  ==============
+Activ      62.7 %     at most 55 %
+Metal1     8.7 %      at least 35 %
+Metal2     2.9 %      at least 35 %
+Metal3     2.9 %      at least 35 %
+Metal4     24.1 %     at least 35 %
+Metal5     74.6 %     at most 60 %
+TopMetal1  74.5 %     at most 70 %
+TopMetal2  0 %        at least 25 %
+=========  =========  ==============
+
+The maxima come from the hold capacitance. The two 10/10 um MOS capacitors
+hold about 220 um2 of the 565 um2 of Activ, and the hold MIM's Metal5 plate
+takes 588 um2 of Metal5 and the vss TopMetal1 plate over it, with its joins,
+645 um2 of TopMetal1. The minima come
+from a pixel routed mostly on Metal1 and Metal4 with nothing on Metal2,
+Metal3 and TopMetal2. Three probes were made on copies, and none was kept:
+
+* The kit's metal filler (its KLayout filler macro, 1 um squares at 1.5 to
+  2 um spacing, run over the cell's extent since the pixel has no seal ring)
+  took Metal1 to Metal4 to 13.4, 19.6, 13.6 and 31.8 %. The squares keep
+  their spacing from every drawn shape, and the pixel's via stacks leave no
+  room for the 4 um squares, so the minima stay missed.
+* Hold capacitors sized for the maxima: a MIM of 19.95 x 19.95 um (398 um2
+  instead of 531 um2) and MOS capacitors of 10/6 um. By hand that gives Activ
+  54 %, Metal5 59 % and TopMetal1 60 %. The ``noise`` bench at ss, 3.0 V,
+  105 C (crossing ss_hot_3v0, schematic) read 97.0 e- against 87.3 e- for the
+  drawn sizes, with the sampled CTIA thermal noise up from 60.7 to 73.2 e-.
+  That is over the 96 e- design target and inside the 120 e- row.
+* Room for planes: with each plane kept at the minimum space from the drawn
+  metal of its layer, Metal1 to Metal4 could reach 79 to 89 % and TopMetal2
+  96 %, so vss planes or meshes can meet the minima, at the price of
+  capacitance on every routed net, the input node included.
+
+Meeting the density rules is therefore a third layout with smaller hold
+capacitors, and a change of the read-noise budget by about 10 e- at the
+worst point. It is not made, and the density item is open in
+signoff/pending with the drawn figures.
+
+The kit also recommends at most 174,800 um2 of MIM on a chip (MIM.gR). A
+pixel holds 542 um2 of MIM (the hold capacitor, five 1.24 um units and two
+dummies), so a 256-row column holds 138,700 um2. One channel is inside the
+recommendation and a second column is over it. With the probe's 398 um2
+hold MIM a column still holds 104,000 um2. With the hold capacitance wholly
+on MOS gates, the Activ maximum leaves about 130 um2 of gate (two 10/6.5 um
+devices), and the same ``noise`` run read 124.3 e- against the 120 e- row.
+So at this pitch an array of more than one column can meet the MIM
+recommendation only with a hold capacitance that misses the read-noise row.
+
 Channel model
 -------------
 

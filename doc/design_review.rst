@@ -209,12 +209,13 @@ faults. No limit was eased for any of them.
        against 60 % (M5.k). A DRC of the single cell with density off does
        not show it.
      - medium
-     - Not fixed in this change. Moving hold capacitance off Activ and
-       Metal5 (metal-finger capacitors) or lowering it costs read noise,
-       and the choice is left open in signoff/pending with the drawn
-       pixel's densities.
-     - The drawn pixel's layer densities, recorded in the design notes. A
-       density run on a tiled block is not made yet (signoff/pending).
+     - Not fixed. Hold capacitors sized for the maxima read 97.0 e- at the
+       worst point on the schematic against 87.3 e-, and the minima need
+       planes on every metal, so the fix is a third layout with a changed
+       noise budget (design notes, "Density of the tiled pixel"). Open in
+       signoff/pending with the drawn pixel's densities.
+     - ``signoff run signoff/pixel.toml``, which checks the pixel as a
+       finished tile (``density = true``); it misses eight density rules.
    * - R20
      - The plan's noise text gave F = 2.7 at ff_hot where its own table
        implies about 2.2, and the 96 e- target rests on the assumed 0.2 pA
@@ -268,10 +269,13 @@ faults. No limit was eased for any of them.
        so an array of several columns is over it. This is a fault of the
        plan, not of the change.
      - medium
-     - Not fixed. The hold capacitance would have to move off MIM (MOS or
-       metal-finger capacitors), which meets the density fault R19. Both
-       stay open in signoff/pending.
-     - The drawn hold MIM, 23.55 x 22.54 um (530.8 um2) in the size table of
-       layout/rowel_pixel.py, times 256 rows, worked by hand. No chip-level
-       MIM area check is run, so the item stays in signoff/pending.
+     - Not fixed. One channel (256 rows, 138,700 um2) is inside the
+       recommendation. Moved wholly to MOS gates within the Activ maximum of
+       R19, the hold capacitance misses the read-noise row, so an array of
+       more than one column cannot meet both at this pitch. Open in
+       signoff/pending.
+     - The drawn pixel's MIM, 542 um2 measured on the layout, times 256
+       rows, worked by hand, and a ``noise`` run with the hold capacitance on
+       MOS gates only (124.3 e- at ss, 3.0 V, 105 C). No chip-level MIM area
+       check is run, so the item stays in signoff/pending.
 
