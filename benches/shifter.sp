@@ -96,6 +96,12 @@ end
 echo "delay_max_ns = $&delay_max"
 echo "skew_max_ns = $&skew_max"
 
+* lowest level on either latch node
+meas tran n1_min min v(xdut.n1) > /dev/null
+meas tran n2_min min v(xdut.n2) > /dev/null
+let latch_min = min(n1_min, n2_min)
+echo "latch_min_v = $&latch_min"
+
 * idle supply current late in each phase
 meas tran i_low  avg i(vsup) from=5.5u to=5.95u > /dev/null
 meas tran i_high avg i(vsup) from=7.5u to=7.95u > /dev/null

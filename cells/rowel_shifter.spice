@@ -17,6 +17,12 @@ xdn2 n2 a_b vss vss sg13_hv_nmos w=6u   l=0.6u $ wide, for 1.08 V gate drive whe
 xup1 n1 n2  vdd vdd sg13_hv_pmos w=0.5u l=3u   $ long and narrow, weak against the pull-down
 xup2 n2 n1  vdd vdd sg13_hv_pmos w=0.5u l=3u   $ long and narrow, weak against the pull-down
 
+* latch node dummies
+* Each dummy turns on as its node's pull-down turns off and takes up the charge
+* that would otherwise pull the node below ground for about a nanosecond.
+xdm1 n1 a_b n1 vss sg13_hv_nmos w=4.5u l=0.6u $ 3/4 of xdn1, for its charge and the coupled fall of n2
+xdm2 n2 a_t n2 vss sg13_hv_nmos w=4.5u l=0.6u $ 3/4 of xdn2, for its charge and the coupled fall of n1
+
 * restoring inverters on n1
 * Both outputs are taken from n1 alone, so the slow rise of the latch nodes
 * sets the delay but not the skew between y and y_b.
