@@ -298,10 +298,59 @@ tried on the probe and none was kept:
   near 0 V such a capacitor is depleted and gives little of its oxide
   capacitance. Delay went from 4.5 to 6.7 ns at ss_cold.
 
-A PMOS capacitor (full oxide capacitance near 0 V) of about 40 fF on each
-latch node, or a half-size dummy pull-down in antiphase, should hold the dip
-near 0.3 V by a hand estimate. Neither was simulated. The undershoot is
-open, and the SOA record lists the devices it affects.
+A hand estimate then gave two fixes, a PMOS capacitor of about 40 fF on each
+latch node (full oxide capacitance near 0 V) or a half-size dummy pull-down
+driven in antiphase. The ``shifter`` bench now prints the lowest level on
+either latch node over its run (``latch_min_v``), and we tried both fixes
+with it at tt, ss_cold and ff_hot. Each figure below is the worst of vdd =
+3.0 and 3.6 V, and every run completed its four transitions.
+
+======================================  =======  =======  =======  =========  ========
+Latch nodes                             Lowest   Lowest   Lowest   Delay      Skew
+                                        tt (V)   ss_cold  ff_hot   worst      worst
+                                                 (V)      (V)      (ns)       (ns)
+======================================  =======  =======  =======  =========  ========
+No change                               -0.633   -0.634   -0.613   5.41       0.202
+PMOS 4/2 um, all at vdd                 -0.239   -0.194   -0.278   10.17      0.207
+PMOS 4/2 um, all at vdd_core            -0.255   -0.205   -0.292   9.25       0.205
+PMOS 4/2 um, S/D vdd_core, well vdd     -0.410   -0.449   -0.335   7.65       0.205
+Dummy 3/0.6 um                          -0.352   -0.307   -0.371   6.48       0.204
+Dummy 4.5/0.6 um (kept)                 -0.234   -0.210   -0.247   6.74       0.202
+Dummy 6/0.6 um                          -0.151   -0.148   -0.153   6.98       0.206
+Dummy 9/0.6 um                          -0.087   -0.115   -0.056   7.42       0.199
+======================================  =======  =======  =======  =========  ========
+
+The worst delay is always at ff_hot and 3.0 V, on the slow edge where n1
+rises through its weak pull-up. The PMOS capacitor with source, drain and
+n-well at vdd held the dip to -0.28 V, but it stays inverted over most of
+that rise and the delay went over 10 ns. With all three on vdd_core the gate
+is in accumulation once the node is above vdd_core, so it still loads the
+rise. With only source and drain on vdd_core and the well at vdd, body effect
+raised its threshold so far that the dip came back to -0.45 V.
+
+The half-size dummy was not enough. A probe at ff_hot showed that the rising
+node goes on falling while the other latch node is pulled down, because the
+pull-ups join the two nodes and their gate-drain capacitance couples that
+fall in. The dummy therefore has to take more than the pull-down's own
+charge. We kept dummies of 4.5/0.6 um, three quarters of the pull-down, with
+source and drain on the latch node and the gate on the opposite input phase
+(a_b for n1, a_t for n2), so each one turns on as its node's pull-down turns
+off. Doubling the dummy again gained little, as the 9/0.6 um row shows. The
+row ``shifter_latch_min`` now holds the lowest latch level at -0.3 V or above
+at every corner, which keeps the drain junctions off. With the kept dummies
+the shifter still switches at ss_cold and 3.6 V with vdd_core at 0.85 V, with
+37 ns of delay.
+
+In the SOA run of ``frame`` at ff_hot with the dummies (Safe operating area
+at ff_hot), the latch pull-ups and the restoring PMOS on n1 see at most
+3.82 V on their gates, against 4.18 V before. That is still 0.22 V over the
+3.6 V supply, as the row allows. Like every gate that swings the full 3.6 V,
+they stay over the 3.3 V rating, which the datasheet states.
+
+With the dummies and the extracted pixel, ``frame`` at tt read 0.590 V of
+signal and 0.136 % nonlinearity, and ``pedestal`` at ff_hot read 12.8 mV
+(17.2 mV in the worst of 30 mismatch samples), as the channel did before. The
+other benches were not rerun with the change.
 
 Drawn pixel
 -----------

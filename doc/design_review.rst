@@ -96,8 +96,8 @@ faults. No limit was eased for any of them.
      - Rail-to-rail gates use L of 0.6 um (NMOS) and 0.5 um (PMOS) or more.
      - ``make soa``, the frame at ff_hot with SWSOA on, outside CI
        (doc/soa.rst). Every rail-to-rail gate sees 3.6 V, and the datasheet
-       states it under "Limits of use". The shifter's 4.18 V pull-up gates
-       are open in signoff/pending.
+       states it under "Limits of use". The shifter's latch pull-ups see
+       3.82 V, and ``shifter_latch_min`` holds the latch dip that causes it.
    * - R9
      - Gain from differences of DC points is too coarse for 70 dB at
        reltol = 1e-4.

@@ -163,7 +163,8 @@ At 3.6 V every gate that swings rail to rail (shifters, line drivers,
 injector) sees 3.6 V, which is over the 3.3 V gate rating that the process
 specification gives for these lengths. The SOA run of the frame at ff_hot
 (doc/soa.rst) lists each device over its rating, and the level shifters'
-latch pull-ups see 4.18 V from a 0.6 V dip of the latch nodes below ground.
+latch pull-ups see up to 3.82 V from a dip of the latch nodes below ground
+at each switching, held to 0.3 V or less at every corner.
 A supply above 3.3 V therefore shortens the gate-oxide lifetime, and we
 recommend 3.3 V for continuous operation.
 
