@@ -687,14 +687,54 @@ Read noise stays at 89.0 e- or less (ss, 3.0 V, 105 C is the worst), the
 signal at 0.534 V or more against the 0.5 V row, and the pedestal at 29 mV
 or less (ss, 3.6 V, -40 C, where the reset gates swing the most). Only the
 typical-only row signal_typical reads under its 0.55 V there, which binds
-nothing. At fs, 3.0 V, -40 C the operating point of ota_dc, frame,
-testmode, settle and the x2 and x4 stability runs does not converge, with
-gmin and source stepping failing before the transient operating point, so
-those rows are not measured. A probe deck that takes the pixel's operating
-point from the same static set-up, code after code, found the OTA's nodes
-within 30 mV of ss_cold's at every code, so we read it as a convergence
-failure rather than a circuit that stops working. It is open in
-signoff/pending.
+nothing.
+
+At fs, 3.0 V, -40 C the operating point of ``ota_dc``, ``frame``,
+``testmode``, ``settle`` and the x2 and x4 ``stability`` runs failed at first.
+Gmin and source stepping both ended with every node at NaN, starting at iref,
+and the transient operating point then failed too, or in ``ota_dc`` stopped
+with the servo far from settled. The circuit is sound there. In a probe deck
+the bias generator and the pixel each converged alone, the pixel converged on
+ideal bias lines, and a supply sweep from 0.5 V reached the expected point
+with the CTIA at VREF. The fault is in the sparse solver's pivoting. At the
+zero start every device is off, and the bias nodes carry conductances far
+below ngspice's default pivot tolerance of 1e-13 S, so the solver orders
+those rows on other entries. Those pivots collapse as the mirrors turn on.
+Skipping the first Newton pass (noopiter), a nodeset on the NMOS master and
+any pivot tolerance of 1e-14 S or less each cured it in the probe. The five
+benches now set pivtol to 1e-15 S, equal to our gmin, on their own
+``.option`` line.
+
+At tt, ss_cold and ff_hot, ``ota_dc``, ``stability`` and ``settle`` give
+exactly the figures they gave before. ``frame`` and ``testmode`` move by the
+transient's numerical noise. Their sampled levels change by 0.12 mV or less,
+inside reltol (1e-4) of levels from 1.3 to 2.0 V. That moves the frame's
+nonlinearity by up to 0.011 points (0.186 to 0.175 % at x4, ff_hot), the
+signal by 0.07 mV or less and a test-mode error by 0.0025 points or less.
+At fs_cold_3v0 every row is now measured and met. The rows that were missing
+read as follows.
+
+==================  ==========  ======
+Row                 fs_cold     Unit
+==================  ==========  ======
+signal              0.596       V
+nonlinearity        0.145       %
+swing               1.24        V
+ota_gain            95.7        dB
+pm_reset            59.6        deg
+pm_integrate        79.8        deg
+settle              0.575       us
+test_5ff            4.97        %
+test_10ff           5.58        %
+signal_x4           0.593       V
+nonlinearity_x4     0.137       %
+test_out_gain       0.823
+==================  ==========  ======
+
+The ``bias``, ``follower``, ``pedestal`` and ``leakage`` benches, which carry
+no such line, still reach their operating point at this crossing through the
+transient operating point, as they did before, and their figures there are
+unchanged.
 
 Channel model
 -------------
