@@ -731,10 +731,15 @@ nonlinearity_x4     0.137       %
 test_out_gain       0.823
 ==================  ==========  ======
 
-The ``bias``, ``follower``, ``pedestal`` and ``leakage`` benches, which carry
-no such line, still reach their operating point at this crossing through the
-transient operating point, as they did before, and their figures there are
-unchanged.
+The ``bias``, ``follower``, ``pedestal`` and ``leakage`` benches reached
+their operating point at this crossing only through the transient operating
+point, which drops the ``.ic`` levels. They carry the same line now and reach
+it by gmin stepping. At tt, ss_cold and ff_hot ``bias`` and ``follower``
+give the same figures as before, the pedestal moves by 0.007 mV or less and
+the leakage at ff_hot by 0.0007 pA. At fs_cold_3v0 the bias error at x1 now
+reads 0.345 % (0.609 % from the transient start), the follower's share
+0.156 % (0.171 %) and the leakage 0.024 pA (0.028 pA), and the pedestal
+stays at 9.72 mV.
 
 Channel model
 -------------
