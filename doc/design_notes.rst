@@ -736,7 +736,9 @@ Read noise stays at 89.0 e- or less (ss, 3.0 V, 105 C is the worst), the
 signal at 0.534 V or more against the 0.5 V row, and the pedestal at 29 mV
 or less (ss, 3.6 V, -40 C, where the reset gates swing the most). Only the
 typical-only row signal_typical reads under its 0.55 V there, which binds
-nothing.
+nothing. The last run, with the shifter's latch dummies and the pivot
+tolerance below, measured every row at every crossing. The shifter's latch
+nodes stay at -0.247 V or above (ff, 3.0 V, 105 C, at vdd 3.6 V).
 
 At fs, 3.0 V, -40 C the operating point of ``ota_dc``, ``frame``,
 ``testmode``, ``settle`` and the x2 and x4 ``stability`` runs failed at first.

@@ -233,8 +233,6 @@ recommend 3.3 V for continuous operation.
 - Image lag in the 5 fF range is 0.084 % at ff_hot on the extracted pixel,
   over our own 0.05 % row. The hold node keeps 3.1 aF of coupling from the
   input, and a hold reset before SH closes is not built.
-- At the crossing fs, 3.0 V, -40 C the operating point of several benches does
-  not converge, so those rows are not measured there.
 - Tiled into an array, the pixel misses the kit's density rules (Activ,
   Metal5 and TopMetal1 over their maxima, Metal1 to Metal4 and TopMetal2
   under their minima). Meeting them needs smaller hold capacitors, with about
