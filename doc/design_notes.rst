@@ -738,7 +738,7 @@ or less (ss, 3.6 V, -40 C, where the reset gates swing the most). Only the
 typical-only row signal_typical reads under its 0.55 V there, which binds
 nothing. The last run, with the shifter's latch dummies and the pivot
 tolerance below, measured every row at every crossing. The shifter's latch
-nodes stay at -0.247 V or above (ff, 3.0 V, 105 C, at vdd 3.6 V).
+nodes stay at -0.247 V or above (ff at 105 C and 3.6 V is the lowest).
 
 At fs, 3.0 V, -40 C the operating point of ``ota_dc``, ``frame``,
 ``testmode``, ``settle`` and the x2 and x4 ``stability`` runs failed at first.
