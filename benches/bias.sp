@@ -1,10 +1,5 @@
 ROWEL bias generator: output currents into one load of each kind, codes x1, x2 and x4, and their change from 3.0 to 3.6 V
 
-* Pivot tolerance down to gmin. At the zero start every device is off, and at
-* ngspice's default of 1e-13 S the solver refuses the diagonals of the bias
-* nodes as pivots. At fs, 3.0 V, -40 C the operating point then ends in NaN.
-.option pivtol=1e-15
-
 VDD vdd 0 {vdd}
 IREF vdd iref 1u
 VX2 x2_src 0 0

@@ -6,11 +6,6 @@ ROWEL frame: six pixels at 0 to 10 pA on one column, with the timing RTL, over a
 .include benches/channel_stimulus.spice
 .include benches/row_line.spice
 
-* Pivot tolerance down to gmin. At the zero start every device is off, and at
-* ngspice's default of 1e-13 S the solver refuses the diagonals of the bias
-* nodes as pivots. At fs, 3.0 V, -40 C the operating point then ends in NaN.
-.option pivtol=1e-15
-
 * column periphery, reference current from the bench, 2 pF on the output
 IREF vdd iref 1u
 XCHAN intrst_l sh_l inj_l iref x2 x4 vtestl vtesth intrst intrst_b sh sh_b vinj

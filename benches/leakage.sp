@@ -6,11 +6,6 @@ ROWEL leakage: CTIA drift under NDR with no photocurrent, detector at zero bias,
 .include benches/channel_stimulus.spice
 .include benches/row_line.spice
 
-* Pivot tolerance down to gmin. At the zero start every device is off, and at
-* ngspice's default of 1e-13 S the solver refuses the diagonals of the bias
-* nodes as pivots. At fs, 3.0 V, -40 C the operating point then ends in NaN.
-.option pivtol=1e-15
-
 IREF vdd iref 1u
 XCHAN intrst_l sh_l inj_l iref x2 x4 vtestl vtesth intrst intrst_b sh sh_b vinj
 + vbp vbpc vbnc vbn col out vdd vdd_core 0 rowel_channel

@@ -2,11 +2,6 @@ ROWEL OTA DC gain across the CTIA output swing, pixel load, codes x1 x2 x4
 
 .include benches/pixel_static.spice
 
-* Pivot tolerance down to gmin. At the zero start every device is off, and at
-* ngspice's default of 1e-13 S the solver refuses the diagonals of the bias
-* nodes as pivots. At fs, 3.0 V, -40 C the operating point then ends in NaN.
-.option pivtol=1e-15
-
 * reference and test plate line
 vref vref_drive 0 1.45
 rref vref_drive vref 1k

@@ -3,11 +3,6 @@ ROWEL settle: column output after a row change between a dark and a full-scale p
 .include cells/rowel_channel.spice
 .include benches/row_line.spice
 
-* Pivot tolerance down to gmin. At the zero start every device is off, and at
-* ngspice's default of 1e-13 S the solver refuses the diagonals of the bias
-* nodes as pivots. At fs, 3.0 V, -40 C the operating point then ends in NaN.
-.option pivtol=1e-15
-
 VDD vdd 0 {vdd}
 VCORE vdd_core 0 {vdd_core}
 IREF vdd iref 1u

@@ -6,11 +6,6 @@ ROWEL testmode: CTIA step from the test capacitor in each range, TEST set, no li
 .include benches/channel_stimulus.spice
 .include benches/row_line.spice
 
-* Pivot tolerance down to gmin. At the zero start every device is off, and at
-* ngspice's default of 1e-13 S the solver refuses the diagonals of the bias
-* nodes as pivots. At fs, 3.0 V, -40 C the operating point then ends in NaN.
-.option pivtol=1e-15
-
 * 10 fF channel: VTESTL at 0.8 V from the shared stimulus, a 1.6 V step
 IREF10 vdd iref10 1u
 XCHAN10 intrst_l sh_l inj_l iref10 x2 x4 vtestl vtesth intrst10 intrst_b10 sh10 sh_b10 vinj10

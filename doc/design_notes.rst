@@ -752,9 +752,11 @@ zero start every device is off, and the bias nodes carry conductances far
 below ngspice's default pivot tolerance of 1e-13 S, so the solver orders
 those rows on other entries. Those pivots collapse as the mirrors turn on.
 Skipping the first Newton pass (noopiter), a nodeset on the NMOS master and
-any pivot tolerance of 1e-14 S or less each cured it in the probe. The five
-benches now set pivtol to 1e-15 S, equal to our gmin, on their own
-``.option`` line.
+any pivot tolerance of 1e-14 S or less each cured it in the probe. Every
+deck now runs with pivtol at 1e-15 S, equal to our gmin, set once beside it
+in the ``[spice]`` options of signoff/rowel.toml and signoff/pixel.toml.
+The figures below were taken with the line in each failing bench first, and
+the CI run after the move gives the results tables.
 
 At tt, ss_cold and ff_hot, ``ota_dc``, ``stability`` and ``settle`` give
 exactly the figures they gave before. ``frame`` and ``testmode`` move by the
@@ -784,8 +786,8 @@ test_out_gain       0.823
 
 The ``bias``, ``follower``, ``pedestal`` and ``leakage`` benches reached
 their operating point at this crossing only through the transient operating
-point, which drops the ``.ic`` levels. They carry the same line now and reach
-it by gmin stepping. At tt, ss_cold and ff_hot ``bias`` and ``follower``
+point, which drops the ``.ic`` levels. With the same tolerance they reach it
+by gmin stepping. At tt, ss_cold and ff_hot ``bias`` and ``follower``
 give the same figures as before, the pedestal moves by 0.007 mV or less and
 the leakage at ff_hot by 0.0007 pA. At fs_cold_3v0 the bias error at x1 now
 reads 0.345 % (0.609 % from the transient start), the follower's share
@@ -821,9 +823,10 @@ Metal3 and TopMetal2. Three probes were made on copies, and none was kept:
 
 * The kit's metal filler (its KLayout filler macro, 1 um squares at 1.5 to
   2 um spacing, run over the cell's extent since the pixel has no seal ring)
-  took Metal1 to Metal4 to 13.4, 19.6, 13.6 and 31.8 %. The squares keep
-  their spacing from every drawn shape, and the pixel's via stacks leave no
-  room for the 4 um squares, so the minima stay missed.
+  took Metal1 to Metal4 to 13.4, 19.6, 13.6 and 31.8 %. Its squares keep
+  0.42 um from the drawn metal of their layer and 1.5 to 2 um from each
+  other. We did not look further into why Metal2 and Metal3, nearly empty,
+  fill to only 20 and 14 %. The minima stay missed.
 * Hold capacitors sized for the maxima: a MIM of 19.95 x 19.95 um (398 um2
   instead of 531 um2) and MOS capacitors of 10/6 um. By hand that gives Activ
   54 %, Metal5 59 % and TopMetal1 60 %. The ``noise`` bench at ss, 3.0 V,
