@@ -124,7 +124,8 @@ noise is an estimate from .noise (ngspice has no periodic noise analysis), so
 it is labelled as such. The Source column says where each figure comes from.
 Outside CI, `make crossings` ran each block's shortest bench and the pixel's
 frame, noise, pedestal and leakage benches at nine further crossings of
-process, supply, temperature and passives (doc/crossings.md). Every row that
+process, supply, temperature and passives, on the extracted pixel with the
+other cells on their schematics (doc/crossings.md). Every row that
 holds at every corner holds there too, and the read noise is worst at ss,
 3.0 V, 105 C with 89.0 e-.
 
@@ -227,8 +228,8 @@ integration and test capacitors in a common-centroid array:
 
 At 3.6 V every gate that swings rail to rail (shifters, line drivers,
 injector) sees 3.6 V, which is over the 3.3 V gate rating that the process
-specification gives for these lengths. The SOA run of the frame at ff_hot
-(doc/soa.rst) lists each device over its rating, and the level shifters'
+specification gives for these lengths. The SOA run of the frame at ff_hot on
+the schematics (doc/soa.rst) lists each device over its rating, and the level shifters'
 latch pull-ups see up to 3.82 V from a dip of the latch nodes below ground
 at each switching, held to 0.3 V or less at every corner.
 A supply above 3.3 V therefore shortens the gate-oxide lifetime, and we
@@ -236,13 +237,14 @@ recommend 3.3 V for continuous operation.
 
 ## Open items
 
-- Image lag in the 5 fF range is 0.082 % at ff_hot on the extracted pixel,
-  over our own 0.05 % row. The hold node keeps 3.1 aF of coupling from the
+- Image lag in the 5 fF range is 0.082 % at ff_hot on the extracted pixel in
+  the run of the table above, over our own 0.05 % row. The hold node keeps 3.1 aF of coupling from the
   input, and a hold reset before SH closes is not built.
 - Tiled into an array, the pixel misses the kit's density rules (Activ,
   Metal5 and TopMetal1 over their maxima, Metal1 to Metal4 and TopMetal2
-  under their minima). Meeting them needs smaller hold capacitors, with about
-  10 e- more read noise at the worst point, and a third layout.
+  under their minima). Meeting them needs smaller hold capacitors and a third
+  layout. A schematic probe with such capacitors read 97.0 e- of read noise at
+  ss, 3.0 V, 105 C against 87.3 e- (design notes).
 - One channel of 256 rows holds 138,700 um2 of MIM, inside the kit's
   recommended 174,800 um2 a chip. An array of more than one column is over
   it.
