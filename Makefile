@@ -39,8 +39,8 @@ build/gds/rowel_pixel.gds: layout/rowel_pixel.py
 layout-png: layout
 	$(PYTHON_EXE) scripts/layout_png.py
 
-# main job: the whole channel over a frame at typical
-frame: rtl venv
+# main job: the whole channel over a frame at typical, through the extracted pixel
+frame: rtl venv layout
 	$(SIGNOFF) sim $(CONFIG) frame --corner tt
 
 logic:
@@ -62,7 +62,7 @@ test: pytest signoff
 	@cat signoff/pending
 
 # shortest benches at the crossings of the ranges, outside CI
-crossings: rtl venv
+crossings: rtl venv layout
 	$(PYTHON) scripts/crossings.py
 
 # SOA run of the frame bench at ff_hot, outside CI; the log runs to about 1 GB.
