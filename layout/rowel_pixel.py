@@ -28,8 +28,8 @@ SIZES = {
     # reset T-switch
     "R1N": ("nmosHV", 0.3, 0.6, 1),
     "R1P": ("pmosHV", 0.5, 0.5, 1),
-    "D1N": ("nmosHV", 0.15, 0.6, 1),
-    "D1P": ("pmosHV", 0.25, 0.5, 1),
+    "D1N": ("nmosHV", 0.35, 0.6, 1),
+    "D1P": ("pmosHV", 0.65, 0.5, 1),
     "R2N": ("nmosHV", 0.3, 0.6, 1),
     "R2P": ("pmosHV", 1, 0.5, 1),
     "KN": ("nmosHV", 0.3, 0.6, 1),
