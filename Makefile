@@ -61,7 +61,8 @@ test: pytest signoff
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
-# shortest benches at the crossings of the ranges, outside CI
+# shortest benches at the crossings of the ranges, and the pedestal with 30 mismatch
+# samples, outside CI (about 5 CPU hours, or 40 minutes on 8 cores)
 crossings: rtl venv
 	$(PYTHON) scripts/crossings.py
 
