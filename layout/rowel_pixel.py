@@ -196,7 +196,8 @@ vbnc_y = shared_gate(MC1, MC2, [0, 1], "vbnc", contacts=[0])
 # PMOS band in the vdd well: input pair on the left, mirror under its cascodes on the right
 well_y = MN2.top + 0.62
 row4 = well_y + 0.62
-M12 = Mos(["M1", "M2"], 0.9, row4, ["tail", "fold1", "tail", "fold1", "tail", "fold2", "tail", "fold2", "tail"])
+# Input pair as A A B B B B A A, so that a gradient along the row reaches both devices alike
+M12 = Mos(["M1", "M2"], 0.9, row4, ["tail", "fold1", "tail", "fold2", "tail", "fold2", "tail", "fold1", "tail"])
 MP = Mos(["MP1", "MP2"], M12.x1 + 0.3, row4, ["top1", "vdd", "top2"])
 row5 = MP.top + 0.75
 MPC1 = Mos(["MPC1"], MP.x, row5, ["top1", "mirror", "top1"])
@@ -247,8 +248,9 @@ pcell("ptap1", {"w": "0.78u", "l": "0.78u"}, *sub_tap)
 # Gates
 hold_cap_y = CM.gate([0, 1], "hold", below=True, reach=1.5)
 vbp_y = MT.gate([0], "vbp")
-vref_gate_y = M12.gate([0, 1, 2, 3], "vref", below=True, reach=20.9)
-in_gate_y = M12.gate([4, 5, 6, 7], "in")
+vref_gate_y = M12.gate([0, 1], "vref", below=True, reach=sum(M12.fingers[6]) / 2)
+M12.gate([6, 7], "vref", below=True, reach=20.9)
+in_gate_y = M12.gate([2, 3, 4, 5], "in")
 mirror_y = MP.gate([0, 1], "mirror")
 vbpc_y = MPC1.gate([0, 1], "vbpc")
 rect("GatPoly", MPC1.fingers[1][1], vbpc_y - 0.16, MPC2.fingers[0][0], vbpc_y + 0.24)
@@ -310,13 +312,14 @@ via(MT.strip(0), tail_run, "Metal1", "Metal4", "tail")
 
 # fold1 and fold2: pair drains on Metal2, down on Metal3 to the sinks, cascode strips joined on Metal2
 fold_y = row4 + 2.6
-for net, pair, sink, casc, bend in (("fold1", (1, 3), MN1, MC1, MN1.y + 1.6), ("fold2", (5, 7), MN2, MC2, MN2.y + 1.56)):
+for net, pair, sink, casc, bend, run in (("fold1", (1, 7), MN1, MC1, MN1.y + 1.6, fold_y),
+                                        ("fold2", (3, 5), MN2, MC2, MN2.y + 1.56, fold_y + 0.6)):
     for k in pair:
-        via(M12.strip(k), fold_y, "Metal1", "Metal2", net)
-    wire("Metal2", [(M12.strip(pair[0]), fold_y), (M12.strip(pair[1]), fold_y)], net)
+        via(M12.strip(k), run, "Metal1", "Metal2", net)
+    wire("Metal2", [(M12.strip(pair[0]), run), (M12.strip(pair[1]), run)], net)
     riser = M12.strip(pair[0] if net == "fold1" else pair[1])
-    via(riser, fold_y, "Metal2", "Metal3", net)
-    wire("Metal3", [(riser, fold_y), (riser, bend), (sink.strip(1), bend)], net)
+    via(riser, run, "Metal2", "Metal3", net)
+    wire("Metal3", [(riser, run), (riser, bend), (sink.strip(1), bend)], net)
     via(sink.strip(1), bend, "Metal1", "Metal3", net)
     link = sink.y + 0.9
     rect("Metal1", sink.strip(1), link - 0.15, casc.strip(0), link + 0.15, net)
@@ -499,7 +502,7 @@ rect("Metal1", R1P.strip(1) - 0.08, D1P.y + 0.04, D1P.strip(1) + 0.08, D1P.y + 0
 via(D1P.strip(0), in_link, "Metal1", "Metal4", "in", tall=True)
 via(D1P.strip(1), in_link, "Metal1", "Metal3", "in")
 wire("Metal3", [(D1P.strip(0), in_link), (D1P.strip(1), in_link)], "in")
-in_gate_x = sum(M12.fingers[7]) / 2
+in_gate_x = sum(M12.fingers[5]) / 2
 via(in_gate_x, in_gate_y, "Metal1", "Metal2", "in")
 wire("Metal2", [(in_gate_x, in_gate_y), (in_v4, in_gate_y), (in_v4, in_run)], "in")
 via(in_v4, in_run, "Metal2", "Metal5", "in")
