@@ -18,8 +18,8 @@ SIZES = {
     "MN2": ("nmosHV", 3, 13.5, 1),
     "MC1": ("nmosHV", 4, 2, 2),
     "MC2": ("nmosHV", 4, 2, 2),
-    "MP1": ("pmosHV", 4.5, 3, 1),
-    "MP2": ("pmosHV", 4.5, 3, 1),
+    "MP1": ("pmosHV", 4.5, 3, 2),
+    "MP2": ("pmosHV", 4.5, 3, 2),
     "MPC1": ("pmosHV", 8, 1, 2),
     "MPC2": ("pmosHV", 8, 1, 2),
     # range switches
@@ -115,10 +115,10 @@ def via(x, y, bottom, upper, net, tall=False):
 class Mos:
     """One PCell transistor (or a pair sharing one PCell) with its strips and gate fingers."""
 
-    def __init__(self, names, x, y, strips):
+    def __init__(self, names, x, y, strips, share=1):
         kind, w, l, ng = SIZES[names[0]]
-        width = sum(SIZES[n][1] for n in names)
-        fingers = sum(SIZES[n][3] for n in names)
+        width = sum(SIZES[n][1] for n in names) / share
+        fingers = round(sum(SIZES[n][3] for n in names) / share)
         for n in names:
             assert SIZES[n][0] == kind and SIZES[n][2] == l and SIZES[n][1] / SIZES[n][3] == w / ng, n
         self.cell = pcell(kind, {"w": f"{width:g}u", "l": f"{l:g}u", "ng": str(fingers)}, x, y)
@@ -198,7 +198,9 @@ well_y = MN2.top + 0.62
 row4 = well_y + 0.62
 # Input pair as A A B B B B A A, so that a gradient along the row reaches both devices alike
 M12 = Mos(["M1", "M2"], 0.9, row4, ["tail", "fold1", "tail", "fold2", "tail", "fold2", "tail", "fold1", "tail"])
-MP = Mos(["MP1", "MP2"], M12.x1 + 0.3, row4, ["top1", "vdd", "top2"])
+# Mirror as a crossed quad: half of each device in each row, the lower row MP1 then MP2
+MPA = Mos(["MP1", "MP2"], M12.x1 + 0.3, row4, ["top1", "vdd", "top2"], share=2)
+MP = Mos(["MP2", "MP1"], MPA.x, MPA.top + 0.44, ["top2", "vdd", "top1"], share=2)
 row5 = MP.top + 0.75
 MPC1 = Mos(["MPC1"], MP.x, row5, ["top1", "mirror", "top1"])
 MPC2 = Mos(["MPC2"], MPC1.x1 + 0.3, row5, ["top2", "ctia", "top2"])
@@ -251,7 +253,8 @@ vbp_y = MT.gate([0], "vbp")
 vref_gate_y = M12.gate([0, 1], "vref", below=True, reach=sum(M12.fingers[6]) / 2)
 M12.gate([6, 7], "vref", below=True, reach=20.9)
 in_gate_y = M12.gate([2, 3, 4, 5], "in")
-mirror_y = MP.gate([0, 1], "mirror")
+mirror_gate_y = shared_gate(MPA, MP, [0, 1], "mirror", contacts=[0])
+rect("Metal1", MP.strip(1) - 0.08, MPA.top - 0.1, MP.strip(1) + 0.08, MP.y + 0.1, "vdd")
 vbpc_y = MPC1.gate([0, 1], "vbpc")
 rect("GatPoly", MPC1.fingers[1][1], vbpc_y - 0.16, MPC2.fingers[0][0], vbpc_y + 0.24)
 MPC2.gate([0, 1], "vbpc")
@@ -286,7 +289,7 @@ via(vss_x, vss_bus, "Metal3", "Metal4", "vss")
 
 # vdd: mirror source, follower drain, the three vdd wells
 vdd_y = 21.0
-via(MP.strip(1), vdd_y, "Metal1", "Metal3", "vdd")
+via(MPA.strip(1), vdd_y, "Metal1", "Metal3", "vdd")
 via(SF.strip(0), vdd_y, "Metal1", "Metal3", "vdd")
 wire("Metal3", [(MP.strip(1), vdd_y), (SF.strip(0), vdd_y)], "vdd")
 top_tap_c = (top_tap[0] + 0.5, top_tap[1] + 0.5)
@@ -332,15 +335,23 @@ for net, pair, sink, casc, bend, run in (("fold1", (1, 7), MN1, MC1, MN1.y + 1.6
 mirror_x = 20.43     # between the cascodes and the ctia riser, right of the vss plane
 mirror_low = MC1.y + 1.2
 via(MC1.strip(1), mirror_low, "Metal1", "Metal4", "mirror")
-mirror_via = MP.fingers[1][0] + 0.6
+mirror_via, mirror_y = MPC1.strip(1), MP.top + 0.08
 via(mirror_via, mirror_y, "Metal1", "Metal4", "mirror")
 wire("Metal4", [(MC1.strip(1), mirror_low), (mirror_x, mirror_low), (mirror_x, mirror_y), (mirror_via, mirror_y)], "mirror")
-rect("Metal1", MPC1.strip(1) - 0.08, mirror_y - 0.08, sum(MP.fingers[0]) / 2, MPC1.y + 0.3, "mirror")
+rect("Metal1", MPC1.strip(1) - 0.08, mirror_gate_y, MPC1.strip(1) + 0.08, MPC1.y + 0.3, "mirror")
 
 # top1 and top2: mirror drains to the PMOS cascode sources
-rect("Metal1", MP.strip(0) - 0.08, MP.top, MP.strip(0) + 0.08, MPC1.y, "top1")
-wire("Metal1", [(MP.strip(2), MP.top), (MP.strip(2), MP.top + 0.45), (MPC2.strip(2), MP.top + 0.45),
-                (MPC2.strip(2), MPC2.y + 0.2)], "top2", width=0.16)
+# The quad's crossings: top1 on Metal3, top2 on Metal2
+top1_y, top2_y = MP.y + 1.33, MP.y + 0.63
+for x, y, upper in ((MPA.strip(0), MPA.y + 0.62, "Metal3"), (MP.strip(2), top1_y, "Metal3"),
+                    (MPC1.strip(0), MPC1.y + 0.7, "Metal3")):
+    via(x, y, "Metal1", upper, "top1")
+wire("Metal3", [(MPA.strip(0), MPA.y + 0.62), (MPC1.strip(0), MPC1.y + 0.7)], "top1")
+wire("Metal3", [(MPA.strip(0), top1_y), (MP.strip(2), top1_y)], "top1")
+via(MP.strip(0), top2_y, "Metal1", "Metal2", "top2")
+via(MPA.strip(2), MPA.y + 0.92, "Metal1", "Metal2", "top2")
+wire("Metal2", [(MP.strip(0), top2_y), (MPA.strip(2), top2_y), (MPA.strip(2), MPA.y + 0.92)], "top2")
+wire("Metal2", [(MPC2.strip(2), top2_y), (MPC2.strip(2), MPC2.y + 2.5)], "top2")
 for dev, net, y in ((MPC1, "top1", MPC1.y + 3.1), (MPC2, "top2", MPC2.y + 2.5)):
     for k in (0, 2):
         via(dev.strip(k), y, "Metal1", "Metal2", net)
@@ -516,7 +527,7 @@ rect("Metal1", 0.26, shield_top - 0.38, 0.64, PITCH - 0.2, "vss")
 
 # vss plane on Metal4 over the input pair, under the hold plate, tied down to the sink sources
 rect("Metal4", 0.9, row4 + 1.0, M12.x1 + 0.75, M12.top + 0.3, "vss")
-rect("Metal4", M12.x1 + 0.5, MN2.top - 1.0, MP.x1 - 1.0, MP.top - 0.3, "vss")
+rect("Metal4", M12.x1 + 0.5, MN2.top - 1.0, MP.x1 - 1.0, MP.top - 0.6, "vss")
 rect("Metal4", M12.strip(0) + 0.42, MN2.top - 1.0, M12.x1 + 0.96, row4 + 1.0, "vss")
 via(2.0, vss_bus, "Metal3", "Metal4", "vss")
 wire("Metal4", [(2.0, vss_bus), (2.0, well_y + 0.2)], "vss", width=0.4)
