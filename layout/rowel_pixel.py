@@ -53,7 +53,7 @@ OUT = "build/gds/rowel_pixel.gds"
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal2": (10, 0),
     "Metal3": (30, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0),
-    "TopMetal1": (126, 0), "MIM": (36, 0), "Vmim": (129, 0), "NWell": (31, 0), "ThickGateOx": (44, 0),
+    "TopMetal1": (126, 0), "TopVia2": (133, 0), "TopMetal2": (134, 0), "MIM": (36, 0), "Vmim": (129, 0), "NWell": (31, 0), "ThickGateOx": (44, 0),
 }
 TEXT = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25), "Metal4": (50, 25),
         "Metal5": (67, 25), "TopMetal1": (126, 25)}
@@ -538,6 +538,20 @@ wire("Metal4", [(24.65, 21.0), (24.65, 23.0)], "vss", width=0.4)
 via(24.65, row_y - 1.34, "Metal4", "Metal5", "vss")
 rect("Metal1", 24.4, SEL.y - 0.15, 24.62, row_y - 0.9, "vss")
 via(24.51, SEL.y + 0.75, "Metal1", "Metal4", "vss")
+
+# TopMetal2 vss plane: the glow shield over the amplifiers and the array's vss grid. It stops
+# 3.25 um short of each edge and reaches its neighbours by 3 um straps, because a TopMetal2 region
+# wider than 30 um would need slits (Slt.c).
+plane_margin, strap = 3.25, 3.0
+rect("TopMetal2", plane_margin, plane_margin, PITCH - plane_margin, PITCH - plane_margin, "vss")
+middle = PITCH / 2
+for x0, y0, x1, y1 in ((0, middle - strap / 2, plane_margin, middle + strap / 2),
+                       (PITCH - plane_margin, middle - strap / 2, PITCH, middle + strap / 2),
+                       (middle - strap / 2, 0, middle + strap / 2, plane_margin),
+                       (middle - strap / 2, PITCH - plane_margin, middle + strap / 2, PITCH)):
+    rect("TopMetal2", x0, y0, x1, y1, "vss")
+for x, y in ((6.0, 6.0), (16.0, 6.0), (6.0, 16.0), (16.0, 16.0)):
+    rect("TopVia2", x - 0.45, y - 0.45, x + 0.45, y + 0.45)
 
 # Ports
 for layer_name, x, y, text in (
