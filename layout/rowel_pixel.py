@@ -52,7 +52,8 @@ OUT = "build/gds/rowel_pixel.gds"
 
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal2": (10, 0),
-    "Metal3": (30, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0),
+    "Metal3": (30, 0), "Metal4": (50, 0), "Via1": (19, 0), "Via2": (29, 0), "Via3": (49, 0),
+    "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0),
     "TopMetal1": (126, 0), "TopVia2": (133, 0), "TopMetal2": (134, 0), "MIM": (36, 0), "Vmim": (129, 0), "NWell": (31, 0), "ThickGateOx": (44, 0),
 }
 TEXT = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25), "Metal4": (50, 25),
@@ -538,6 +539,156 @@ wire("Metal4", [(24.65, 21.0), (24.65, 23.0)], "vss", width=0.4)
 via(24.65, row_y - 1.34, "Metal4", "Metal5", "vss")
 rect("Metal1", 24.4, SEL.y - 0.15, 24.62, row_y - 0.9, "vss")
 via(24.51, SEL.y + 0.75, "Metal1", "Metal4", "vss")
+
+# Metal fill: fingers at minimum width and space, at right angles from one layer to the next, each
+# finger on hold or on vss. Fingers of one net are tied by vias where they cross, and to the net's
+# drawn wiring where they cross it; a finger that reaches neither is dropped.
+FILL = {"Metal1": ("x", 0.21, 0.18), "Metal2": ("y", 0.20, 0.21), "Metal3": ("x", 0.20, 0.21),
+        "Metal4": ("y", 0.20, 0.21)}
+# Fill vias stand at least 0.3 um apart, clear of the via array rule (Vn.b1)
+VIA_SIZE, VIA_SPACE = 0.19, 0.3
+
+
+def region(name):
+    return db.Region(top.begin_shapes_rec(layer(name))).merged()
+
+
+def tiled(shapes):
+    """The shapes with the neighbouring tiles' copies, since fill must clear those too."""
+    around = shapes.dup()
+    for dx, dy in ((1, 0), (-1, 0), (0, 1), (0, -1), (1, 1), (1, -1), (-1, 1), (-1, -1)):
+        around += shapes.moved(um(dx * PITCH), um(dy * PITCH))
+    return around
+
+
+def fingers(name, free, zone):
+    """Hold and vss fingers of one layer inside free, hold only inside zone."""
+    axis, width, space = FILL[name]
+    pitch = width + space
+    hold, vss = db.Region(), db.Region()
+    for k in range(int((PITCH - space) / pitch)):
+        low = space / 2 + k * pitch
+        if axis == "x":
+            track = db.Box(0, um(low), um(PITCH), um(low + width))
+        else:
+            track = db.Box(um(low), 0, um(low + width), um(PITCH))
+        if k % 2 == 0:
+            hold.insert(track)
+        else:
+            vss.insert(track)
+    on_hold = hold & free & zone
+    on_vss = (vss & free) + (hold & free - zone.sized(um(space)))
+    trim = um(width / 2) - 1
+    shortest = um(max(0.6, 0.16 / width))     # minimum area (M1.d, Mn.d)
+    result = []
+    for pieces in (on_hold, on_vss):
+        pieces = pieces.merged()
+        if axis == "x":
+            pieces = pieces.sized(0, -trim, 2).sized(0, trim, 2).with_bbox_width(shortest, um(100), False)
+        else:
+            pieces = pieces.sized(-trim, 0, 2).sized(trim, 0, 2).with_bbox_height(shortest, um(100), False)
+        result.append(pieces.merged())
+    return result
+
+
+def enclosed(box, shapes, along_x, along_y):
+    return (db.Region(box.enlarged(um(along_x), um(along_y))) - shapes).is_empty()
+
+
+ENCLOSURE = {"x": (0.05, 0.005), "y": (0.005, 0.05), None: (0.05, 0.05)}
+
+
+def via_spots(lower, upper, lower_axis, upper_axis):
+    """Via boxes where lower and upper shapes cross with room for the via's enclosures."""
+    half = um(VIA_SIZE / 2)
+    spots = []
+    for spot in (lower & upper).each():
+        centre = spot.bbox().center()
+        x, y = round(centre.x / 5) * 5, round(centre.y / 5) * 5
+        box = db.Box(x - half, y - half, x + half, y + half)
+        if enclosed(box, lower, *ENCLOSURE[lower_axis]) and enclosed(box, upper, *ENCLOSURE[upper_axis]):
+            spots.append(box)
+    return spots
+
+
+class ViaLayer:
+    """Vias of one layer kept VIA_SPACE apart."""
+
+    def __init__(self):
+        self.boxes, self.grid = [], {}
+
+    def add(self, box):
+        key = (box.center().x // 1000, box.center().y // 1000)
+        guard = box.enlarged(um(VIA_SPACE) - 1, um(VIA_SPACE) - 1)
+        for dx in (-1, 0, 1):
+            for dy in (-1, 0, 1):
+                if any(guard.overlaps(other) for other in self.grid.get((key[0] + dx, key[1] + dy), [])):
+                    return False
+        self.grid.setdefault(key, []).append(box)
+        self.boxes.append(box)
+        return True
+
+
+def metal_fill(hold_zones, keep_clear):
+    """Fills every layer of FILL and returns the fill shapes by (layer, net)."""
+    names = list(FILL)
+    pieces = {}
+    for name in names:
+        existing = region(name)
+        wide = existing.sized(-um(5)).sized(um(5))
+        blocked = tiled(existing).sized(um(0.25)) + tiled(wide).sized(um(0.65)) + keep_clear.get(name, db.Region())
+        free = db.Region(db.Box(0, 0, um(PITCH), um(PITCH))) - blocked
+        for net, shapes in zip(("hold", "vss"), fingers(name, free, hold_zones.get(name, db.Region()))):
+            pieces[(name, net)] = [p.bbox() for p in shapes.each()]
+
+    # candidate vias between crossing fingers of one net, and onto the net's drawn wiring
+    links = {}
+    anchors = []
+    for lower, upper in zip(names, names[1:]):
+        for net in ("hold", "vss"):
+            up_boxes = pieces[(upper, net)]
+            up_region = db.Region(up_boxes)
+            for a, box in enumerate(pieces[(lower, net)]):
+                for spot in via_spots(db.Region(box), up_region, FILL[lower][0], FILL[upper][0]):
+                    b = next(k for k, other in enumerate(up_boxes) if other.contains(spot.center()))
+                    links.setdefault((lower, net, a), []).append((upper, spot, (upper, net, b)))
+                    links.setdefault((upper, net, b), []).append((upper, spot, (lower, net, a)))
+            for this, other, axis in ((upper, lower, FILL[upper][0]), (lower, upper, FILL[lower][0])):
+                wiring = drawn.get((other, net), db.Region()).merged()
+                for k, box in enumerate(pieces[(this, net)]):
+                    pair = (wiring, db.Region(box)) if other == lower else (db.Region(box), wiring)
+                    axes = (None, axis) if other == lower else (axis, None)
+                    for spot in via_spots(*pair, *axes):
+                        anchors.append((upper, spot, (this, net, k)))
+
+    vias = {name: ViaLayer() for name in names[1:]}
+    connected = set()
+    queue = []
+    for via_layer, spot, piece in anchors:
+        if piece not in connected and vias[via_layer].add(spot):
+            connected.add(piece)
+            queue.append(piece)
+    while queue:
+        piece = queue.pop()
+        for via_layer, spot, other in links.get(piece, []):
+            if other not in connected and vias[via_layer].add(spot):
+                connected.add(other)
+                queue.append(other)
+
+    result = {}
+    for (name, net, k) in connected:
+        result.setdefault((name, net), db.Region()).insert(pieces[(name, net)][k])
+    for (name, net), shapes in result.items():
+        top.shapes(layer(name)).insert(shapes)
+        drawn.setdefault((name, net), db.Region()).insert(shapes)
+    for name, via_layer in vias.items():
+        for box in via_layer.boxes:
+            top.shapes(layer(VIA_BELOW[name])).insert(box)
+    return result
+
+
+VIA_BELOW = {"Metal2": "Via1", "Metal3": "Via2", "Metal4": "Via3", "Metal5": "Via4"}
+filled = metal_fill({}, {})
 
 # TopMetal2 vss plane: the glow shield over the amplifiers and the array's vss grid. It stops
 # 3.25 um short of each edge and reaches its neighbours by 3 um straps, because a TopMetal2 region
