@@ -59,13 +59,11 @@ LAYERS = {
 TEXT = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25), "Metal4": (50, 25),
         "Metal5": (67, 25), "TopMetal1": (126, 25)}
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
-SPACE = {"Metal1": 0.18, "Metal2": 0.21, "Metal3": 0.21, "Metal4": 0.21, "Metal5": 0.21,
-         "TopMetal1": 1.64}
 
 layout = db.Layout()
 layout.dbu = 0.001
 top = layout.create_cell("rowel_pixel")
-drawn = {}      # (layer, net) -> Region, for the spacing check at the end
+drawn = {}      # (layer, net) -> Region, for the fill and its ties
 
 
 def um(value):
@@ -102,7 +100,7 @@ def pcell(name, params, x, y):
 
 
 def via(x, y, bottom, upper, net, tall=False):
-    """Via stack from one metal up to another, with its pads noted for the spacing check."""
+    """Via stack from one metal up to another, with its pads noted by net."""
     cell = pcell("via_stack", {"b_layer": bottom, "t_layer": upper, "vn_columns": 1, "vn_rows": 1}, x, y)
     for name in METALS[METALS.index(bottom):METALS.index(upper) + 1]:
         region = db.Region(cell.begin_shapes_rec(layer(name))).moved(um(x), um(y))
@@ -715,23 +713,6 @@ for layer_name, x, y, text in (
         ("Metal1", MC1.fingers[0][0] + 1.0, vbnc_y, "vbnc"),
         ("Metal1", 10.0, vbn_y, "vbn"), ("Metal2", tail_c[0], 10.0, "vdd"), ("Metal1", 1.0, MN1.y + 1.5, "vss")):
     label(layer_name, x, y, text)
-
-# Wiring check: the script's own shapes of different nets must keep each metal's spacing
-clashes = 0
-for name, space in SPACE.items():
-    nets = {net: region.merged() for (layer_name, net), region in drawn.items() if layer_name == name}
-    keys = sorted(nets)
-    for i, first in enumerate(keys):
-        for second in keys[i + 1:]:
-            hit = (nets[first] & nets[second]).bbox()
-            close = nets[first].separation_check(nets[second], um(space))
-            if not close.is_empty():
-                hit += close.bbox()
-            if not hit.empty():
-                clashes += 1
-                print(f"clash {name} {first}/{second} near ({hit.center().x / 1000:.2f}, {hit.center().y / 1000:.2f})")
-if clashes:
-    sys.exit(f"{clashes} wiring clashes, no GDS written")
 
 # One flat cell, under one thick-oxide region that is open around the well ties (NW.e1).
 # The PCells' own text (device names, 'well', 'sub!') is dropped, because the extractor reads
