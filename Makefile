@@ -31,10 +31,13 @@ build/rowel_timing_cosim: rtl/rowel_timing_cosim.sv rtl/rowel_timing.sv
 	iverilog -g2012 -s rowel_timing_cosim -o $@ rtl/rowel_timing_cosim.sv rtl/rowel_timing.sv
 
 # drawn pixel, from the kit's PCells, and its plot
-layout: build/gds/rowel_pixel.gds
+layout: build/gds/rowel_pixel.gds build/gds/rowel_pixel_array.gds
 
 build/gds/rowel_pixel.gds: layout/rowel_pixel.py
 	$(PYTHON_EXE) layout/rowel_pixel.py
+
+build/gds/rowel_pixel_array.gds: layout/rowel_pixel_array.py build/gds/rowel_pixel.gds
+	$(PYTHON_EXE) layout/rowel_pixel_array.py
 
 layout-png: layout
 	$(PYTHON_EXE) scripts/layout_png.py

@@ -181,7 +181,7 @@ def shared_gate(lower, upper, fingers, net, contacts=None):
 CM = Mos(["CM1", "CM2"], 0.66, 0.6, ["vss", "vss", "vss"])
 
 # Tail in a vdd well of its own beside them
-MT = Mos(["MT"], 22.96, 0.9, ["tail", "vdd"])
+MT = Mos(["MT"], 22.96, 1.0, ["tail", "vdd"])
 tail_tap = (MT.x1 + 0.66, 4.5)
 
 # Folding sinks and cascodes; the cascodes sit 0.5 um off so that their gate end caps clear the sinks
@@ -196,7 +196,7 @@ vbnc_y = shared_gate(MC1, MC2, [0, 1], "vbnc", contacts=[0])
 well_y = MN2.top + 0.62
 row4 = well_y + 0.62
 # Input pair as A A B B B B A A, so that a gradient along the row reaches both devices alike
-M12 = Mos(["M1", "M2"], 0.9, row4, ["tail", "fold1", "tail", "fold2", "tail", "fold2", "tail", "fold1", "tail"])
+M12 = Mos(["M1", "M2"], 1.25, row4, ["tail", "fold1", "tail", "fold2", "tail", "fold2", "tail", "fold1", "tail"])
 # Mirror as a crossed quad: half of each device in each row, the lower row MP1 then MP2
 MPA = Mos(["MP1", "MP2"], M12.x1 + 0.3, row4, ["top1", "vdd", "top2"], share=2)
 MP = Mos(["MP2", "MP1"], MPA.x, MPA.top + 0.44, ["top2", "vdd", "top1"], share=2)
@@ -235,10 +235,13 @@ for tap in (tail_tap, top_tap, column_tap, vref_tap):
     pcell("ntap1", {"w": "1u", "l": "1u"}, *tap)
 
 # Wells: vdd over the PMOS band, the tail and the column, VREF over the input-side PMOS
-rect("NWell", 0.28, well_y, well_right, well_top)
-rect("NWell", MT.x - 0.62, 0.28, PITCH - 0.02, MT.top + 0.62)
-rect("NWell", pmos_x - 0.62, column_tap[1] - 0.24, PITCH - 0.02, column_well_top)
-rect("NWell", pmos_x - 0.62, island_y, PITCH - 0.02, vref_tap[1] + 1.24)
+# Every well keeps 0.35 um from the tile's edges, so that wells and ties of neighbouring tiles
+# stay 0.62 um apart (NW.b, NW.f1).
+well_edge = 0.35
+rect("NWell", M12.x - 0.62, well_y, well_right, well_top)
+rect("NWell", MT.x - 0.62, well_edge, PITCH - well_edge, MT.top + 0.62)
+rect("NWell", pmos_x - 0.62, column_tap[1] - 0.24, PITCH - well_edge, column_well_top)
+rect("NWell", pmos_x - 0.62, island_y, PITCH - well_edge, vref_tap[1] + 1.24)
 
 # Substrate ties
 for ty in (MN1.y + 0.1, MN1.y + 2.2, MN2.y + 0.6):
@@ -391,7 +394,7 @@ via(1.5, hold_cap_y, "Metal1", "Metal5", "hold")
 
 # cb: range pair and the Cint_b units
 cb_y = RP.y + 0.2
-cb_x = SEL.x1 + 0.02
+cb_x = SEL.x1 - 0.1
 rect("Metal1", RP.strip(1), RP.y + 0.1, RS.strip(0), RP.y + 0.3, "cb")
 via(rail_set + 0.25, cb_y, "Metal1", "Metal2", "cb")
 wire("Metal2", [(rail_set + 0.25, cb_y), (cb_x, cb_y), (cb_x, ctia_run)], "cb")
@@ -525,8 +528,8 @@ via(0.45, shield_top - 0.19, "Metal1", "Metal5", "vss")
 rect("Metal1", 0.26, shield_top - 0.38, 0.64, PITCH - 0.2, "vss")
 
 # vss plane on Metal4 over the input pair, under the hold plate, tied down to the sink sources
-rect("Metal4", 0.9, row4 + 1.0, M12.x1 + 0.75, M12.top + 0.3, "vss")
-rect("Metal4", M12.x1 + 0.5, MN2.top - 1.0, MP.x1 - 1.0, MP.top - 0.6, "vss")
+rect("Metal4", M12.x, row4 + 1.0, M12.x1 + 0.35, M12.top + 0.3, "vss")
+rect("Metal4", M12.x1 + 0.35, MN2.top - 1.0, MP.x1 - 1.0, MP.top - 0.6, "vss")
 rect("Metal4", M12.strip(0) + 0.42, MN2.top - 1.0, M12.x1 + 0.96, row4 + 1.0, "vss")
 via(2.0, vss_bus, "Metal3", "Metal4", "vss")
 wire("Metal4", [(2.0, vss_bus), (2.0, well_y + 0.2)], "vss", width=0.4)
