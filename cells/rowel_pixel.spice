@@ -1,5 +1,5 @@
 * rowel_pixel: CTIA pixel with reset T-switch, two ranges, test capacitor, S/H and follower
-.subckt rowel_pixel in out vref vinj intrst intrst_b sh sh_b sel range5 vbp vbpc vbnc vbn vdd vss
+.subckt rowel_pixel in out vref vinj intrst intrst_b sh sh_b hrst vhr sel range5 vbp vbpc vbnc vbn vdd vss
 
 * amplifier
 XOTA vref in ctia vbp vbpc vbnc vbn vdd vss rowel_ota
@@ -32,18 +32,15 @@ XKP mid intrst vref vdd sg13_hv_pmos w=0.3u l=0.5u
 * sample and hold
 XSN ctia sh hold vss sg13_hv_nmos w=0.6u l=0.6u
 XSP ctia sh_b hold vdd sg13_hv_pmos w=0.6u l=0.5u
-* The hold MIM has its TopMetal1 plate on vss, which shields the input plate
-* above it, so its top plate, which LVS takes first, is vss. It is drawn
-* 0.5 um shorter than square at the same area, to keep its Metal5 edge away
-* from the input plate.
-XCSH vss hold cap_cmim w=23.55u l=22.54u                 $ 800 fF MIM over the devices
+* Hold: one NMOS gate capacitor and metal fingers (hold against vss on Metal1 to
+* Metal5, about 0.85 pF in the extracted layout), no MIM. The fingers are wiring, so
+* only the gate capacitor is in this netlist. The hold node never falls below VREF,
+* so the channel stays inverted. Drawn 9 um tall to fit under the sinks, with the
+* gate area of a 10/12 um device.
+XCM vss hold vss vss sg13_hv_nmos w=9u l=13.3u
 
-* hold MOS capacitors under the MIM, 0.42 to 0.46 pF each
-* They double the load that the CTIA drives while SH tracks, which halves its
-* sampled thermal noise, F kT / (beta C). The hold node never falls below VREF,
-* so their channels stay inverted and vary by 3 % over the swing.
-XCM1 vss hold vss vss sg13_hv_nmos w=10u l=10u
-XCM2 vss hold vss vss sg13_hv_nmos w=10u l=10u
+* hold reset to its own line before SH tracks
+XHR hold hrst vhr vss sg13_hv_nmos w=0.3u l=0.6u
 
 * pixel follower and row select
 XSF vdd hold source vss sg13_hv_nmos w=4u l=1u           $ 2 uA from the column sink, wide enough to keep the dark column level near 0.35 V cold

@@ -1,4 +1,4 @@
-"""ROWEL pixel layout: writes build/gds/rowel_pixel.gds from the kit's PCells."""
+"""ROWEL pixel layout: writes build/gds/rowel_pixel.gds, one tile of the array, from the kit's PCells."""
 import os
 import sys
 
@@ -8,14 +8,17 @@ sys.path[0:0] = [PDK, os.path.join(PDK, "pycell4klayout-api", "source", "python"
 import klayout.db as db
 import sg13g2_pycell_lib  # noqa: F401  (registers the SG13_dev library)
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from line_router import Router, RouteError  # noqa: E402
+
 # Device sizes of cells/rowel_pixel.spice and cells/rowel_ota.spice: (PCell, w, l, fingers)
 SIZES = {
     # OTA
     "MT": ("pmosHV", 12, 4, 1),
     "M1": ("pmosHV", 40, 1, 4),
     "M2": ("pmosHV", 40, 1, 4),
-    "MN1": ("nmosHV", 3, 13.5, 1),
-    "MN2": ("nmosHV", 3, 13.5, 1),
+    "MN1": ("nmosHV", 3, 13.5, 2),
+    "MN2": ("nmosHV", 3, 13.5, 2),
     "MC1": ("nmosHV", 4, 2, 2),
     "MC2": ("nmosHV", 4, 2, 2),
     "MP1": ("pmosHV", 4.5, 3, 2),
@@ -39,13 +42,11 @@ SIZES = {
     "SP": ("pmosHV", 0.6, 0.5, 1),
     "SF": ("nmosHV", 4, 1, 1),
     "SEL": ("nmosHV", 2, 0.6, 1),
-    # hold MOS capacitors
-    "CM1": ("nmosHV", 10, 10, 1),
-    "CM2": ("nmosHV", 10, 10, 1),
+    "XHR": ("nmosHV", 0.3, 0.6, 1),
+    # hold MOS capacitor
+    "CM": ("nmosHV", 9, 13.3, 1),
 }
 UNIT = 1.24     # integration and test capacitor unit, w = l
-HOLD = 23.04    # side of the square the hold capacitor had, the reference for the row above it
-HOLD_W, HOLD_L = 23.55, 22.54   # hold capacitor as drawn, same area
 
 PITCH = 30.0
 OUT = "build/gds/rowel_pixel.gds"
@@ -122,6 +123,7 @@ class Mos:
             assert SIZES[n][0] == kind and SIZES[n][2] == l and SIZES[n][1] / SIZES[n][3] == w / ng, n
         self.cell = pcell(kind, {"w": f"{width:g}u", "l": f"{l:g}u", "ng": str(fingers)}, x, y)
         self.x, self.y = x, y
+        self.strip_nets = strips
         metal = db.Region(self.cell.begin_shapes_rec(layer("Metal1"))).merged()
         self.strips = sorted((b.left + b.right) / 2000 + x for b in (p.bbox() for p in metal.each()))
         poly = db.Region(self.cell.begin_shapes_rec(layer("GatPoly"))).merged()
@@ -177,375 +179,11 @@ def shared_gate(lower, upper, fingers, net, contacts=None):
     return yc
 
 
-# Hold MOS capacitors, bottom band, one PCell of two fingers with the gate contacts below
-CM = Mos(["CM1", "CM2"], 0.66, 0.6, ["vss", "vss", "vss"])
-
-# Tail in a vdd well of its own beside them
-MT = Mos(["MT"], 22.96, 1.0, ["tail", "vdd"])
-tail_tap = (MT.x1 + 0.66, 4.5)
-
-# Folding sinks and cascodes; the cascodes sit 0.5 um off so that their gate end caps clear the sinks
-MN1 = Mos(["MN1"], 1.5, CM.top + 0.6, ["vss", "fold1"])
-MN2 = Mos(["MN2"], 1.5, MN1.top + 0.44, ["vss", "fold2"])
-MC1 = Mos(["MC1"], MN1.x1 + 0.5, MN1.y, ["fold1", "mirror", "fold1"])
-MC2 = Mos(["MC2"], MN2.x1 + 0.5, MN2.y, ["fold2", "ctia", "fold2"])
-vbn_y = shared_gate(MN1, MN2, [0], "vbn")
-vbnc_y = shared_gate(MC1, MC2, [0, 1], "vbnc", contacts=[0])
-
-# PMOS band in the vdd well: input pair on the left, mirror under its cascodes on the right
-well_y = MN2.top + 0.62
-row4 = well_y + 0.62
-# Input pair as A A B B B B A A, so that a gradient along the row reaches both devices alike
-M12 = Mos(["M1", "M2"], 1.25, row4, ["tail", "fold1", "tail", "fold2", "tail", "fold2", "tail", "fold1", "tail"])
-# Mirror as a crossed quad: half of each device in each row, the lower row MP1 then MP2
-MPA = Mos(["MP1", "MP2"], M12.x1 + 0.3, row4, ["top1", "vdd", "top2"], share=2)
-MP = Mos(["MP2", "MP1"], MPA.x, MPA.top + 0.44, ["top2", "vdd", "top1"], share=2)
-row5 = MP.top + 0.75
-MPC1 = Mos(["MPC1"], MP.x, row5, ["top1", "mirror", "top1"])
-MPC2 = Mos(["MPC2"], MPC1.x1 + 0.3, row5, ["top2", "ctia", "top2"])
-top_tap = (MPC2.x1 + 0.6, row5 + 0.5)
-well_top = M12.top + 0.62
-well_right = top_tap[0] + 1.62
-
-# Follower, with the select device turned so that it shares the source strip's column
-SF = Mos(["SF"], well_right + 0.84, 18.0, ["vdd", "source"])
-SEL = Mos(["SEL"], SF.strip(1) + 0.15 - (SIZES["SEL"][2] + 0.68), SF.top + 0.75, ["out", "source"])
-
-# Switch pairs: NMOS column on the left, PMOS column on the right, a gate channel between.
-# Each row's inner strips carry one net on a Metal1 link, the outer strips go on Metal3.
-nmos_x = 25.48
-pmos_x = PITCH - 0.62 - 1.26
-SN = Mos(["SN"], nmos_x, SF.y, ["hold", "ctia"])
-SP = Mos(["SP"], pmos_x, SF.y, ["ctia", "hold"])
-RP = Mos(["RP"], nmos_x, max(SN.top, SP.top) + 0.75, ["vref", "cb"])
-RS = Mos(["RS"], pmos_x, RP.y, ["cb", "ctia"])
-KN = Mos(["KN"], nmos_x, max(RP.top, RS.top) + 0.75, ["vref", "mid"])
-KP = Mos(["KP"], pmos_x, KN.y, ["mid", "vref"])
-R2N = Mos(["R2N"], nmos_x, max(KN.top, KP.top) + 0.75, ["ctia", "mid"])
-R2P = Mos(["R2P"], pmos_x, R2N.y, ["mid", "ctia"])
-R1N = Mos(["R1N"], nmos_x, R2N.top + 1.3, ["in", "mid"])
-D1N = Mos(["D1N"], nmos_x, R1N.top + 1.15, ["in", "in"])
-column_well_top = R2P.top + 0.62
-island_y = column_well_top + 1.8
-R1P = Mos(["R1P"], pmos_x, island_y + 0.62, ["mid", "in"])
-D1P = Mos(["D1P"], pmos_x, R1P.top + 0.75, ["in", "in"])
-vref_tap = (pmos_x + 0.12, D1P.top + 0.75)
-column_tap = (pmos_x + 0.18, SP.y - 1.8)
-for tap in (tail_tap, top_tap, column_tap, vref_tap):
-    pcell("ntap1", {"w": "1u", "l": "1u"}, *tap)
-
-# Wells: vdd over the PMOS band, the tail and the column, VREF over the input-side PMOS
-# Every well keeps 0.35 um from the tile's edges, so that wells and ties of neighbouring tiles
-# stay 0.62 um apart (NW.b, NW.f1).
-well_edge = 0.35
-rect("NWell", M12.x - 0.62, well_y, well_right, well_top)
-rect("NWell", MT.x - 0.62, well_edge, PITCH - well_edge, MT.top + 0.62)
-rect("NWell", pmos_x - 0.62, column_tap[1] - 0.24, PITCH - well_edge, column_well_top)
-rect("NWell", pmos_x - 0.62, island_y, PITCH - well_edge, vref_tap[1] + 1.24)
-
-# Substrate ties
-for ty in (MN1.y + 0.1, MN1.y + 2.2, MN2.y + 0.6):
-    pcell("ptap1", {"w": "0.78u", "l": "0.78u"}, 0.3, ty)
-sub_tap = (MC2.x1 + 0.34, MC2.y)     # above the tail's well
-pcell("ptap1", {"w": "0.78u", "l": "0.78u"}, *sub_tap)
-
-# Gates
-hold_cap_y = CM.gate([0, 1], "hold", below=True, reach=1.5)
-vbp_y = MT.gate([0], "vbp")
-vref_gate_y = M12.gate([0, 1], "vref", below=True, reach=sum(M12.fingers[6]) / 2)
-M12.gate([6, 7], "vref", below=True, reach=20.9)
-in_gate_y = M12.gate([2, 3, 4, 5], "in")
-mirror_gate_y = shared_gate(MPA, MP, [0, 1], "mirror", contacts=[0])
-rect("Metal1", MP.strip(1) - 0.08, MPA.top - 0.1, MP.strip(1) + 0.08, MP.y + 0.1, "vdd")
-vbpc_y = MPC1.gate([0, 1], "vbpc")
-rect("GatPoly", MPC1.fingers[1][1], vbpc_y - 0.16, MPC2.fingers[0][0], vbpc_y + 0.24)
-MPC2.gate([0, 1], "vbpc")
-hold_gate_y = SF.gate([0], "hold")
-sel_y = SEL.gate([0], "sel")
-sh_y = SN.gate([0], "sh")
-sh_b_y = SP.gate([0], "sh_b")
-gate_left = nmos_x - 0.5             # NMOS gate vias, left of the NMOS column
-rail_set, rail_clear = pmos_x - 0.95, pmos_x - 0.35   # intrst and intrst_b rails between the columns
-range5_n = RP.gate([0], "range5", reach=rail_set + 0.25)
-range5_p = RS.gate([0], "range5", reach=rail_set + 0.25)
-rect("Metal1", rail_set + 0.17, range5_n - 0.08, rail_set + 0.33, range5_p + 0.08, "range5")
-kn_y = KN.gate([0], "intrst_b", reach=gate_left)
-kp_y = KP.gate([0], "intrst", reach=rail_set, lift=0.18)
-r2n_y = R2N.gate([0], "intrst", reach="none", lift=0.18)
-r2p_y = R2P.gate([0], "intrst_b", reach=rail_clear)
-r1n_y = R1N.gate([0], "intrst", reach=rail_set, lift=0.18)
-d1n_y = D1N.gate([0], "intrst_b", below=True, reach=rail_clear)
-r1p_y = R1P.gate([0], "intrst_b", reach=rail_clear)
-d1p_y = D1P.gate([0], "intrst", reach=rail_set)
-
-# vss: MOS capacitor strips, sink sources, ties, and a Metal3 bus across to the right edge
-vss_bus = MN1.y + 0.39
-vss_x = PITCH - 0.25
-rect("Metal1", CM.x, CM.top - 0.15, CM.x1, CM.top + 0.25, "vss")
-rect("Metal1", 0.44, CM.top - 0.15, 1.73, MN2.top, "vss")
-via(1.1, vss_bus, "Metal1", "Metal3", "vss")
-via(sub_tap[0] + 0.39, sub_tap[1] + 0.39, "Metal1", "Metal3", "vss")
-wire("Metal3", [(sub_tap[0] + 0.39, sub_tap[1] + 0.39), (sub_tap[0] + 0.39, vss_bus)], "vss")
-wire("Metal3", [(1.1, vss_bus), (vss_x, vss_bus)], "vss")
-via(vss_x, vss_bus, "Metal3", "Metal4", "vss")
-
-# vdd: mirror source, follower drain, the three vdd wells
-vdd_y = 21.0
-via(MPA.strip(1), vdd_y, "Metal1", "Metal3", "vdd")
-via(SF.strip(0), vdd_y, "Metal1", "Metal3", "vdd")
-wire("Metal3", [(MP.strip(1), vdd_y), (SF.strip(0), vdd_y)], "vdd")
-top_tap_c = (top_tap[0] + 0.5, top_tap[1] + 0.5)
-via(*top_tap_c, "Metal1", "Metal2", "vdd")
-wire("Metal2", [top_tap_c, (top_tap_c[0], vdd_y)], "vdd")
-via(top_tap_c[0], vdd_y, "Metal2", "Metal3", "vdd")
-column_c = (column_tap[0] + 0.5, column_tap[1] + 0.5)
-tail_c = (tail_tap[0] + 0.5, tail_tap[1] + 0.5)
-via(*column_c, "Metal1", "Metal2", "vdd")
-via(*tail_c, "Metal1", "Metal2", "vdd")
-wire("Metal2", [(SF.strip(0), vdd_y), (SF.strip(0), column_c[1]), column_c, tail_c], "vdd")
-wire("Metal1", [(MT.strip(1), tail_c[1]), tail_c], "vdd", width=0.3)
-
-# tail: pair sources on Metal2, down to the tail device on Metal4
-tail_y = row4 + 0.6
-for k in (0, 2, 4, 6, 8):
-    via(M12.strip(k), tail_y, "Metal1", "Metal2", "tail")
-wire("Metal2", [(M12.strip(0), tail_y), (M12.strip(8), tail_y)], "tail")
-via(M12.strip(0), tail_y, "Metal2", "Metal4", "tail")
-tail_run = 5.0
-wire("Metal4", [(M12.strip(0), tail_y), (M12.strip(0), tail_run), (MT.strip(0), tail_run)], "tail")
-via(MT.strip(0), tail_run, "Metal1", "Metal4", "tail")
-
-# fold1 and fold2: pair drains on Metal2, down on Metal3 to the sinks, cascode strips joined on Metal2
-fold_y = row4 + 2.6
-for net, pair, sink, casc, bend, run in (("fold1", (1, 7), MN1, MC1, MN1.y + 1.6, fold_y),
-                                        ("fold2", (3, 5), MN2, MC2, MN2.y + 1.56, fold_y + 0.6)):
-    for k in pair:
-        via(M12.strip(k), run, "Metal1", "Metal2", net)
-    wire("Metal2", [(M12.strip(pair[0]), run), (M12.strip(pair[1]), run)], net)
-    riser = M12.strip(pair[0] if net == "fold1" else pair[1])
-    via(riser, run, "Metal2", "Metal3", net)
-    wire("Metal3", [(riser, run), (riser, bend), (sink.strip(1), bend)], net)
-    via(sink.strip(1), bend, "Metal1", "Metal3", net)
-    link = sink.y + 0.9
-    rect("Metal1", sink.strip(1), link - 0.15, casc.strip(0), link + 0.15, net)
-    join = casc.y + 0.3
-    for k in (0, 2):
-        via(casc.strip(k), join, "Metal1", "Metal2", net)
-    wire("Metal2", [(casc.strip(0), join), (casc.strip(2), join)], net)
-
-# mirror: cascode drain in the sink band, up on Metal4 to the mirror gate and the PMOS cascode drain
-mirror_x = 20.43     # between the cascodes and the ctia riser, right of the vss plane
-mirror_low = MC1.y + 1.2
-via(MC1.strip(1), mirror_low, "Metal1", "Metal4", "mirror")
-mirror_via, mirror_y = MPC1.strip(1), MP.top + 0.08
-via(mirror_via, mirror_y, "Metal1", "Metal4", "mirror")
-wire("Metal4", [(MC1.strip(1), mirror_low), (mirror_x, mirror_low), (mirror_x, mirror_y), (mirror_via, mirror_y)], "mirror")
-rect("Metal1", MPC1.strip(1) - 0.08, mirror_gate_y, MPC1.strip(1) + 0.08, MPC1.y + 0.3, "mirror")
-
-# top1 and top2: mirror drains to the PMOS cascode sources
-# The quad's crossings: top1 on Metal3, top2 on Metal2
-top1_y, top2_y = MP.y + 1.33, MP.y + 0.63
-for x, y, upper in ((MPA.strip(0), MPA.y + 0.62, "Metal3"), (MP.strip(2), top1_y, "Metal3"),
-                    (MPC1.strip(0), MPC1.y + 0.7, "Metal3")):
-    via(x, y, "Metal1", upper, "top1")
-wire("Metal3", [(MPA.strip(0), MPA.y + 0.62), (MPC1.strip(0), MPC1.y + 0.7)], "top1")
-wire("Metal3", [(MPA.strip(0), top1_y), (MP.strip(2), top1_y)], "top1")
-via(MP.strip(0), top2_y, "Metal1", "Metal2", "top2")
-via(MPA.strip(2), MPA.y + 0.92, "Metal1", "Metal2", "top2")
-wire("Metal2", [(MP.strip(0), top2_y), (MPA.strip(2), top2_y), (MPA.strip(2), MPA.y + 0.92)], "top2")
-wire("Metal2", [(MPC2.strip(2), top2_y), (MPC2.strip(2), MPC2.y + 2.5)], "top2")
-for dev, net, y in ((MPC1, "top1", MPC1.y + 3.1), (MPC2, "top2", MPC2.y + 2.5)):
-    for k in (0, 2):
-        via(dev.strip(k), y, "Metal1", "Metal2", net)
-    wire("Metal2", [(dev.strip(0), y), (dev.strip(2), y)], net)
-
-# ctia: OTA output, cascode drains, switch pairs and the integration units
-ctia_run, ctia_up = 24.6, 24.0    # under the vss shield between the hold plate and the row
-ctia_low = MC2.y + 1.0
-via(MC2.strip(1), ctia_low, "Metal1", "Metal3", "ctia")
-ctia_x = 23.21      # riser beside the follower, right of the mirror riser
-wire("Metal3", [(MC2.strip(1), ctia_low), (ctia_x, ctia_low)], "ctia")
-via(ctia_x, ctia_low, "Metal3", "Metal4", "ctia")
-link_x = (SN.strip(1) + SP.strip(0)) / 2 + 0.1
-rect("Metal1", SN.strip(1), SN.y + 0.2, SP.strip(0), SN.y + 0.4, "ctia")
-via(link_x, SN.y + 0.3, "Metal1", "Metal4", "ctia")
-via(RS.strip(1), RS.y + 0.5, "Metal1", "Metal4", "ctia")
-row4_link = R2N.y + 0.15
-via(R2N.strip(0), row4_link, "Metal1", "Metal3", "ctia", tall=True)
-via(R2P.strip(1), row4_link, "Metal1", "Metal3", "ctia")
-wire("Metal3", [(R2N.strip(0), row4_link), (R2P.strip(1), row4_link)], "ctia")
-via(R2P.strip(1), row4_link, "Metal3", "Metal4", "ctia")
-wire("Metal4", [(ctia_x, ctia_low), (ctia_x, SN.y + 0.3), (link_x, SN.y + 0.3)], "ctia")
-wire("Metal4", [(ctia_x, SN.y + 0.3), (ctia_x, RS.y + 0.5), (RS.strip(1), RS.y + 0.5),
-                (R2P.strip(1), row4_link)], "ctia")
-
-rect("Metal1", SF.strip(1) - 0.08, SF.top, SF.strip(1) + 0.08, SEL.y, "source")
-
-# hold: follower gate, S/H pair, MOS capacitor gates, all up to the hold capacitor's Metal5 plate
-hold_y = SN.y + 0.3
-gx = SF.fingers[0][0] + SIZES["SF"][2] / 2
-via(gx, hold_gate_y, "Metal1", "Metal5", "hold")
-via(SN.strip(0), hold_y, "Metal1", "Metal3", "hold")
-wire("Metal3", [(gx, hold_gate_y), (gx, hold_y), (SN.strip(0), hold_y), (SN.strip(0), SN.y - 0.3)], "hold")
-via(SN.strip(0), SN.y - 0.3, "Metal2", "Metal3", "hold")
-wire("Metal2", [(SN.strip(0), SN.y - 0.3), (SP.strip(1), SN.y - 0.3), (SP.strip(1), hold_y)], "hold")
-via(SP.strip(1), hold_y, "Metal1", "Metal2", "hold")
-via(1.5, hold_cap_y, "Metal1", "Metal5", "hold")
-
-# cb: range pair and the Cint_b units
-cb_y = RP.y + 0.2
-cb_x = SEL.x1 - 0.1
-rect("Metal1", RP.strip(1), RP.y + 0.1, RS.strip(0), RP.y + 0.3, "cb")
-via(rail_set + 0.25, cb_y, "Metal1", "Metal2", "cb")
-wire("Metal2", [(rail_set + 0.25, cb_y), (cb_x, cb_y), (cb_x, ctia_run)], "cb")
-via(cb_x, ctia_run, "Metal2", "Metal3", "cb")
-
-# mid: inner strips of the T-switch rows, joined on Metal1, and the VREF-well PMOS on Metal3
-rect("Metal1", KN.strip(1) - 0.08, KN.y, KN.strip(1) + 0.08, R1N.top, "mid")
-for dev, partner in ((KN, KP), (R2N, R2P)):
-    rect("Metal1", dev.strip(1), dev.y + 0.05, partner.strip(0), dev.y + 0.25, "mid")
-via(R2P.strip(0), R2P.top - 0.4, "Metal1", "Metal3", "mid")
-via(R1P.strip(0), R1P.y + 0.1, "Metal1", "Metal3", "mid")
-wire("Metal3", [(R2P.strip(0), R2P.top - 0.4), (R1P.strip(0), R1P.y + 0.1)], "mid")
-
-# vref: clamp and shunt strips, input-pair gate, the VREF well
-vref_bus, vref_x = column_tap[1] + 0.9, PITCH - 0.2
-rect("Metal1", RP.strip(0) - 0.08, RP.y, RP.strip(0) + 0.08, KN.top, "vref")
-row3_link = KN.y + 0.15
-via(KN.strip(0), row3_link, "Metal1", "Metal3", "vref")
-via(KP.strip(1), row3_link, "Metal1", "Metal3", "vref", tall=True)
-wire("Metal3", [(KN.strip(0), row3_link), (vref_x, row3_link)], "vref")
-via(vref_x, row3_link, "Metal2", "Metal3", "vref")
-via(20.9, vref_gate_y, "Metal1", "Metal3", "vref")
-wire("Metal3", [(20.9, vref_gate_y), (20.9, vref_bus), (vref_x, vref_bus)], "vref")
-via(vref_x, vref_bus, "Metal2", "Metal3", "vref")
-tap_cx, tap_cy = vref_tap[0] + 0.5, vref_tap[1] + 0.5
-via(tap_cx, tap_cy, "Metal1", "Metal2", "vref")
-wire("Metal2", [(tap_cx, tap_cy), (vref_x, tap_cy), (vref_x, vref_bus)], "vref")
-
-# reset gate channels: a rail for each between the columns, fed from an NMOS gate on Metal3
-r2n_x = sum(R2N.fingers[0]) / 2
-for net, rail, (fx, fy), taps in (("intrst_b", rail_clear, (gate_left, kn_y), (r2p_y, d1n_y, r1p_y)),
-                                  ("intrst", rail_set, (r2n_x, r2n_y), (kp_y, r1n_y, d1p_y))):
-    via(fx, fy, "Metal1", "Metal3", net)
-    wire("Metal3", [(fx, fy), (rail, fy)], net)
-    via(rail, fy, "Metal2", "Metal3", net)
-    for y in taps:
-        via(rail, y, "Metal1", "Metal2", net)
-    wire("Metal2", [(rail, min((fy,) + taps)), (rail, max((fy,) + taps))], net)
-
-# Hold capacitor over the devices, with its Metal5 plate on hold and its TopMetal1 plate on vss.
-# The vss plate then stands between the hold node and the input plate of the row above it.
-pcell("cmim", {"w": f"{HOLD_W}u", "l": f"{HOLD_L}u"}, 0.6, 0.6)
-rect("TopMetal1", 23.0, vss_bus - 0.82, 26.69, vss_bus + 0.82)
-rect("Metal5", 25.05, vss_bus - 0.62, 26.49, vss_bus + 0.62, "vss")
-rect("TopVia1", 25.83, vss_bus - 0.21, 26.25, vss_bus + 0.21)
-via(25.44, vss_bus, "Metal3", "Metal5", "vss")
-
-# Integration and test units in one row, crossed about Ctest: A B T B A on a pitch of 2.65 um,
-# with a dummy at each end at the same spacing and the hold capacitor's MIM below. The dummies
-# are shorted MIMs on vss with their own TopMetal1, 1.64 um (TM1.b) from the input plate.
-# Dummies shorted on the input node had their Metal5 0.21 um from the units' bottom plates
-# and added 1 to 2 fF to Cint, and a dummy row above needs a third TopMetal1 band, which
-# the pitch does not hold next to the neighbouring pixel's hold plate.
-unit_pitch = 2.65
-row_y = 26.14
-units = ["ctia", "cb", "vinj", "cb", "ctia"]
-row_x1 = 24.76
-row_x = row_x1 - (len(units) - 1) * unit_pitch - UNIT
-unit_x = [row_x + k * unit_pitch for k in range(len(units))]
-for x, net in zip(unit_x, units):
-    pcell("cmim", {"w": f"{UNIT}u", "l": f"{UNIT}u"}, x, row_y)
-    rect("Metal5", x - 0.6, row_y - 0.6, x + UNIT + 0.6, row_y + UNIT + 0.6, net)
-centre = [x + UNIT / 2 for x in unit_x]
-
-# input plate over the row, with a tab up to a Metal5 island of the input node above Ctest
-plate = (row_x - 0.01, row_y - 0.01, row_x1 + 0.01, row_y - 0.01 + 1.64)
-rect("TopMetal1", *plate)
-landing_y = row_y + UNIT + 0.96     # 0.36 um above the units' bottom plates
-in_x, in_tv, in_v4 = centre[2], landing_y + 0.31, centre[2] + 0.62   # TopVia1 and Via4 side by side
-rect("TopMetal1", in_x - 0.82, plate[3], in_x + 0.82, in_tv + 0.63)
-rect("Metal5", in_x - 0.31, landing_y, in_v4 + 0.31, landing_y + 0.62, "in")
-rect("TopVia1", in_x - 0.21, in_tv - 0.21, in_x + 0.21, in_tv + 0.21)
-
-# vss shields on Metal5, joined by the dummies' Metal5: one between the hold plate and the row,
-# one along the top edge, below the next pixel's hold plate
-# The hold plate and the next pixel's are wider than 5 um, so both keep 0.6 um (M5.f).
-shield_low, shield_top = 0.6 + HOLD_L + 1.2, PITCH - 0.6
-rect("Metal5", 0.3, shield_low, row_x1 + 3.25, row_y - 0.84, "vss")
-rect("Metal5", 0.3, shield_top - 0.2, row_x1 + 3.25, shield_top, "vss")
-rect("TopMetal1", 0.6, HOLD - 0.6, HOLD + 1.26, row_y - 1.66)    # vss plate over the hold plate's edges
-rect("TopMetal1", HOLD - 1.04, 1.0, PITCH - 1.7, row_y - 1.66)
-
-# dummies: MIM, Vmim at the outer side under a TopMetal1 pad, TopVia1 to their own Metal5 above.
-# The left pad reaches down to the hold capacitor's vss plate.
-for side, x in ((-1, row_x - 1.41 - UNIT), (1, row_x1 + 1.41)):
-    rect("MIM", x, row_y, x + UNIT, row_y + UNIT)
-    vx = x + UNIT - 0.31 if side > 0 else x + 0.31
-    rect("Vmim", vx - 0.21, row_y + 0.41, vx + 0.21, row_y + 0.83)
-    pad = (plate[2] + 1.64, plate[2] + 3.28) if side > 0 else (plate[0] - 3.28, plate[0] - 1.64)
-    rect("TopMetal1", pad[0], plate[1] if side > 0 else HOLD, pad[1], plate[3] + 0.9)
-    rect("Metal5", x - 0.6, shield_low, x + UNIT + 0.6, shield_top, "vss")
-    rect("TopVia1", vx - 0.21, plate[3] + 0.06, vx + 0.21, plate[3] + 0.48)
-right_dummy = row_x1 + 1.41 + UNIT / 2
-
-# bottom plates down to Metal4
-# bottom plates down to ctia on Metal4 and cb on Metal3, both under the vss shield
-plate_via = row_y - 0.35
-wire("Metal4", [(ctia_x, RS.y + 0.5), (ctia_up, RS.y + 0.5), (ctia_up, ctia_run), (centre[4], ctia_run),
-                (centre[0], ctia_run)], "ctia")
-via(MPC2.strip(1), ctia_run + 0.7, "Metal1", "Metal4", "ctia")
-wire("Metal4", [(MPC2.strip(1), ctia_run), (MPC2.strip(1), ctia_run + 0.7)], "ctia")
-wire("Metal3", [(cb_x, ctia_run), (centre[1], ctia_run)], "cb")
-for k, low, upper in ((0, "Metal4", "ctia"), (4, "Metal4", "ctia"), (1, "Metal3", "cb"), (3, "Metal3", "cb")):
-    wire(low, [(centre[k], ctia_run), (centre[k], plate_via)], upper)
-    via(centre[k], plate_via, low, "Metal5", upper)
-wire("Metal4", [(vss_x, vss_bus), (vss_x, row_y + 0.3), (right_dummy, row_y + 0.3)], "vss")
-via(right_dummy, row_y + 0.3, "Metal4", "Metal5", "vss")
-
-# in: reset and dummy strips, input gate, the input plate
-in_run = in_tv
-rect("Metal1", R1N.strip(0) - 0.08, R1N.y, R1N.strip(0) + 0.08, D1N.top, "in")
-rect("Metal1", D1N.strip(0) - 0.08, D1N.top - 0.16, D1N.strip(1) + 0.08, D1N.top + 0.06, "in")
-d1n_x = (D1N.strip(0) + D1N.strip(1)) / 2
-via(d1n_x, D1N.top - 0.05, "Metal1", "Metal4", "in")
-in_link = D1P.y + 0.15
-rect("Metal1", R1P.strip(1) - 0.08, R1P.y, R1P.strip(1) + 0.08, D1P.y + 0.2, "in")
-rect("Metal1", R1P.strip(1) - 0.08, D1P.y + 0.04, D1P.strip(1) + 0.08, D1P.y + 0.2, "in")
-via(D1P.strip(0), in_link, "Metal1", "Metal4", "in", tall=True)
-via(D1P.strip(1), in_link, "Metal1", "Metal3", "in")
-wire("Metal3", [(D1P.strip(0), in_link), (D1P.strip(1), in_link)], "in")
-in_gate_x = sum(M12.fingers[5]) / 2
-via(in_gate_x, in_gate_y, "Metal1", "Metal2", "in")
-wire("Metal2", [(in_gate_x, in_gate_y), (in_v4, in_gate_y), (in_v4, in_run)], "in")
-via(in_v4, in_run, "Metal2", "Metal5", "in")
-wire("Metal4", [(in_v4, in_run), (D1P.strip(0), in_run), (D1P.strip(0), in_link)], "in")
-wire("Metal4", [(d1n_x, D1N.top - 0.05), (d1n_x, in_run)], "in")
-
-# vss shield over the input gate, against the next pixel's MOS capacitor gates
-rect("Metal1", 0.3, PITCH - 0.44, in_gate_x + 1.0, PITCH - 0.2, "vss")
-via(0.45, shield_top - 0.19, "Metal1", "Metal5", "vss")
-rect("Metal1", 0.26, shield_top - 0.38, 0.64, PITCH - 0.2, "vss")
-
-# vss plane on Metal4 over the input pair, under the hold plate, tied down to the sink sources
-rect("Metal4", M12.x, row4 + 1.0, M12.x1 + 0.35, M12.top + 0.3, "vss")
-rect("Metal4", M12.x1 + 0.35, MN2.top - 1.0, MP.x1 - 1.0, MP.top - 0.6, "vss")
-rect("Metal4", M12.strip(0) + 0.42, MN2.top - 1.0, M12.x1 + 0.96, row4 + 1.0, "vss")
-via(2.0, vss_bus, "Metal3", "Metal4", "vss")
-wire("Metal4", [(2.0, vss_bus), (2.0, well_y + 0.2)], "vss", width=0.4)
-
-# vss line on Metal4 between the hold plate's corner and the input-side reset switches
-wire("Metal4", [(vss_x, 23.0), (24.65, 23.0), (24.65, row_y - 1.34)], "vss", width=0.4)
-wire("Metal4", [(24.65, 21.0), (24.65, 23.0)], "vss", width=0.4)
-via(24.65, row_y - 1.34, "Metal4", "Metal5", "vss")
-rect("Metal1", 24.4, SEL.y - 0.15, 24.62, row_y - 0.9, "vss")
-via(24.51, SEL.y + 0.75, "Metal1", "Metal4", "vss")
-
 # Metal fill: fingers at minimum width and space, at right angles from one layer to the next, each
 # finger on hold or on vss. Fingers of one net are tied by vias where they cross, and to the net's
 # drawn wiring where they cross it; a finger that reaches neither is dropped.
 FILL = {"Metal1": ("x", 0.21, 0.18), "Metal2": ("y", 0.20, 0.21), "Metal3": ("x", 0.20, 0.21),
-        "Metal4": ("y", 0.20, 0.21)}
+        "Metal4": ("y", 0.20, 0.21), "Metal5": ("x", 0.20, 0.21)}
 # Fill vias stand at least 0.3 um apart, clear of the via array rule (Vn.b1)
 VIA_SIZE, VIA_SPACE = 0.19, 0.3
 
@@ -607,7 +245,11 @@ def via_spots(lower, upper, lower_axis, upper_axis):
         centre = spot.bbox().center()
         x, y = round(centre.x / 5) * 5, round(centre.y / 5) * 5
         box = db.Box(x - half, y - half, x + half, y + half)
-        if enclosed(box, lower, *ENCLOSURE[lower_axis]) and enclosed(box, upper, *ENCLOSURE[upper_axis]):
+        def fits(shapes, axis):
+            if axis is None:    # drawn wiring of either direction
+                return enclosed(box, shapes, 0.05, 0.005) or enclosed(box, shapes, 0.005, 0.05)
+            return enclosed(box, shapes, *ENCLOSURE[axis])
+        if fits(lower, lower_axis) and fits(upper, upper_axis):
             spots.append(box)
     return spots
 
@@ -662,19 +304,21 @@ def metal_fill(hold_zones, keep_clear):
                     for spot in via_spots(*pair, *axes):
                         anchors.append((upper, spot, (this, net, k)))
 
+    # The hold lattice takes its vias first: its crossings are sparse, and vss has many to choose from
     vias = {name: ViaLayer() for name in names[1:]}
     connected = set()
-    queue = []
-    for via_layer, spot, piece in anchors:
-        if piece not in connected and vias[via_layer].add(spot):
-            connected.add(piece)
-            queue.append(piece)
-    while queue:
-        piece = queue.pop()
-        for via_layer, spot, other in links.get(piece, []):
-            if other not in connected and vias[via_layer].add(spot):
-                connected.add(other)
-                queue.append(other)
+    for net in ("hold", "vss"):
+        queue = []
+        for via_layer, spot, piece in anchors:
+            if piece[1] == net and piece not in connected and vias[via_layer].add(spot):
+                connected.add(piece)
+                queue.append(piece)
+        while queue:
+            piece = queue.pop(0)
+            for via_layer, spot, other in links.get(piece, []):
+                if other not in connected and vias[via_layer].add(spot):
+                    connected.add(other)
+                    queue.append(other)
 
     result = {}
     for (name, net, k) in connected:
@@ -689,11 +333,417 @@ def metal_fill(hold_zones, keep_clear):
 
 
 VIA_BELOW = {"Metal2": "Via1", "Metal3": "Via2", "Metal4": "Via3", "Metal5": "Via4"}
-filled = metal_fill({}, {})
+
+
+# Floor plan, bottom to top on the left: the hold MOS capacitor, four rows of folding sinks
+# with the NMOS cascodes beside them, then the PMOS band (input pair, mirror quad, PMOS
+# cascodes) and the capacitor row above the mirror. On the right: the tail over the bottom
+# half, the follower and select above it, and the switch columns (NMOS, a channel of lines,
+# PMOS) with the input-side PMOS in a VREF island at the top.
+
+# Hold MOS capacitor, gate contacts above it and its source and drain joined below, so that
+# vss metal rather than the hold node faces the input gate of the pixel below
+CM = Mos(["CM"], 1.5, 0.6, ["vss", "vss"])
+
+# Folding sinks as four rows, A B B A from the bottom: MN1, MN2, MN2, MN1
+SINK_ROWS = 4
+sink_y = 10.72
+sinks = []
+for k, name in enumerate(["MN1", "MN2", "MN2", "MN1"]):
+    y = sink_y + k * (SIZES[name][1] / 2 + 0.44)
+    sinks.append(Mos([name], 1.5, y, ["vss", "fold1" if name == "MN1" else "fold2"], share=2))
+for lower, upper in zip(sinks, sinks[1:]):
+    vbn_y = shared_gate(lower, upper, [0], "vbn")
+MC1 = Mos(["MC1"], sinks[0].x1 + 0.5, sinks[0].y, ["fold1", "mirror", "fold1"])
+MC2 = Mos(["MC2"], MC1.x, MC1.top + 0.44, ["fold2", "ctia", "fold2"])
+vbnc_y = shared_gate(MC1, MC2, [0, 1], "vbnc", contacts=[0])
+
+# PMOS band in the vdd well
+well_y = sinks[-1].top + 0.62
+row4 = well_y + 0.62
+# Input pair as A A B B B B A A, so that a gradient along the row reaches both devices alike
+M12 = Mos(["M1", "M2"], 1.25, row4, ["tail", "fold1", "tail", "fold2", "tail", "fold2", "tail", "fold1", "tail"])
+# Mirror as a crossed quad: half of each device in each row, the lower row MP1 then MP2
+MPA = Mos(["MP1", "MP2"], M12.x1 + 0.3, row4, ["top1", "vdd", "top2"], share=2)
+MP = Mos(["MP2", "MP1"], MPA.x, MPA.top + 0.44, ["top2", "vdd", "top1"], share=2)
+row5 = MP.top + 0.75
+MPC1 = Mos(["MPC1"], MP.x, row5, ["top1", "mirror", "top1"])
+MPC2 = Mos(["MPC2"], MPC1.x1 + 0.3, row5, ["top2", "ctia", "top2"])
+top_tap = (MPC2.x1 + 0.6, row5 + 0.5)
+well_top = M12.top + 0.62
+well_right = top_tap[0] + 1.62
+
+# Tail in a vdd well of its own, bottom right
+MT = Mos(["MT"], 22.96, 1.0, ["tail", "vdd"])
+tail_tap = (MT.x1 + 0.66, 4.5)
+tail_well_top = MT.top + 0.62
+
+# Follower above the tail's well, the select device turned above it on the source strip's column
+SF = Mos(["SF"], well_right + 0.97, tail_well_top + 0.68, ["vdd", "source"])
+SEL = Mos(["SEL"], SF.strip(1) + 0.15 - (SIZES["SEL"][2] + 0.68), SF.top + 0.75, ["out", "source"])
+
+# Switch columns: NMOS on the left, PMOS on the right, the intrst and intrst_b lines between
+nmos_x = 25.0
+pmos_x = PITCH - 0.62 - 1.46
+column_y = tail_well_top + 0.68
+XHR = Mos(["XHR"], nmos_x, column_y, ["hold", "vhr"])
+SN = Mos(["SN"], nmos_x, XHR.top + 0.8, ["hold", "ctia"])
+SP = Mos(["SP"], pmos_x, SN.y, ["ctia", "hold"])
+RP = Mos(["RP"], nmos_x, max(SN.top, SP.top) + 0.8, ["vref", "cb"])
+RS = Mos(["RS"], pmos_x, RP.y, ["cb", "ctia"])
+KN = Mos(["KN"], nmos_x, max(RP.top, RS.top) + 0.75, ["vref", "mid"])
+KP = Mos(["KP"], pmos_x, KN.y, ["mid", "vref"])
+R2N = Mos(["R2N"], nmos_x, max(KN.top, KP.top) + 0.75, ["ctia", "mid"])
+R2P = Mos(["R2P"], pmos_x, R2N.y, ["mid", "ctia"])
+R1N = Mos(["R1N"], nmos_x, R2N.top + 1.3, ["in", "mid"])
+D1N = Mos(["D1N"], nmos_x, R1N.top + 1.15, ["in", "in"])
+column_well_top = R2P.top + 0.62
+island_y = column_well_top + 1.8
+R1P = Mos(["R1P"], pmos_x, island_y + 0.62, ["mid", "in"])
+D1P = Mos(["D1P"], pmos_x, R1P.top + 0.75, ["in", "in"])
+vref_tap = (pmos_x + 0.12, D1P.top + 0.75)
+for tap in (tail_tap, top_tap, vref_tap):
+    pcell("ntap1", {"w": "1u", "l": "1u"}, *tap)
+
+# Wells: vdd over the PMOS band, the tail and the PMOS column (one well with the tail's),
+# VREF over the input-side PMOS. Every well keeps 0.35 um from the tile's edges, so that wells
+# and ties of neighbouring tiles stay 0.62 um apart (NW.b, NW.f1).
+well_edge = 0.35
+rect("NWell", M12.x - 0.62, well_y, well_right, well_top)
+rect("NWell", MT.x - 0.62, well_edge, PITCH - well_edge, tail_well_top)
+rect("NWell", pmos_x - 0.62, tail_well_top - 0.1, PITCH - well_edge, column_well_top)
+rect("NWell", pmos_x - 0.62, island_y, PITCH - well_edge, vref_tap[1] + 1.24)
+
+# Substrate ties: the left column for the sinks and the capacitor, one by the follower
+ties = [(0.35, y) for y in (sinks[0].y, sinks[1].y + 0.3, sinks[2].y + 0.3, sinks[3].y)]
+ties += [(0.35, y) for y in (CM.y + 1.0, CM.y + 4.5, CM.y + 8.0)]
+sub_tap = (nmos_x, D1N.top + 0.7)
+for tx, ty in ties + [sub_tap]:
+    pcell("ptap1", {"w": "0.78u", "l": "0.78u"}, tx, ty)
+
+# Gates
+hold_cap_y = CM.gate([0], "hold")
+rect("Metal1", CM.fingers[0][0] + 0.3, hold_cap_y - 0.06, CM.fingers[0][1] - 0.3, hold_cap_y + 0.1, "hold")
+# Spines of the hold fingers: vertical hold wires on Metal2 and Metal4 from the capacitor's gate,
+# which the horizontal fingers of Metal1, Metal3 and Metal5 cross and tie to
+hold_spines = (4.0, 7.0, 12.0)
+for x in hold_spines:
+    via(x, hold_cap_y, "Metal1", "Metal5", "hold")
+    rect("Metal5", x - 0.2, hold_cap_y - 0.2, x + 0.2, hold_cap_y + 0.2, "hold")
+    for name in ("Metal2", "Metal4"):
+        rect(name, x - 0.1, CM.y + 0.5, x + 0.1, sinks[-1].top - 0.3, "hold")
+vbp_y = MT.gate([0], "vbp")
+vref_gate_y = M12.gate([0, 1], "vref", below=True, reach=sum(M12.fingers[6]) / 2)
+M12.gate([6, 7], "vref", below=True)
+in_gate_y = M12.gate([2, 3, 4, 5], "in")
+mirror_gate_y = shared_gate(MPA, MP, [0, 1], "mirror", contacts=[0])
+rect("Metal1", MP.strip(1) - 0.08, MPA.top - 0.1, MP.strip(1) + 0.08, MP.y + 0.1, "vdd")
+vbpc_y = MPC1.gate([0, 1], "vbpc")
+rect("GatPoly", MPC1.fingers[1][1], vbpc_y - 0.16, MPC2.fingers[0][0], vbpc_y + 0.24)
+MPC2.gate([0, 1], "vbpc", reach=MPC2.x1 + 0.6)
+hold_gate_y = SF.gate([0], "hold", below=True)
+sel_y = SEL.gate([0], "sel")
+
+# Gate taps: the intrst and intrst_b lines run between the columns, the NMOS gates of the
+# horizontal lines reach left of their column and the PMOS ones right of theirs
+intrst_b_x, intrst_x = pmos_x - 1.2, pmos_x - 0.5
+tap_left, tap_right = nmos_x - 0.5, PITCH - 0.45
+hrst_y = XHR.gate([0], "hrst", below=True, reach=tap_left)
+sh_y = SN.gate([0], "sh", below=True, reach=tap_left)
+sh_b_y = SP.gate([0], "sh_b", reach=tap_right)
+range5_n = RP.gate([0], "range5", below=True, reach=tap_left)
+range5_p = RS.gate([0], "range5", reach=tap_right)
+kn_y = KN.gate([0], "intrst_b", reach=intrst_b_x)
+kp_y = KP.gate([0], "intrst", reach=intrst_x)
+r2n_y = R2N.gate([0], "intrst", reach=intrst_x)
+r2p_y = R2P.gate([0], "intrst_b", reach=intrst_b_x)
+r1n_y = R1N.gate([0], "intrst", reach=intrst_x)
+d1n_y = D1N.gate([0], "intrst_b", below=True, reach=intrst_b_x)
+r1p_y = R1P.gate([0], "intrst_b", reach=intrst_b_x)
+d1p_y = D1P.gate([0], "intrst", reach=intrst_x)
+
+# Metal1 joins
+# vss: capacitor strips, sink sources, the left ties
+rect("Metal1", 0.44, CM.y, 1.73, sinks[-1].top, "vss")
+rect("Metal1", CM.x, CM.y - 0.15, CM.x1, CM.y + 0.15, "vss")
+# sinks: the middle rows share a drain strip, the outer rows reach their cascode on Metal1
+rect("Metal1", sinks[1].strip(1) - 0.08, sinks[1].y, sinks[1].strip(1) + 0.08, sinks[2].top, "fold2")
+for sink, casc in ((sinks[0], MC1), (sinks[1], MC2)):
+    link = sink.y + 0.75
+    rect("Metal1", sink.strip(1), link - 0.15, casc.strip(0), link + 0.15, sink.strip_nets[1])
+# switch columns: inner strips joined across the channel, the middle node's column
+rect("Metal1", SN.strip(1), SN.y + 0.2, SP.strip(0), SN.y + 0.4, "ctia")
+rect("Metal1", RP.strip(1), RP.y + 0.1, RS.strip(0), RP.y + 0.3, "cb")
+for dev, partner in ((KN, KP), (R2N, R2P)):
+    rect("Metal1", dev.strip(1), dev.y + 0.05, partner.strip(0), dev.y + 0.25, "mid")
+rect("Metal1", RP.strip(0) - 0.08, RP.y, RP.strip(0) + 0.08, KN.top, "vref")
+rect("Metal1", SF.strip(1) - 0.08, SF.top, SF.strip(1) + 0.08, SEL.y, "source")
+# input side: reset and dummy strips
+rect("Metal1", R1N.strip(0) - 0.08, R1N.y, R1N.strip(0) + 0.08, D1N.top, "in")
+rect("Metal1", D1N.strip(0) - 0.08, D1N.top - 0.16, D1N.strip(1) + 0.08, D1N.top + 0.06, "in")
+rect("Metal1", R1P.strip(1) - 0.08, R1P.y, R1P.strip(1) + 0.08, D1P.y + 0.2, "in")
+rect("Metal1", R1P.strip(1) - 0.08, D1P.y + 0.04, D1P.strip(1) + 0.08, D1P.y + 0.2, "in")
+# tail, vdd
+rect("Metal1", MT.strip(1) - 0.15, tail_tap[1] + 0.35, tail_tap[0] + 0.5, tail_tap[1] + 0.65, "vdd")
+
+# top1 and top2: the quad's crossings, top1 on Metal3, top2 on Metal2
+top1_y, top2_y = MP.y + 1.33, MP.y + 0.63
+for x, y in ((MPA.strip(0), MPA.y + 0.62), (MP.strip(2), top1_y), (MPC1.strip(0), MPC1.y + 0.7)):
+    via(x, y, "Metal1", "Metal3", "top1")
+wire("Metal3", [(MPA.strip(0), MPA.y + 0.62), (MPC1.strip(0), MPC1.y + 0.7)], "top1")
+wire("Metal3", [(MPA.strip(0), top1_y), (MP.strip(2), top1_y)], "top1")
+via(MP.strip(0), top2_y, "Metal1", "Metal2", "top2")
+via(MPA.strip(2), MPA.y + 0.92, "Metal1", "Metal2", "top2")
+wire("Metal2", [(MP.strip(0), top2_y), (MPA.strip(2), top2_y), (MPA.strip(2), MPA.y + 0.92)], "top2")
+wire("Metal2", [(MPC2.strip(2), top2_y), (MPC2.strip(2), MPC2.y + 2.5)], "top2")
+for dev, net, y in ((MPC1, "top1", MPC1.y + 3.1), (MPC2, "top2", MPC2.y + 2.5)):
+    for k in (0, 2):
+        via(dev.strip(k), y, "Metal1", "Metal2", net)
+    wire("Metal2", [(dev.strip(0), y), (dev.strip(2), y)], net)
+# mirror gate to the PMOS cascode's drain
+rect("Metal1", MPC1.strip(1) - 0.08, mirror_gate_y, MPC1.strip(1) + 0.08, MPC1.y + 0.3, "mirror")
+# pair sources and drains on Metal2
+tail_y, fold_y = row4 + 0.6, row4 + 2.6
+for k in (0, 2, 4, 6, 8):
+    via(M12.strip(k), tail_y, "Metal1", "Metal2", "tail")
+wire("Metal2", [(M12.strip(0), tail_y), (M12.strip(8), tail_y)], "tail")
+for net, pair, run in (("fold1", (1, 7), fold_y), ("fold2", (3, 5), fold_y + 0.6)):
+    for k in pair:
+        via(M12.strip(k), run, "Metal1", "Metal2", net)
+    wire("Metal2", [(M12.strip(pair[0]), run), (M12.strip(pair[1]), run)], net)
+for casc, net in ((MC1, "fold1"), (MC2, "fold2")):
+    join = casc.y + 0.3
+    for k in (0, 2):
+        via(casc.strip(k), join, "Metal1", "Metal2", net)
+    wire("Metal2", [(casc.strip(0), join), (casc.strip(2), join)], net)
+
+# Vertical lines of the switch columns on Metal3, edge to edge, each gate tapping its line
+# out runs over the pair's reference-side fingers at the left, so that the input node's wiring
+# never crosses the column line; it leaves the select device on Metal2 below the PMOS band.
+out_x = (M12.strip(0) + M12.strip(1)) / 2
+out_y = sinks[-1].top + 0.36
+vref_x = PITCH - 0.2
+for net, x in (("out", out_x), ("intrst_b", intrst_b_x), ("intrst", intrst_x), ("vref", vref_x)):
+    rect("Metal3", x - 0.1, 0, x + 0.1, PITCH, net)
+for net, x, ys in (("intrst_b", intrst_b_x, (kn_y, r2p_y, d1n_y, r1p_y)),
+                   ("intrst", intrst_x, (kp_y, r2n_y, r1n_y, d1p_y))):
+    for y in ys:
+        via(x, y, "Metal1", "Metal3", net)
+via(SEL.strip(0), SEL.y + 0.3, "Metal1", "Metal2", "out")
+wire("Metal2", [(SEL.strip(0), SEL.y + 0.3), (SEL.strip(0), out_y), (out_x, out_y)], "out")
+via(out_x, out_y, "Metal2", "Metal3", "out")
+
+# Capacitor row: integration and test units crossed about Ctest, A B T B A on a pitch of 2.65 um,
+# with a shorted vss dummy at each end at the row's own spacing. The input plate is one
+# TopMetal1 bar over the row; it lands at its right end through a tab, an island of Metal5 and
+# a via to Metal4.
+unit_pitch = 2.65
+row_y = 26.14
+units = ["ctia", "cb", "vinj", "cb", "ctia"]
+row_x1 = 21.76
+row_x = row_x1 - (len(units) - 1) * unit_pitch - UNIT
+unit_x = [row_x + k * unit_pitch for k in range(len(units))]
+plate_via = row_y - 0.35
+for x, net in zip(unit_x, units):
+    pcell("cmim", {"w": f"{UNIT}u", "l": f"{UNIT}u"}, x, row_y)
+    rect("Metal5", x - 0.6, row_y - 0.6, x + UNIT + 0.6, row_y + UNIT + 0.6, net)
+centre = [x + UNIT / 2 for x in unit_x]
+for x, net in zip(centre, units):
+    via(x, plate_via, "Metal4", "Metal5", net)
+plate = (row_x - 0.01, row_y - 0.01, row_x1 + 0.01, row_y - 0.01 + 1.64)
+rect("TopMetal1", *plate)
+in_x, landing_y = plate[2] - 0.82, 28.55
+rect("TopMetal1", plate[2] - 1.64, plate[3], plate[2], landing_y + 0.95)
+rect("Metal5", in_x - 0.31, landing_y, in_x + 0.93, landing_y + 0.62, "in")
+rect("TopVia1", in_x - 0.21, landing_y + 0.1, in_x + 0.21, landing_y + 0.52)
+via(in_x + 0.62, landing_y + 0.31, "Metal4", "Metal5", "in")
+
+# dummies: MIM, Vmim at the outer side under a TopMetal1 pad that joins the vss plane, TopVia1
+# down to their own Metal5 plate
+dummy_pads = []
+for side, x in ((-1, row_x - 1.41 - UNIT), (1, row_x1 + 1.41)):
+    rect("MIM", x, row_y, x + UNIT, row_y + UNIT)
+    vx = x + UNIT - 0.31 if side > 0 else x + 0.31
+    rect("Vmim", vx - 0.21, row_y + 0.41, vx + 0.21, row_y + 0.83)
+    pad = (plate[2] + 1.64, plate[2] + 3.28) if side > 0 else (plate[0] - 3.28, plate[0] - 1.64)
+    dummy_pads.append((pad[0], row_y - 1.66, pad[1], plate[3] + 0.9))
+    rect("Metal5", x - 0.6, row_y - 0.6, x + UNIT + 0.6, plate[3] + 0.7, "vss")
+    rect("TopVia1", vx - 0.21, plate[3] + 0.06, vx + 0.21, plate[3] + 0.48)
+
+# vss posts: stacks from Metal1 up to a Metal5 pad under the TopMetal1 plane
+posts = [(1.1, CM.y + 2.8), (1.1, sinks[1].y + 1.0), (sub_tap[0] + 0.39, sub_tap[1] + 0.39)]
+for x, y in posts:
+    via(x, y, "Metal1", "Metal5", "vss")
+    rect("Metal5", x - 0.41, y - 0.41, x + 0.41, y + 0.41, "vss")
+for x, y in ((3.0, 3.4), (3.0, sinks[1].y + 1.0)):
+    rect("Metal5", x - 0.41, y - 0.41, x + 0.41, y + 0.41, "vss")
+    rect("TopVia1", x - 0.21, y - 0.21, x + 0.21, y + 0.21)
+    rect("Metal5", 1.1, y - 0.41, x, y + 0.41, "vss")
+
+# Edge-to-edge lines and the local nets, on the track router. Pins are via stacks from the
+# devices' Metal1 up to Metal2 (or a unit's plate via on Metal4).
+def pin(x, y, net, upper="Metal2", tall=True, patch=None):
+    via(x, y, "Metal1", upper, net, tall=tall)
+    if patch == "y":       # minimum area when the router reaches the pin by a via
+        rect(upper, x - 0.13, y - 0.3, x + 0.13, y + 0.3, net)
+    elif patch == "x":
+        rect(upper, x - 0.3, y - 0.13, x + 0.3, y + 0.13, net)
+    return (upper, x, y)
+
+
+def plate_pin(k):
+    rect("Metal4", centre[k] - 0.3, plate_via - 0.13, centre[k] + 0.3, plate_via + 0.13, units[k])
+    return ("Metal4", centre[k], plate_via)
+
+
+# hold: the follower's gate up to Metal2
+gx = sum(SF.fingers[0]) / 2
+via(gx, hold_gate_y, "Metal1", "Metal2", "hold")
+rect("Metal2", gx - 0.3, hold_gate_y - 0.13, gx + 0.3, hold_gate_y + 0.13, "hold")
+
+PINS = {
+    "in": [("Metal4", in_x + 0.62, landing_y + 0.31), pin(sum(M12.fingers[4]) / 2, in_gate_y, "in"),
+           pin(R1N.strip(0), R1N.y + 0.15, "in"), pin(R1P.strip(1), R1P.y + 0.25, "in"),
+           pin(D1P.strip(0), D1P.y + 0.12, "in")],
+    "sel": [pin(sum(SEL.fingers[0]) / 2, sel_y, "sel")],
+    "vinj": [plate_pin(2)],
+    "sh": [pin(tap_left, sh_y, "sh", tall=False)],
+    "sh_b": [pin(tap_right, sh_b_y, "sh_b", tall=False)],
+    "range5": [pin(tap_left, range5_n, "range5", tall=False), pin(tap_right, range5_p, "range5", tall=False)],
+    "vbp": [pin(sum(MT.fingers[0]) / 2, vbp_y, "vbp")],
+    "vbpc": [pin(MPC2.x1 + 0.6, vbpc_y, "vbpc")],
+    "vbnc": [pin(MC1.fingers[0][0] + 0.6, vbnc_y, "vbnc", tall=False, patch="x")],
+    "vbn": [pin(sinks[0].fingers[0][0] + 1.0, (sinks[k].top + sinks[k + 1].y) / 2, "vbn") for k in range(3)],
+    "vdd": [pin(MPA.strip(1), MPA.y + 0.3, "vdd"), pin(top_tap[0] + 0.5, top_tap[1] + 0.5, "vdd"),
+            pin(tail_tap[0] + 0.5, tail_tap[1] + 0.5, "vdd"), pin(SF.strip(0), SF.y + 0.5, "vdd")],
+    "vss": [("Metal2", posts[0][0], posts[0][1])],
+    "vref": [("Metal3", vref_x, RP.y), pin(RP.strip(0), (RP.top + KN.y) / 2, "vref"), pin(KP.strip(1), KP.y + 0.15, "vref"),
+             pin(vref_tap[0] + 0.5, vref_tap[1] + 0.5, "vref"), pin((M12.strip(7) + M12.strip(8)) / 2, vref_gate_y, "vref", tall=False)],
+    "hold": [("Metal2", gx, hold_gate_y), pin(SN.strip(0), SN.y + 0.3, "hold"), pin(SP.strip(1), SP.y + 0.3, "hold"),
+             pin(sum(CM.fingers[0]) / 2, hold_cap_y, "hold")],
+    "ctia": [pin(MC2.strip(1), MC2.y + 1.0, "ctia"), pin(SN.strip(1), SN.y + 0.3, "ctia"),
+             pin(RS.strip(1), RS.y + 0.5, "ctia"), pin(R2N.strip(0), R2N.y + 0.15, "ctia"),
+             pin(R2P.strip(1), R2P.y + 0.5, "ctia"), pin(MPC2.strip(1), MPC2.y + 0.3, "ctia"),
+             plate_pin(0), plate_pin(4)],
+    "cb": [pin(RP.strip(1), RP.y + 0.2, "cb"), plate_pin(1), plate_pin(3)],
+    "mid": [pin(R2P.strip(0), R2P.y + 0.2, "mid"), pin(R1P.strip(0), R1P.y + 0.1, "mid"),
+            pin(KN.strip(1), KN.y + 0.15, "mid"), pin(R1N.strip(1), R1N.y + 0.15, "mid")],
+    "tail": [("Metal2", M12.strip(8), tail_y), pin(MT.strip(0), MT.y + 1.0, "tail")],
+    "fold1": [("Metal2", M12.strip(1), fold_y), pin(sinks[0].strip(1), sinks[0].y + 0.5, "fold1"),
+              pin(sinks[3].strip(1), sinks[3].y + 0.5, "fold1")],
+    "fold2": [("Metal2", M12.strip(3), fold_y + 0.6), pin(sinks[1].strip(1), sinks[1].y + 0.5, "fold2")],
+    "mirror": [pin(MC1.strip(1), MC1.y + 1.0, "mirror"), pin(MPC1.strip(1), MP.top + 0.37, "mirror")],
+}
+PINS["hrst"] = [pin(tap_left, hrst_y, "hrst", tall=False)]
+PINS["vhr"] = [pin(XHR.strip(1), XHR.y + 0.15, "vhr", patch="y")]
+PINS["hold"].append(pin(XHR.strip(0), XHR.y + 0.15, "hold"))
+
+track = [round(0.23 + 0.46 * k, 3) for k in range(65)]
+
+
+def near(position):
+    return sorted(track, key=lambda t: abs(t - position))
+
+
+HORIZONTAL = ("Metal4", "Metal2")
+LINES = [("sel", sel_y), ("vinj", plate_via - 0.9), ("sh", sh_y), ("sh_b", sh_b_y), ("range5", range5_n),
+         ("hrst", hrst_y), ("vhr", XHR.y), ("vbp", vbp_y), ("vbpc", vbpc_y - 0.5), ("vbnc", vbnc_y),
+         ("vbn", vbn_y), ("vdd", SF.y), ("vss", CM.y + 2.8)]
+ORDER = ["vss", "mid", "cb", "sel", "sh", "sh_b", "range5", "hrst", "vhr", "vinj", "ctia", "hold", "vref", "vbp",
+         "vbpc", "vbnc", "vbn", "vdd", "tail", "fold1", "fold2", "mirror"]
+
+
+def metal_by_net():
+    metal = {}
+    for name in ("Metal2", "Metal3", "Metal4"):
+        known = {net: region.merged() for (layer_name, net), region in drawn.items() if layer_name == name}
+        everything = region(name)
+        for shapes in known.values():
+            everything -= shapes
+        known[""] = everything
+        metal[name] = known
+    cuts = {name: region(name) for name in ("Via2", "Via3")}
+    return metal, cuts
+
+
+router = Router(PITCH, *metal_by_net())
+switching = db.Region()
+for net in ("out", "sel", "sh", "sh_b", "range5", "hrst", "vhr", "vinj"):
+    for name in ("Metal2", "Metal3", "Metal4"):
+        switching += drawn.get((name, net), db.Region())
+router.connect("in", PINS["in"], {name: switching.sized(um(0.5)) for name in ("Metal2", "Metal3", "Metal4")})
+in_metal = {name: router.metal[name].get("in", db.Region()) for name in ("Metal2", "Metal3", "Metal4")}
+keep_out = {name: shapes.sized(um(0.4)) for name, shapes in in_metal.items()}
+failures = []
+def attempt(net):
+    try:
+        if net in dict(LINES):
+            position = dict(LINES)[net]
+            if position is not None:
+                router.line(net, "x", near(position), PINS[net], HORIZONTAL, keep_out)
+        else:
+            router.connect(net, PINS[net])
+    except RouteError as error:
+        failures.append(str(error))
+
+
+for net in ORDER:
+    attempt(net)
+try:
+    router.attach("vss", ("Metal2", posts[2][0], posts[2][1]))
+except RouteError as error:
+    failures.append(str(error))
+if failures:
+    sys.exit("routing failed: " + "; ".join(failures))
+for name, net, shapes in router.drawn:
+    top.shapes(layer(name)).insert(shapes)
+    if name.startswith("Metal"):
+        drawn.setdefault((name, net), db.Region()).insert(shapes)
+
+# Metal fill. Hold fingers take the lower part of the tile on every layer and, on Metal5, the
+# middle as well, and keep 0.65 um from other nets' metal and 2.5 um from the input node's.
+def tiled_region(shapes):
+    around = shapes.dup()
+    for dx, dy in ((1, 0), (-1, 0), (0, 1), (0, -1), (1, 1), (1, -1), (-1, 1), (-1, -1)):
+        around += shapes.moved(um(dx * PITCH), um(dy * PITCH))
+    return around
+
+
+input_node = db.Region()
+for (name, net), shapes in drawn.items():
+    if net == "in":
+        input_node += shapes
+input_node += db.Region(db.Box(um(plate[0]), um(plate[1]), um(plate[2]), um(landing_y + 0.93)))
+input_node = tiled_region(input_node.merged()).sized(um(2.5))
+hold_zones = {}
+for name in FILL:
+    zone = db.Region(db.Box(0, 0, um(PITCH), um(well_y - 0.4)))
+    if name == "Metal5":
+        zone += db.Region(db.Box(0, 0, um(PITCH), um(row_y - 1.5)))
+    others = db.Region()
+    for (layer_name, net), shapes in drawn.items():
+        if layer_name == name and net not in ("vss", "hold"):
+            others += shapes
+    hold_zones[name] = zone - tiled_region(others.merged()).sized(um(0.65)) - input_node
+filled = metal_fill(hold_zones, {})
+for (name, net), shapes in sorted(filled.items()):
+    print(f"fill {name} {net} {shapes.area() / 1e6:.1f} um2")
+
+# TopMetal1 vss plane, 1.64 um from the input plate, with the dummies' pads. Like TopMetal2 it
+# stops short of the tile's edges and reaches its neighbours by straps, because a plane wider
+# than 30 um would need slits (Slt.c); a hole in the middle holds it under 70 % (TM1.d).
+tm1_margin = 2.0
+tm1 = db.Region(db.Box(um(tm1_margin), um(tm1_margin), um(PITCH - tm1_margin), um(row_y - 1.66)))
+tm1 -= db.Region(db.Box(um(9.0), um(8.0), um(16.0), um(15.0)))
+for x0, y0, x1, y1 in ((0, 11.0, tm1_margin, 14.0), (PITCH - tm1_margin, 11.0, PITCH, 14.0),
+                       (2.0, 0, 4.9, tm1_margin), (2.0, row_y - 1.66, 4.9, PITCH)):
+    tm1 += db.Region(db.Box(um(x0), um(y0), um(x1), um(y1)))
+for pad in dummy_pads:
+    tm1 += db.Region(db.Box(*[um(v) for v in pad]))
+top.shapes(layer("TopMetal1")).insert(tm1.merged())
 
 # TopMetal2 vss plane: the glow shield over the amplifiers and the array's vss grid. It stops
-# 3.25 um short of each edge and reaches its neighbours by 3 um straps, because a TopMetal2 region
-# wider than 30 um would need slits (Slt.c).
+# 3.25 um short of each edge and reaches its neighbours by 3 um straps.
 plane_margin, strap = 3.25, 3.0
 rect("TopMetal2", plane_margin, plane_margin, PITCH - plane_margin, PITCH - plane_margin, "vss")
 middle = PITCH / 2
@@ -702,24 +752,25 @@ for x0, y0, x1, y1 in ((0, middle - strap / 2, plane_margin, middle + strap / 2)
                        (middle - strap / 2, 0, middle + strap / 2, plane_margin),
                        (middle - strap / 2, PITCH - plane_margin, middle + strap / 2, PITCH)):
     rect("TopMetal2", x0, y0, x1, y1, "vss")
-for x, y in ((6.0, 6.0), (16.0, 6.0), (6.0, 16.0), (16.0, 16.0)):
+for x, y in ((5.0, 5.0), (20.0, 5.0), (5.0, 20.0), (20.0, 20.0)):
     rect("TopVia2", x - 0.45, y - 0.45, x + 0.45, y + 0.45)
 
-# Ports
-for layer_name, x, y, text in (
-        ("TopMetal1", centre[2], row_y + 0.6, "in"), ("Metal1", SEL.strip(0), SEL.y + 1.0, "out"),
-        ("Metal1", 8.0, vref_gate_y, "vref"), ("Metal5", centre[2], row_y - 0.3, "vinj"),
-        ("Metal2", rail_set, 25.0, "intrst"), ("Metal2", rail_clear, 25.0, "intrst_b"),
-        ("Metal1", SN.fingers[0][0] + 0.3, sh_y, "sh"), ("Metal1", SP.fingers[0][0] + 0.25, sh_b_y, "sh_b"),
-        ("Metal1", SEL.fingers[0][0] + 0.3, sel_y, "sel"), ("Metal1", rail_set + 0.25, 20.2, "range5"),
-        ("Metal1", sum(MT.fingers[0]) / 2, vbp_y, "vbp"), ("Metal1", MPC1.x + 1.0, vbpc_y, "vbpc"),
-        ("Metal1", MC1.fingers[0][0] + 1.0, vbnc_y, "vbnc"),
-        ("Metal1", 10.0, vbn_y, "vbn"), ("Metal2", tail_c[0], 10.0, "vdd"), ("Metal1", 1.0, MN1.y + 1.5, "vss")):
-    label(layer_name, x, y, text)
+# Ports: the input on its plate, every line at its left or bottom end
+label("TopMetal1", centre[2], row_y + 0.6, "in")
+for net in ("out", "intrst", "intrst_b", "vref"):
+    x = {"out": out_x, "intrst": intrst_x, "intrst_b": intrst_b_x, "vref": vref_x}[net]
+    label("Metal3", x, 0.3, net)
+edge = db.Region(db.Box(0, 0, um(0.4), um(PITCH)))
+for net, _ in LINES:
+    for name in ("Metal4", "Metal2", "Metal3"):
+        ends = list((router.metal[name].get(net, db.Region()) & edge).each())
+        if ends:
+            label(name, 0.2, ends[0].bbox().center().y / 1000, net)
+            break
 
 # One flat cell, under one thick-oxide region that is open around the well ties (NW.e1).
 # The PCells' own text (device names, 'well', 'sub!') is dropped, because the extractor reads
-# it as labels, and a tie's 'sub!' lands on the hold capacitor's top plate above it.
+# it as labels.
 top.flatten(True)
 for index in layout.layer_indexes():
     if layout.get_info(index).datatype != 25:
@@ -727,17 +778,8 @@ for index in layout.layer_indexes():
         for shape in texts:
             top.shapes(index).erase(shape)
 
-# The hold plate's TopMetal1 and its bottom row of Vmims start 0.25 um up, so that the input
-# plate's tab keeps TM1.b to the next pixel's hold plate.
-hold_cut = db.Region(db.Box(0, 0, um(HOLD + 1.2), um(0.85)))
-kept_metal = db.Region(top.shapes(layer("TopMetal1"))) - hold_cut
-kept_vias = db.Region(top.shapes(layer("Vmim"))).not_interacting(hold_cut)
-for name, kept in (("TopMetal1", kept_metal), ("Vmim", kept_vias)):
-    top.shapes(layer(name)).clear()
-    top.shapes(layer(name)).insert(kept)
-
 oxide = db.Region(db.Box(0, 0, um(PITCH), um(PITCH)))
-for x, y in (tail_tap, top_tap, column_tap, vref_tap):
+for x, y in (tail_tap, top_tap, vref_tap):
     x1 = x + 1.3 if (x, y) == top_tap else PITCH
     y0, y1 = y - 0.4, (y + 1.4 if y + 1.4 < PITCH - 0.86 else PITCH)
     oxide -= db.Region(db.Box(um(x - 0.3), um(y0), um(x1), um(y1)))
