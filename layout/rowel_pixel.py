@@ -183,7 +183,7 @@ def shared_gate(lower, upper, fingers, net, contacts=None):
 # finger on hold or on vss. Fingers of one net are tied by vias where they cross, and to the net's
 # drawn wiring where they cross it; a finger that reaches neither is dropped.
 FILL = {"Metal1": ("x", 0.21, 0.18), "Metal2": ("y", 0.20, 0.21), "Metal3": ("x", 0.20, 0.21),
-        "Metal4": ("y", 0.20, 0.21), "Metal5": ("x", 0.20, 0.21)}
+        "Metal4": ("y", 0.24, 0.21), "Metal5": ("x", 0.20, 0.21)}
 # Fill vias stand at least 0.3 um apart, clear of the via array rule (Vn.b1)
 VIA_SIZE, VIA_SPACE = 0.19, 0.3
 
@@ -216,7 +216,18 @@ def fingers(name, free, zone):
         else:
             vss.insert(track)
     on_hold = hold & free & zone
-    on_vss = (vss & free) + (hold & free - zone.sized(um(space)))
+    on_vss = (vss & free & zone.sized(um(space)))
+    # outside the hold zone every track is vss, drawn wider for the density minimum
+    wide_width, wide_space = min(width + 0.1, 0.29 if name == "Metal1" else 0.38), space
+    outside = free - zone.sized(um(2 * space + width))
+    wide_tracks = db.Region()
+    for k in range(int((PITCH - wide_space) / (wide_width + wide_space))):
+        low = wide_space / 2 + k * (wide_width + wide_space)
+        if axis == "x":
+            wide_tracks.insert(db.Box(0, um(low), um(PITCH), um(low + wide_width)))
+        else:
+            wide_tracks.insert(db.Box(um(low), 0, um(low + wide_width), um(PITCH)))
+    on_vss += wide_tracks & outside
     trim = um(width / 2) - 1
     shortest = um(max(0.6, 0.16 / width))     # minimum area (M1.d, Mn.d)
     result = []
@@ -279,10 +290,22 @@ def metal_fill(hold_zones, keep_clear):
     for name in names:
         existing = region(name)
         wide = existing.sized(-um(5)).sized(um(5))
-        blocked = tiled(existing).sized(um(0.25)) + tiled(wide).sized(um(0.65)) + keep_clear.get(name, db.Region())
+        clear = 0.25       # Mn.e and M5.e ask 0.24 beside wider lines
+        blocked = tiled(existing).sized(um(clear)) + tiled(wide).sized(um(0.65)) + keep_clear.get(name, db.Region())
         free = db.Region(db.Box(0, 0, um(PITCH), um(PITCH))) - blocked
         for net, shapes in zip(("hold", "vss"), fingers(name, free, hold_zones.get(name, db.Region()))):
-            pieces[(name, net)] = [p.bbox() for p in shapes.each()]
+            boxes = []
+            for piece in shapes.each():
+                if piece.is_box():
+                    boxes.append(piece.bbox())
+                    continue
+                # a stepped end: keep the parts that have the finger's whole width
+                for part in piece.decompose_trapezoids():
+                    box = part.bbox()
+                    if min(box.width(), box.height()) >= um(FILL[name][1]) - 1 and \
+                            max(box.width(), box.height()) >= um(0.8):
+                        boxes.append(box)
+            pieces[(name, net)] = boxes
 
     # candidate vias between crossing fingers of one net, and onto the net's drawn wiring
     links = {}
@@ -320,9 +343,12 @@ def metal_fill(hold_zones, keep_clear):
                     connected.add(other)
                     queue.append(other)
 
+    # Pieces that no via reaches stay as floating fill, the way the kit's filler leaves its squares
     result = {}
-    for (name, net, k) in connected:
-        result.setdefault((name, net), db.Region()).insert(pieces[(name, net)][k])
+    for (name, net), boxes in pieces.items():
+        for k, box in enumerate(boxes):
+            key = (name, net) if (name, net, k) in connected else (name, "fill")
+            result.setdefault(key, db.Region()).insert(box)
     for (name, net), shapes in result.items():
         top.shapes(layer(name)).insert(shapes)
         drawn.setdefault((name, net), db.Region()).insert(shapes)
@@ -430,8 +456,8 @@ hold_spines = (4.0, 7.0, 12.0)
 for x in hold_spines:
     via(x, hold_cap_y, "Metal1", "Metal5", "hold")
     rect("Metal5", x - 0.2, hold_cap_y - 0.2, x + 0.2, hold_cap_y + 0.2, "hold")
-    for name in ("Metal2", "Metal4"):
-        rect(name, x - 0.1, CM.y + 0.5, x + 0.1, sinks[-1].top - 0.3, "hold")
+    rect("Metal2", x - 0.1, CM.y + 0.5, x + 0.1, sinks[2].top - 0.3, "hold")
+    rect("Metal4", x - 0.1, CM.y + 0.5, x + 0.1, sinks[-1].top - 0.3, "hold")
 vbp_y = MT.gate([0], "vbp")
 vref_gate_y = M12.gate([0, 1], "vref", below=True, reach=sum(M12.fingers[6]) / 2)
 M12.gate([6, 7], "vref", below=True)
@@ -519,9 +545,10 @@ for casc, net in ((MC1, "fold1"), (MC2, "fold2")):
 
 # Vertical lines of the switch columns on Metal3, edge to edge, each gate tapping its line
 # out runs over the pair's reference-side fingers at the left, so that the input node's wiring
-# never crosses the column line; it leaves the select device on Metal2 below the PMOS band.
+# never crosses the column line; it leaves the select device on Metal2 between the sink rows,
+# well below the pair's input fingers.
 out_x = (M12.strip(0) + M12.strip(1)) / 2
-out_y = sinks[-1].top + 0.36
+out_y = (sinks[2].top + sinks[3].y) / 2
 vref_x = PITCH - 0.2
 for net, x in (("out", out_x), ("intrst_b", intrst_b_x), ("intrst", intrst_x), ("vref", vref_x)):
     rect("Metal3", x - 0.1, 0, x + 0.1, PITCH, net)
@@ -613,7 +640,7 @@ PINS = {
     "vbp": [pin(sum(MT.fingers[0]) / 2, vbp_y, "vbp")],
     "vbpc": [pin(MPC2.x1 + 0.6, vbpc_y, "vbpc")],
     "vbnc": [pin(MC1.fingers[0][0] + 0.6, vbnc_y, "vbnc", tall=False, patch="x")],
-    "vbn": [pin(sinks[0].fingers[0][0] + 1.0, (sinks[k].top + sinks[k + 1].y) / 2, "vbn") for k in range(3)],
+    "vbn": [pin(sinks[0].fingers[0][0] + 1.0, (sinks[0].top + sinks[1].y) / 2, "vbn")],
     "vdd": [pin(MPA.strip(1), MPA.y + 0.3, "vdd"), pin(top_tap[0] + 0.5, top_tap[1] + 0.5, "vdd"),
             pin(tail_tap[0] + 0.5, tail_tap[1] + 0.5, "vdd"), pin(SF.strip(0), SF.y + 0.5, "vdd")],
     "vss": [("Metal2", posts[0][0], posts[0][1])],
@@ -701,7 +728,7 @@ for name, net, shapes in router.drawn:
         drawn.setdefault((name, net), db.Region()).insert(shapes)
 
 # Metal fill. Hold fingers take the lower part of the tile on every layer and, on Metal5, the
-# middle as well, and keep 0.65 um from other nets' metal and 2.5 um from the input node's.
+# middle as well, and keep one finger pitch from other nets' metal and 2.5 um from the input node's.
 def tiled_region(shapes):
     around = shapes.dup()
     for dx, dy in ((1, 0), (-1, 0), (0, 1), (0, -1), (1, 1), (1, -1), (-1, 1), (-1, -1)):
@@ -724,7 +751,7 @@ for name in FILL:
     for (layer_name, net), shapes in drawn.items():
         if layer_name == name and net not in ("vss", "hold"):
             others += shapes
-    hold_zones[name] = zone - tiled_region(others.merged()).sized(um(0.65)) - input_node
+    hold_zones[name] = zone - tiled_region(others.merged()).sized(um(0.45)) - input_node
 filled = metal_fill(hold_zones, {})
 for (name, net), shapes in sorted(filled.items()):
     print(f"fill {name} {net} {shapes.area() / 1e6:.1f} um2")
