@@ -292,7 +292,8 @@ def metal_fill(hold_zones, keep_clear):
         wide = existing.sized(-um(5)).sized(um(5))
         clear = 0.25       # Mn.e and M5.e ask 0.24 beside wider lines
         blocked = tiled(existing).sized(um(clear)) + tiled(wide).sized(um(0.65)) + keep_clear.get(name, db.Region())
-        free = db.Region(db.Box(0, 0, um(PITCH), um(PITCH))) - blocked
+        # 0.15 um from the tile's edges, so that the fill of neighbouring tiles never meets
+        free = db.Region(db.Box(um(0.15), um(0.15), um(PITCH - 0.15), um(PITCH - 0.15))) - blocked
         for net, shapes in zip(("hold", "vss"), fingers(name, free, hold_zones.get(name, db.Region()))):
             boxes = []
             for piece in shapes.each():
