@@ -742,7 +742,8 @@ for (name, net), shapes in drawn.items():
     if net == "in":
         input_node += shapes
 input_node += db.Region(db.Box(um(plate[0]), um(plate[1]), um(plate[2]), um(landing_y + 0.93)))
-input_node = tiled_region(input_node.merged()).sized(um(2.5))
+input_node = tiled_region(input_node.merged())
+near_input = {name: input_node.sized(um(1.2 if name == "Metal5" else 2.5)) for name in FILL}
 hold_zones = {}
 for name in FILL:
     zone = db.Region(db.Box(0, 0, um(PITCH), um(well_y - 0.4)))
@@ -752,7 +753,7 @@ for name in FILL:
     for (layer_name, net), shapes in drawn.items():
         if layer_name == name and net not in ("vss", "hold"):
             others += shapes
-    hold_zones[name] = zone - tiled_region(others.merged()).sized(um(0.45)) - input_node
+    hold_zones[name] = zone - tiled_region(others.merged()).sized(um(0.45)) - near_input[name]
 filled = metal_fill(hold_zones, {})
 for (name, net), shapes in sorted(filled.items()):
     print(f"fill {name} {net} {shapes.area() / 1e6:.1f} um2")
