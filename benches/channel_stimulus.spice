@@ -37,6 +37,12 @@ RTESTL vtestl_src vtestl 1k
 VREF vref_src 0 1.45
 RREF vref_src vref 1k
 
+* hold reset held off, and its own line at the reset level
+VHRST hrst_src 0 0
+RHRST hrst_src hrst 1k
+VVHR vhr_src 0 1.45
+RVHR vhr_src vhr 1k
+
 * detector: 500 fF || 1.5 Tohm at zero bias, photocurrent out of the input node
 .subckt rowel_detector in vref iph=0
 CDET in vref 500f

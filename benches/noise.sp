@@ -30,7 +30,7 @@ set filetype=binary
 
 * budget inputs: CDS interval of one frame, input-node leakage (the leakage
 * budget at ff_hot), and the hand figure F kT / (beta C_L), where C_L is the
-* hold MIM with its two MOS capacitors
+* drawn hold: its gate capacitor and the metal fingers of the extracted tile
 setplot const
 let vref_level = 1.45
 let op_limit = 0.01
@@ -38,7 +38,7 @@ let cds_interval_s = 860e-6
 let leakage_a = 0.2e-12
 let cint_f = 10e-15
 let cin_f = 545e-15
-let cl_f = 1.65e-12
+let cl_f = 1.38e-12
 let noise_factor = 2
 let gain_frequency_hz = 100
 let zt_hold_ohm = 0

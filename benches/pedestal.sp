@@ -16,7 +16,7 @@ RRANGE5 range5_src range5 1k
 VSEL sel_drive 0 0
 XROW sel_drive sel rowel_row_line
 XDET in vref rowel_detector iph=0
-XPIX in col vref vinj intrst intrst_b sh sh_b sel range5 vbp vbpc vbnc vbn vdd 0 rowel_pixel
+XPIX in col vref vinj intrst intrst_b sh sh_b hrst vhr sel range5 vbp vbpc vbnc vbn vdd 0 rowel_pixel
 .ic v(in)=1.45 v(xpix.ctia)=1.45 v(xpix.hold)=1.45
 
 .control

@@ -15,6 +15,12 @@ ibpc vbpc 0 0.5u
 * reference, test plate line and static controls through source resistance
 vref vref_drive 0 1.45
 rref vref_drive vref 1k
+
+* hold reset held off, and its own line at the reset level
+VHRST hrst_src 0 0
+RHRST hrst_src hrst 1k
+VVHR vhr_src 0 1.45
+RVHR vhr_src vhr 1k
 vinj vinj_drive 0 2.4
 rinj vinj_drive vinj 1k
 vsel sel_drive 0 0
@@ -42,7 +48,7 @@ crstb intrst_b 0 1.5p
 cdet in vref 500f
 rdet in vref 1.5T
 ccol col 0 1.3p
-xpix in col vref vinj intrst intrst_b sh sh_b sel range5 vbp vbpc vbnc vbn vdd 0 rowel_pixel
+xpix in col vref vinj intrst intrst_b sh sh_b hrst vhr sel range5 vbp vbpc vbnc vbn vdd 0 rowel_pixel
 .ic v(in)=1.45 v(xpix.ctia)=1.45 v(xpix.hold)=1.45
 
 .control

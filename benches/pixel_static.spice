@@ -23,7 +23,13 @@ rsel sel_drive sel 1k
 vrange range_drive 0 0
 rrange range_drive range5 1k
 
-xpix in col vref vinj intrst intrst_b sh sh_b sel range5 vbp vbpc vbnc vbn vdd 0 rowel_pixel
+* hold reset held off, and its own line at the reset level
+vhrst hrst_drive 0 0
+rhrst hrst_drive hrst 1k
+vvhr vhr_drive 0 1.45
+rvhr vhr_drive vhr 1k
+
+xpix in col vref vinj intrst intrst_b sh sh_b hrst vhr sel range5 vbp vbpc vbnc vbn vdd 0 rowel_pixel
 
 * column sink and buffer, with the line's estimated load and the output load
 xcol col out vbcol vbbuf vdd 0 rowel_column

@@ -14,7 +14,7 @@ COUT out 0 2p
 VRANGE5 range5_src 0 0
 RRANGE5 range5_src range5 1k
 XDET in vref rowel_detector iph=5p
-XPIX in col vref vinj intrst intrst_b sh sh_b sel range5 vbp vbpc vbnc vbn vdd 0 rowel_pixel
+XPIX in col vref vinj intrst intrst_b sh sh_b hrst vhr sel range5 vbp vbpc vbnc vbn vdd 0 rowel_pixel
 .ic v(in)=1.45 v(xpix.ctia)=1.45 v(xpix.hold)=1.45
 
 * the row is selected for 2 us in each clock, as in readout

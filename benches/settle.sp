@@ -9,6 +9,12 @@ IREF vdd iref 1u
 VREF vref_src 0 1.45
 RREF vref_src vref 1k
 
+* hold reset held off, and its own line at the reset level
+VHRST hrst_src 0 0
+RHRST hrst_src hrst 1k
+VVHR vhr_src 0 1.45
+RVHR vhr_src vhr 1k
+
 * controls idle: reset and S/H open, as during readout
 VLOGIC idle_src 0 0
 RLOGIC idle_src idle 1k
@@ -23,8 +29,8 @@ VRANGE5 range5_src 0 0
 RRANGE5 range5_src range5 1k
 CDET1 in1 vref 500f
 CDET2 in2 vref 500f
-XPIX1 in1 col vref vinj intrst intrst_b sh sh_b sel1 range5 vbp vbpc vbnc vbn vdd 0 rowel_pixel
-XPIX2 in2 col vref vinj intrst intrst_b sh sh_b sel2 range5 vbp vbpc vbnc vbn vdd 0 rowel_pixel
+XPIX1 in1 col vref vinj intrst intrst_b sh sh_b hrst vhr sel1 range5 vbp vbpc vbnc vbn vdd 0 rowel_pixel
+XPIX2 in2 col vref vinj intrst intrst_b sh sh_b hrst vhr sel2 range5 vbp vbpc vbnc vbn vdd 0 rowel_pixel
 .ic v(in1)=1.45 v(xpix1.ctia)=1.45 v(xpix1.hold)=1.45
 .ic v(in2)=1.45 v(xpix2.ctia)=1.45 v(xpix2.hold)=2.25
 

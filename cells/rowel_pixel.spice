@@ -22,8 +22,8 @@ XCT in vinj cap_cmim w=1.24u l=1.24u
 * their drain junctions leak about 5 pA into the input node at 105 C.
 XR1N in intrst mid vss sg13_hv_nmos w=0.3u l=0.6u        $ small, since most of its channel charge lands on the input node
 XR1P in intrst_b mid vref sg13_hv_pmos w=0.5u l=0.5u     $ sized against the NMOS so that their channel charges cancel on the input node
-XD1N in intrst_b in vss sg13_hv_nmos w=0.15u l=0.6u      $ half-size dummy, driven in antiphase
-XD1P in intrst in vref sg13_hv_pmos w=0.25u l=0.5u
+XD1N in intrst_b in vss sg13_hv_nmos w=0.35u l=0.6u      $ takes up the charge of XR1N and most of XR2N's, at any vdd
+XD1P in intrst in vref sg13_hv_pmos w=0.65u l=0.5u       $ takes up the charge of XR1P and most of XR2P's
 XR2N mid intrst ctia vss sg13_hv_nmos w=0.3u l=0.6u      $ the input gate still conducts while this one opens, so its charge is balanced too
 XR2P mid intrst_b ctia vdd sg13_hv_pmos w=1u l=0.5u
 XKN mid intrst_b vref vss sg13_hv_nmos w=0.3u l=0.6u     $ clamp, keeps only the OTA offset across the input gate while open

@@ -31,8 +31,8 @@ SIZES = {
     # reset T-switch
     "R1N": ("nmosHV", 0.3, 0.6, 1),
     "R1P": ("pmosHV", 0.5, 0.5, 1),
-    "D1N": ("nmosHV", 0.15, 0.6, 1),
-    "D1P": ("pmosHV", 0.25, 0.5, 1),
+    "D1N": ("nmosHV", 0.35, 0.6, 1),
+    "D1P": ("pmosHV", 0.65, 0.5, 1),
     "R2N": ("nmosHV", 0.3, 0.6, 1),
     "R2P": ("pmosHV", 1, 0.5, 1),
     "KN": ("nmosHV", 0.3, 0.6, 1),
@@ -184,8 +184,8 @@ def shared_gate(lower, upper, fingers, net, contacts=None):
 # drawn wiring where they cross it; a finger that reaches neither is dropped.
 FILL = {"Metal1": ("x", 0.21, 0.18), "Metal2": ("y", 0.20, 0.21), "Metal3": ("x", 0.20, 0.21),
         "Metal4": ("y", 0.24, 0.21), "Metal5": ("x", 0.20, 0.21)}
-# Fill vias stand at least 0.3 um apart, clear of the via array rule (Vn.b1)
-VIA_SIZE, VIA_SPACE = 0.19, 0.3
+# Fill vias stand at least 0.23 um apart (Vn.b); they are too sparse to form an array (Vn.b1)
+VIA_SIZE, VIA_SPACE = 0.19, 0.23
 
 
 def region(name):

@@ -8,6 +8,12 @@ VCORE vdd_core 0 {vdd_core}
 IREF vdd iref 1u
 VREF vref_src 0 1.45
 RREF vref_src vref 1k
+
+* hold reset held off, and its own line at the reset level
+VHRST hrst_src 0 0
+RHRST hrst_src hrst 1k
+VVHR vhr_src 0 1.45
+RVHR vhr_src vhr 1k
 VLOGIC idle_src 0 0
 RLOGIC idle_src idle 1k
 VRESET reset_src 0 {vdd_core}
@@ -23,7 +29,7 @@ RRANGE5 range5_src range5 1k
 VSEL sel_drive 0 {vdd}
 XROW sel_drive sel rowel_row_line
 CDET in vref 500f
-XPIX in col vref vinj intrst intrst_b sh sh_b sel range5 vbp vbpc vbnc vbn vdd 0 rowel_pixel
+XPIX in col vref vinj intrst intrst_b sh sh_b hrst vhr sel range5 vbp vbpc vbnc vbn vdd 0 rowel_pixel
 
 * reset closed, S/H open, the held level from a bench source
 VHOLD xpix.hold 0 1.45

@@ -20,12 +20,18 @@ rrange range_drive range5 1k
 
 vref vref_drive 0 1.45
 rref vref_drive vref 1k
+
+* hold reset held off, and its own line at the reset level
+VHRST hrst_src 0 0
+RHRST hrst_src hrst 1k
+VVHR vhr_src 0 1.45
+RVHR vhr_src vhr 1k
 vinj vinj_drive 0 2.4
 rinj vinj_drive vinj 1k
 cdet in vref 500f
 rdet in vref 1.5T
 
-xpix in col vref vinj intrst intrst_b sh sh_b sel range5 vbp vbpc vbnc vbn vdd 0 rowel_pixel
+xpix in col vref vinj intrst intrst_b sh sh_b hrst vhr sel range5 vbp vbpc vbnc vbn vdd 0 rowel_pixel
 xcol col out vbcol vbbuf vdd 0 rowel_column
 cline col 0 1.3p
 cout out 0 2p
