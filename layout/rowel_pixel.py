@@ -344,12 +344,15 @@ def metal_fill(hold_zones, keep_clear):
                     connected.add(other)
                     queue.append(other)
 
-    # Pieces that no via reaches stay as floating fill, the way the kit's filler leaves its squares
+    # Pieces that no via reaches stay as floating fill, the way the kit's filler leaves its squares,
+    # on the layers that need them for their density minimum; each is a node of the extracted netlist
     result = {}
     for (name, net), boxes in pieces.items():
         for k, box in enumerate(boxes):
-            key = (name, net) if (name, net, k) in connected else (name, "fill")
-            result.setdefault(key, db.Region()).insert(box)
+            if (name, net, k) in connected:
+                result.setdefault((name, net), db.Region()).insert(box)
+            elif name in FLOATING:
+                result.setdefault((name, "fill"), db.Region()).insert(box)
     for (name, net), shapes in result.items():
         top.shapes(layer(name)).insert(shapes)
         drawn.setdefault((name, net), db.Region()).insert(shapes)
@@ -360,6 +363,7 @@ def metal_fill(hold_zones, keep_clear):
 
 
 VIA_BELOW = {"Metal2": "Via1", "Metal3": "Via2", "Metal4": "Via3", "Metal5": "Via4"}
+FLOATING = ("Metal1", "Metal3", "Metal4")
 
 
 # Floor plan, bottom to top on the left: the hold MOS capacitor, four rows of folding sinks
