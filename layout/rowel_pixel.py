@@ -182,7 +182,7 @@ def shared_gate(lower, upper, fingers, net, contacts=None):
 # Metal fill: fingers at minimum width and space, at right angles from one layer to the next, each
 # finger on hold or on vss. Fingers of one net are tied by vias where they cross, and to the net's
 # drawn wiring where they cross it; a finger that reaches neither is dropped.
-FILL = {"Metal1": ("x", 0.21, 0.18), "Metal2": ("y", 0.20, 0.21), "Metal3": ("x", 0.20, 0.21),
+FILL = {"Metal1": ("x", 0.25, 0.18), "Metal2": ("y", 0.20, 0.21), "Metal3": ("x", 0.20, 0.21),
         "Metal4": ("y", 0.24, 0.21), "Metal5": ("x", 0.20, 0.21)}
 # Fill vias stand at least 0.23 um apart (Vn.b); they are too sparse to form an array (Vn.b1)
 VIA_SIZE, VIA_SPACE = 0.19, 0.23
@@ -344,15 +344,50 @@ def metal_fill(hold_zones, keep_clear):
                     connected.add(other)
                     queue.append(other)
 
-    # Pieces that no via reaches stay as floating fill, the way the kit's filler leaves its squares,
-    # on the layers that need them for their density minimum; each is a node of the extracted netlist
+    # A piece that no via reaches is joined by a short bridge to a vss finger beside it that is
+    # tied, and becomes vss; what is still loose is dropped, since floating fill would leave
+    # nodes with no DC path in the extracted netlist.
+    tied = {name: [pieces[(name, "vss")][k] for (layer_name, net, k) in connected
+                   if layer_name == name and net == "vss"] for name in names}
+    loose = {name: [pieces[(name, net)][k] for net in ("hold", "vss") for k in range(len(pieces[(name, net)]))
+                    if (name, net, k) not in connected] for name in names}
+    bridges = {name: [] for name in names}
+    for name in names:
+        axis, width, space = FILL[name]
+        gap_low, gap_high = um(space) - 2, um(space) + 2
+        growing = True
+        while growing:
+            growing = False
+            for box in list(loose[name]):
+                for other in tied[name]:
+                    if axis == "x":
+                        gap = max(other.bottom - box.top, box.bottom - other.top)
+                        low, high = max(box.left, other.left), min(box.right, other.right)
+                    else:
+                        gap = max(other.left - box.right, box.left - other.right)
+                        low, high = max(box.bottom, other.bottom), min(box.top, other.top)
+                    if gap_low <= gap <= gap_high and high - low >= um(0.6):
+                        middle = (low + high) // 2 // 5 * 5
+                        if axis == "x":
+                            bridge = db.Box(middle - um(0.15), min(box.top, other.top), middle + um(0.15),
+                                            max(box.bottom, other.bottom))
+                        else:
+                            bridge = db.Box(min(box.right, other.right), middle - um(0.15),
+                                            max(box.left, other.left), middle + um(0.15))
+                        bridges[name].append(bridge)
+                        tied[name].append(box)
+                        loose[name].remove(box)
+                        growing = True
+                        break
     result = {}
     for (name, net), boxes in pieces.items():
         for k, box in enumerate(boxes):
             if (name, net, k) in connected:
                 result.setdefault((name, net), db.Region()).insert(box)
-            elif name in FLOATING:
-                result.setdefault((name, "fill"), db.Region()).insert(box)
+    for name in names:
+        joined = [box for box in tied[name] if box not in
+                  [pieces[(name, "vss")][k] for (layer_name, net, k) in connected if layer_name == name and net == "vss"]]
+        result.setdefault((name, "vss"), db.Region()).insert(db.Region(joined + bridges[name]))
     for (name, net), shapes in result.items():
         top.shapes(layer(name)).insert(shapes)
         drawn.setdefault((name, net), db.Region()).insert(shapes)
@@ -363,7 +398,6 @@ def metal_fill(hold_zones, keep_clear):
 
 
 VIA_BELOW = {"Metal2": "Via1", "Metal3": "Via2", "Metal4": "Via3", "Metal5": "Via4"}
-FLOATING = ("Metal1", "Metal3", "Metal4")
 
 
 # Floor plan, bottom to top on the left: the hold MOS capacitor, four rows of folding sinks
