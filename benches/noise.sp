@@ -38,7 +38,7 @@ let cds_interval_s = 860e-6
 let leakage_a = 0.2e-12
 let cint_f = 10e-15
 let cin_f = 545e-15
-let cl_f = 1.38e-12
+let cl_f = 1.32e-12
 let noise_factor = 2
 let gain_frequency_hz = 100
 let zt_hold_ohm = 0
