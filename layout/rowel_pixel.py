@@ -347,7 +347,7 @@ def metal_fill(hold_zones, keep_clear):
     # A piece that no via reaches is joined by a short bridge to a vss finger beside it that is
     # tied, and becomes vss; what is still loose is dropped, since floating fill would leave
     # nodes with no DC path in the extracted netlist.
-    tied = {name: [pieces[(name, "vss")][k] for (layer_name, net, k) in connected
+    tied = {name: [pieces[(name, "vss")][k] for (layer_name, net, k) in sorted(connected)
                    if layer_name == name and net == "vss"] for name in names}
     loose = {name: [pieces[(name, net)][k] for net in ("hold", "vss") for k in range(len(pieces[(name, net)]))
                     if (name, net, k) not in connected] for name in names}
@@ -386,7 +386,7 @@ def metal_fill(hold_zones, keep_clear):
                 result.setdefault((name, net), db.Region()).insert(box)
     for name in names:
         joined = [box for box in tied[name] if box not in
-                  [pieces[(name, "vss")][k] for (layer_name, net, k) in connected if layer_name == name and net == "vss"]]
+                  [pieces[(name, "vss")][k] for (layer_name, net, k) in sorted(connected) if layer_name == name and net == "vss"]]
         result.setdefault((name, "vss"), db.Region()).insert(db.Region(joined + bridges[name]))
     for (name, net), shapes in result.items():
         top.shapes(layer(name)).insert(shapes)
@@ -740,27 +740,23 @@ for net in ("out", "sel", "sh", "sh_b", "range5", "hrst", "vhr", "vinj"):
 router.connect("in", PINS["in"], {name: switching.sized(um(0.5)) for name in ("Metal2", "Metal3", "Metal4")})
 in_metal = {name: router.metal[name].get("in", db.Region()) for name in ("Metal2", "Metal3", "Metal4")}
 keep_out = {name: shapes.sized(um(0.4)) for name, shapes in in_metal.items()}
+# Every net is tried, so that one run reports all that cannot be routed
 failures = []
-def attempt(net):
+for net in ORDER:
     try:
         if net in dict(LINES):
-            position = dict(LINES)[net]
-            if position is not None:
-                router.line(net, "x", near(position), PINS[net], HORIZONTAL, keep_out)
+            router.line(net, "x", near(dict(LINES)[net]), PINS[net], HORIZONTAL, keep_out)
         else:
             router.connect(net, PINS[net])
     except RouteError as error:
         failures.append(str(error))
-
-
-for net in ORDER:
-    attempt(net)
 try:
     router.attach("vss", ("Metal2", posts[2][0], posts[2][1]))
 except RouteError as error:
     failures.append(str(error))
 if failures:
     sys.exit("routing failed: " + "; ".join(failures))
+
 for name, net, shapes in router.drawn:
     top.shapes(layer(name)).insert(shapes)
     if name.startswith("Metal"):
@@ -793,8 +789,6 @@ for name in FILL:
             others += shapes
     hold_zones[name] = zone - tiled_region(others.merged()).sized(um(0.45)) - near_input[name]
 filled = metal_fill(hold_zones, {})
-for (name, net), shapes in sorted(filled.items()):
-    print(f"fill {name} {net} {shapes.area() / 1e6:.1f} um2")
 
 # TopMetal1 vss plane, 1.64 um from the input plate, with the dummies' pads. Like TopMetal2 it
 # stops short of the tile's edges and reaches its neighbours by straps, because a plane wider
