@@ -524,7 +524,7 @@ r2n_y = R2N.gate([0], "intrst", reach=intrst_x)
 r2p_y = R2P.gate([0], "intrst_b", reach=intrst_b_x)
 r1n_y = R1N.gate([0], "intrst", reach=intrst_x)
 d1n_y = D1N.gate([0], "intrst_b", below=True, reach=intrst_b_x)
-r1p_y = R1P.gate([0], "intrst_b", reach=intrst_b_x)
+r1p_y = R1P.gate([0], "intrst_b", below=True, reach=intrst_b_x)
 d1p_y = D1P.gate([0], "intrst", reach=intrst_x)
 
 # Metal1 joins
@@ -692,7 +692,7 @@ PINS = {
              pin(R2P.strip(1), R2P.y + 0.5, "ctia"), pin(MPC2.strip(1), MPC2.y + 0.3, "ctia"),
              plate_pin(0), plate_pin(4)],
     "cb": [pin(RP.strip(1), RP.y + 0.2, "cb"), plate_pin(1), plate_pin(3)],
-    "mid": [pin(R2P.strip(0), R2P.y + 0.2, "mid"), pin(R1P.strip(0), R1P.y + 0.1, "mid"),
+    "mid": [pin(R2P.strip(0), R2P.y + 0.2, "mid"), pin(R1P.strip(0), R1P.y + 0.35, "mid"),
             pin(KN.strip(1), KN.y + 0.15, "mid"), pin(R1N.strip(1), R1N.y + 0.15, "mid")],
     "tail": [("Metal2", M12.strip(8), tail_y), pin(MT.strip(0), MT.y + 1.0, "tail")],
     "fold1": [("Metal2", M12.strip(1), fold_y), pin(sinks[0].strip(1), sinks[0].y + 0.5, "fold1"),
