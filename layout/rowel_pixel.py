@@ -8,8 +8,6 @@ sys.path[0:0] = [PDK, os.path.join(PDK, "pycell4klayout-api", "source", "python"
 import klayout.db as db
 import sg13g2_pycell_lib  # noqa: F401  (registers the SG13_dev library)
 
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from line_router import Router, RouteError  # noqa: E402
 
 # Device sizes of cells/rowel_pixel.spice and cells/rowel_ota.spice: (PCell, w, l, fingers)
 SIZES = {
@@ -646,11 +644,11 @@ for x, y in ((3.0, 3.4), (3.0, sinks[1].y + 1.0)):
     rect("TopVia1", x - 0.21, y - 0.21, x + 0.21, y + 0.21)
     rect("Metal5", 1.1, y - 0.41, x, y + 0.41, "vss")
 
-# Edge-to-edge lines and the local nets, on the track router. Pins are via stacks from the
+# Edge-to-edge lines and the local nets. Pins are via stacks from the
 # devices' Metal1 up to Metal2 (or a unit's plate via on Metal4).
 def pin(x, y, net, upper="Metal2", tall=True, patch=None):
     via(x, y, "Metal1", upper, net, tall=tall)
-    if patch == "y":       # minimum area when the router reaches the pin by a via
+    if patch == "y":       # minimum area where a run reaches the pin by a via
         rect(upper, x - 0.13, y - 0.3, x + 0.13, y + 0.3, net)
     elif patch == "x":
         rect(upper, x - 0.3, y - 0.13, x + 0.3, y + 0.13, net)
@@ -704,63 +702,150 @@ PINS["hrst"] = [pin(tap_left, hrst_y, "hrst", tall=False)]
 PINS["vhr"] = [pin(XHR.strip(1), XHR.y + 0.15, "vhr", patch="y")]
 PINS["hold"].append(pin(XHR.strip(0), XHR.y + 0.15, "hold"))
 
-track = [round(0.23 + 0.46 * k, 3) for k in range(65)]
-
-
-def near(position):
-    return sorted(track, key=lambda t: abs(t - position))
-
-
-HORIZONTAL = ("Metal4", "Metal2")
+# Lines that cross the tile from edge to edge, left to right
 LINES = [("sel", sel_y), ("vinj", plate_via - 0.9), ("sh", sh_y), ("sh_b", sh_b_y), ("range5", range5_n),
          ("hrst", hrst_y), ("vhr", XHR.y), ("vbp", vbp_y), ("vbpc", vbpc_y - 0.5), ("vbnc", vbnc_y),
          ("vbn", vbn_y), ("vdd", SF.y), ("vss", CM.y + 2.8)]
-ORDER = ["vss", "mid", "cb", "sel", "sh", "sh_b", "range5", "hrst", "vhr", "vinj", "ctia", "hold", "vref", "vbp",
-         "vbpc", "vbnc", "vbn", "vdd", "tail", "fold1", "fold2", "mirror"]
 
+# Wiring of the lines and local nets on Metal2 to Metal4, one entry a net: straight runs
+# (layer, x0, y0, x1, y1) of 0.2 um wire on the 0.46 um track grid or on a pin's own x or y,
+# vias (lower layer, x, y) with 0.29 um landings, and patches that fill notches under the
+# spacing rule and stretch lone landings to the minimum area.
+ROUTES = {
+    "in": {
+        "runs": [("Metal2", 7.61, 28.86, 7.61, 29.54), ("Metal2", 24.61, 21.35, 25.15, 21.35), ("Metal2", 24.61, 24.61, 28.95, 24.61), ("Metal2", 28.07, 24.61, 28.07, 25.01), ("Metal2", 28.95, 23.89, 28.95, 24.61), ("Metal3", 7.59, 28.86, 7.61, 28.86), ("Metal3", 24.61, 21.35, 24.61, 28.86), ("Metal4", 7.59, 28.86, 24.61, 28.86)],
+        "vias": [("Metal2", 7.61, 28.86), ("Metal2", 24.61, 21.35), ("Metal2", 24.61, 24.61), ("Metal3", 7.59, 28.86), ("Metal3", 24.61, 28.86)],
+        "patches": [("Metal2", 27.925, 24.71, 27.97, 24.91), ("Metal2", 28.17, 24.71, 28.215, 24.91), ("Metal3", 7.455, 28.56, 7.745, 28.715), ("Metal3", 7.455, 29.005, 7.745, 29.16)],
+    },
+    "vss": {
+        "runs": [("Metal2", 1.1, 3.4, 3.45, 3.4), ("Metal2", 25.39, 24.09, 25.39, 24.15), ("Metal3", 3.45, 3.4, 3.45, 3.45), ("Metal3", 3.45, 3.45, 12.65, 3.45), ("Metal4", 0, 3.45, 3.45, 3.45), ("Metal4", 12.65, 3.45, 30, 3.45)],
+        "vias": [("Metal2", 3.45, 3.4), ("Metal3", 3.45, 3.45), ("Metal3", 12.65, 3.45)],
+        "patches": [("Metal2", 25.09, 23.945, 25.69, 23.99), ("Metal2", 25.09, 23.99, 25.29, 24.235), ("Metal2", 25.49, 23.99, 25.69, 24.235)],
+    },
+    "mid": {
+        "runs": [("Metal2", 26.13, 18.17, 26.13, 21.35), ("Metal2", 26.13, 18.17, 28.07, 18.17), ("Metal2", 28.07, 18.17, 28.07, 23.99)],
+        "vias": [],
+        "patches": [],
+    },
+    "cb": {
+        "runs": [("Metal3", 26.13, 17, 26.13, 25.07), ("Metal4", 13.19, 25.79, 14.03, 25.79), ("Metal4", 14.03, 25.53, 14.03, 25.79), ("Metal4", 14.03, 25.53, 14.95, 25.53), ("Metal4", 14.95, 25.07, 14.95, 25.53), ("Metal4", 14.95, 25.07, 26.13, 25.07), ("Metal4", 18.49, 25.07, 18.49, 25.79)],
+        "vias": [("Metal2", 26.13, 17), ("Metal3", 26.13, 25.07)],
+        "patches": [("Metal2", 25.83, 16.855, 25.985, 17.145), ("Metal2", 26.275, 16.855, 26.43, 17.145)],
+    },
+    "sel": {
+        "runs": [("Metal3", 23.54, 21.31, 23.54, 21.39), ("Metal4", 0, 21.39, 30, 21.39)],
+        "vias": [("Metal2", 23.54, 21.31), ("Metal3", 23.54, 21.39)],
+        "patches": [("Metal2", 23.24, 21.165, 23.395, 21.455), ("Metal2", 23.685, 21.165, 23.84, 21.455), ("Metal3", 23.395, 21.05, 23.685, 21.165), ("Metal3", 23.395, 21.535, 23.685, 21.65)],
+    },
+    "sh": {
+        "runs": [("Metal3", 3.45, 14.95, 12.65, 14.95), ("Metal3", 24.5, 14.95, 24.5, 15.14), ("Metal4", 0, 14.95, 3.45, 14.95), ("Metal4", 12.65, 14.95, 30, 14.95)],
+        "vias": [("Metal2", 24.5, 15.14), ("Metal3", 3.45, 14.95), ("Metal3", 12.65, 14.95), ("Metal3", 24.5, 14.95)],
+        "patches": [("Metal2", 24.2, 14.995, 24.355, 15.285), ("Metal2", 24.645, 14.995, 24.8, 15.285), ("Metal3", 24.355, 14.745, 24.645, 14.805), ("Metal3", 24.355, 15.285, 24.645, 15.345)],
+    },
+    "sh_b": {
+        "runs": [("Metal2", 28.75, 16.26, 29.55, 16.26), ("Metal3", 3.45, 16.33, 12.65, 16.33), ("Metal3", 28.75, 16.26, 28.75, 16.33), ("Metal4", 0, 16.33, 3.45, 16.33), ("Metal4", 12.65, 16.33, 30, 16.33)],
+        "vias": [("Metal2", 28.75, 16.26), ("Metal3", 3.45, 16.33), ("Metal3", 12.65, 16.33), ("Metal3", 28.75, 16.33)],
+        "patches": [("Metal3", 28.605, 15.995, 28.895, 16.115), ("Metal3", 28.605, 16.475, 28.895, 16.595)],
+    },
+    "range5": {
+        "runs": [("Metal2", 3.91, 17.25, 12.19, 17.25), ("Metal2", 28.75, 18.06, 29.55, 18.06), ("Metal3", 3.45, 17.25, 3.91, 17.25), ("Metal3", 12.19, 17.25, 12.65, 17.25), ("Metal3", 24.5, 16.54, 24.5, 17.25), ("Metal3", 28.75, 17.25, 28.75, 18.06), ("Metal4", 0, 17.25, 3.45, 17.25), ("Metal4", 12.65, 17.25, 30, 17.25)],
+        "vias": [("Metal2", 3.91, 17.25), ("Metal2", 12.19, 17.25), ("Metal2", 24.5, 16.54), ("Metal2", 28.75, 18.06), ("Metal3", 3.45, 17.25), ("Metal3", 12.65, 17.25), ("Metal3", 24.5, 17.25), ("Metal3", 28.75, 17.25)],
+        "patches": [("Metal2", 24.2, 16.395, 24.355, 16.685), ("Metal2", 24.645, 16.395, 24.8, 16.685), ("Metal3", 3.595, 17.105, 3.765, 17.15), ("Metal3", 3.595, 17.35, 3.765, 17.395), ("Metal3", 12.335, 17.105, 12.505, 17.15), ("Metal3", 12.335, 17.35, 12.505, 17.395)],
+    },
+    "hrst": {
+        "runs": [("Metal3", 3.45, 13.11, 12.65, 13.11), ("Metal3", 24.5, 13.11, 24.5, 14.04), ("Metal4", 0, 13.11, 3.45, 13.11), ("Metal4", 12.65, 13.11, 30, 13.11)],
+        "vias": [("Metal2", 24.5, 14.04), ("Metal3", 3.45, 13.11), ("Metal3", 12.65, 13.11), ("Metal3", 24.5, 13.11)],
+        "patches": [("Metal2", 24.355, 13.74, 24.645, 13.895), ("Metal2", 24.355, 14.185, 24.645, 14.34)],
+    },
+    "vhr": {
+        "runs": [("Metal3", 3.45, 12.19, 12.65, 12.19), ("Metal3", 26.13, 12.19, 26.13, 14.45), ("Metal4", 0, 12.19, 3.45, 12.19), ("Metal4", 12.65, 12.19, 30, 12.19)],
+        "vias": [("Metal2", 26.13, 14.45), ("Metal3", 3.45, 12.19), ("Metal3", 12.65, 12.19), ("Metal3", 26.13, 12.19)],
+        "patches": [],
+    },
+    "vinj": {
+        "runs": [("Metal4", 0, 26.45, 30, 26.45), ("Metal4", 15.84, 25.79, 15.84, 26.45)],
+        "vias": [],
+        "patches": [],
+    },
+    "ctia": {
+        "runs": [("Metal2", 17.78, 25.27, 18.63, 25.27), ("Metal2", 18.71, 14.16, 21.85, 14.16), ("Metal2", 21.85, 14.16, 21.85, 15.41), ("Metal2", 21.85, 15.41, 23.23, 15.41), ("Metal2", 23.23, 15.41, 23.23, 15.87), ("Metal2", 23.23, 15.87, 23.69, 15.87), ("Metal2", 23.69, 15.87, 23.69, 17.25), ("Metal2", 23.69, 17.25, 25.15, 17.25), ("Metal2", 24.61, 17.25, 24.61, 18.63), ("Metal2", 24.61, 18.63, 25.15, 18.63), ("Metal2", 25.15, 16.33, 25.15, 17.25), ("Metal2", 25.15, 16.33, 26.91, 16.33), ("Metal2", 25.15, 18.63, 25.15, 19.75), ("Metal2", 26.13, 15.7, 26.13, 16.33), ("Metal2", 26.91, 16.33, 26.91, 17.3), ("Metal2", 26.91, 17.3, 28.95, 17.3), ("Metal2", 28.75, 20.1, 28.95, 20.1), ("Metal3", 18.63, 24.15, 18.63, 25.27), ("Metal3", 18.63, 24.15, 20.47, 24.15), ("Metal3", 20.47, 20.01, 20.47, 25.79), ("Metal3", 25.15, 19.75, 25.15, 20.01), ("Metal3", 28.75, 20.01, 28.75, 20.1), ("Metal4", 10.54, 24.15, 10.54, 25.79), ("Metal4", 10.54, 24.15, 18.63, 24.15), ("Metal4", 20.47, 20.01, 28.75, 20.01), ("Metal4", 20.47, 25.79, 21.14, 25.79)],
+        "vias": [("Metal2", 18.63, 25.27), ("Metal2", 25.15, 19.75), ("Metal2", 28.75, 20.1), ("Metal3", 18.63, 24.15), ("Metal3", 20.47, 20.01), ("Metal3", 20.47, 25.79), ("Metal3", 25.15, 20.01), ("Metal3", 28.75, 20.01)],
+        "patches": [("Metal2", 28.55, 19.955, 28.605, 20.245), ("Metal2", 28.895, 19.955, 29.15, 20), ("Metal2", 28.895, 20.2, 29.15, 20.245), ("Metal2", 29.05, 20, 29.15, 20.2), ("Metal3", 25.005, 19.58, 25.295, 19.605), ("Metal3", 25.005, 20.155, 25.295, 20.18), ("Metal3", 28.605, 19.755, 28.895, 19.865), ("Metal3", 28.605, 20.245, 28.895, 20.355)],
+    },
+    "hold": {
+        "runs": [("Metal2", 8.49, 9.86, 8.49, 11.27), ("Metal2", 8.49, 11.27, 9.43, 11.27), ("Metal2", 9.43, 11.27, 9.43, 11.73), ("Metal2", 9.43, 11.73, 10.35, 11.73), ("Metal2", 10.35, 11.73, 10.35, 12.19), ("Metal2", 10.35, 12.19, 18.17, 12.19), ("Metal2", 18.17, 12.19, 18.17, 12.65), ("Metal2", 18.17, 12.65, 26.91, 12.65), ("Metal2", 23.34, 14.04, 23.69, 14.04), ("Metal2", 23.69, 13.11, 23.69, 14.04), ("Metal2", 23.69, 13.11, 24.61, 13.11), ("Metal2", 24.61, 12.65, 24.61, 13.11), ("Metal2", 24.61, 15.87, 25.15, 15.87), ("Metal2", 25.15, 14.45, 25.15, 15.87), ("Metal2", 26.91, 12.65, 26.91, 14.49), ("Metal2", 26.91, 14.49, 28.95, 14.49), ("Metal2", 28.95, 14.49, 28.95, 15.7), ("Metal3", 23.69, 14.04, 23.69, 15.87), ("Metal3", 23.69, 15.87, 24.61, 15.87)],
+        "vias": [("Metal2", 23.69, 14.04), ("Metal2", 24.61, 15.87)],
+        "patches": [],
+    },
+    "vref": {
+        "runs": [("Metal2", 11.75, 19.02, 15.41, 19.02), ("Metal2", 25.15, 17.925, 25.53, 17.925), ("Metal2", 28.54, 26.79, 28.95, 26.79), ("Metal3", 15.41, 18.63, 15.41, 19.02), ("Metal3", 25.53, 17.925, 25.53, 18.63), ("Metal3", 28.95, 18.63, 28.95, 18.7), ("Metal3", 28.95, 18.63, 29.67, 18.63), ("Metal3", 28.95, 26.79, 29.67, 26.79), ("Metal3", 29.67, 18.17, 29.67, 26.79), ("Metal3", 29.67, 18.17, 29.8, 18.17), ("Metal3", 29.8, 16.8, 29.8, 18.17), ("Metal4", 15.41, 18.63, 28.95, 18.63)],
+        "vias": [("Metal2", 15.41, 19.02), ("Metal2", 25.53, 17.925), ("Metal2", 28.95, 18.7), ("Metal2", 28.95, 26.79), ("Metal3", 15.41, 18.63), ("Metal3", 25.53, 18.63), ("Metal3", 28.95, 18.63)],
+        "patches": [("Metal2", 28.65, 18.555, 28.805, 18.845), ("Metal2", 29.095, 18.555, 29.25, 18.845), ("Metal3", 15.265, 18.775, 15.31, 18.875), ("Metal3", 15.51, 18.775, 15.555, 18.875)],
+    },
+    "vbp": {
+        "runs": [("Metal3", 3.45, 11.27, 12.65, 11.27), ("Metal3", 25.3, 11.27, 25.3, 13.26), ("Metal4", 0, 11.27, 3.45, 11.27), ("Metal4", 12.65, 11.27, 30, 11.27)],
+        "vias": [("Metal2", 25.3, 13.26), ("Metal3", 3.45, 11.27), ("Metal3", 12.65, 11.27), ("Metal3", 25.3, 11.27)],
+        "patches": [("Metal2", 25, 13.115, 25.155, 13.405), ("Metal2", 25.445, 13.115, 25.6, 13.405)],
+    },
+    "vbpc": {
+        "runs": [("Metal2", 19.91, 28.75, 19.91, 29.23), ("Metal3", 19.91, 27.83, 19.91, 28.75), ("Metal4", 0, 27.83, 30, 27.83)],
+        "vias": [("Metal2", 19.91, 28.75), ("Metal3", 19.91, 27.83)],
+        "patches": [],
+    },
+    "vbnc": {
+        "runs": [("Metal3", 3.45, 8.97, 12.65, 8.97), ("Metal3", 17.12, 8.97, 17.12, 12.94), ("Metal4", 0, 8.97, 3.45, 8.97), ("Metal4", 12.65, 8.97, 30, 8.97)],
+        "vias": [("Metal2", 17.12, 12.94), ("Metal3", 3.45, 8.97), ("Metal3", 12.65, 8.97), ("Metal3", 17.12, 8.97)],
+        "patches": [],
+    },
+    "vbn": {
+        "runs": [("Metal3", 2.84, 12.44, 2.84, 22.31), ("Metal4", 0, 22.31, 30, 22.31)],
+        "vias": [("Metal2", 2.84, 12.44), ("Metal3", 2.84, 22.31)],
+        "patches": [("Metal2", 2.54, 12.295, 2.695, 12.585), ("Metal2", 2.985, 12.295, 3.14, 12.585)],
+    },
+    "vdd": {
+        "runs": [("Metal2", 16.42, 19.58, 20.41, 19.58), ("Metal2", 20.41, 19.58, 20.41, 25.97), ("Metal3", 3.45, 8.05, 12.65, 8.05), ("Metal3", 16.42, 8.05, 16.42, 19.58), ("Metal3", 22.65, 8.05, 22.65, 14.8), ("Metal3", 28.8, 5, 28.8, 8.05), ("Metal4", 0, 8.05, 3.45, 8.05), ("Metal4", 12.65, 8.05, 30, 8.05)],
+        "vias": [("Metal2", 16.42, 19.58), ("Metal2", 22.65, 14.8), ("Metal2", 28.8, 5), ("Metal3", 3.45, 8.05), ("Metal3", 12.65, 8.05), ("Metal3", 16.42, 8.05), ("Metal3", 22.65, 8.05), ("Metal3", 28.8, 8.05)],
+        "patches": [("Metal2", 22.35, 14.655, 22.505, 14.945), ("Metal2", 22.795, 14.655, 22.95, 14.945), ("Metal2", 28.5, 4.855, 28.655, 5.145), ("Metal2", 28.945, 4.855, 29.1, 5.145)],
+    },
+    "tail": {
+        "runs": [("Metal2", 13.57, 2, 23.11, 2), ("Metal3", 12.44, 18.17, 12.44, 19.88), ("Metal3", 12.44, 18.17, 13.57, 18.17), ("Metal3", 13.57, 2, 13.57, 18.17)],
+        "vias": [("Metal2", 12.44, 19.88), ("Metal2", 13.57, 2)],
+        "patches": [],
+    },
+    "fold1": {
+        "runs": [("Metal2", 2.78, 21.88, 14.49, 21.88), ("Metal2", 14.49, 11.22, 15.53, 11.22), ("Metal2", 14.49, 17.04, 15.53, 17.04), ("Metal3", 14.49, 11.22, 14.49, 21.88)],
+        "vias": [("Metal2", 14.49, 11.22), ("Metal2", 14.49, 17.04), ("Metal2", 14.49, 21.88)],
+        "patches": [],
+    },
+    "fold2": {
+        "runs": [("Metal2", 5.54, 22.48, 10.35, 22.48), ("Metal2", 10.35, 18.17, 13.57, 18.17), ("Metal2", 13.57, 17.71, 13.57, 18.17), ("Metal2", 13.57, 17.71, 15.41, 17.71), ("Metal2", 15.41, 13.16, 15.53, 13.16), ("Metal3", 10.35, 18.17, 10.35, 22.48), ("Metal3", 15.41, 13.16, 15.41, 17.71)],
+        "vias": [("Metal2", 10.35, 18.17), ("Metal2", 10.35, 22.48), ("Metal2", 15.41, 13.16), ("Metal2", 15.41, 17.71)],
+        "patches": [("Metal2", 15.17, 13.015, 15.265, 13.305), ("Metal2", 15.555, 13.015, 15.77, 13.06), ("Metal2", 15.555, 13.26, 15.77, 13.305), ("Metal2", 15.63, 13.06, 15.77, 13.26)],
+    },
+    "mirror": {
+        "runs": [("Metal2", 12.19, 20.47, 18.63, 20.47), ("Metal2", 12.19, 24.59, 14.42, 24.59), ("Metal2", 18.63, 11.72, 18.71, 11.72), ("Metal3", 12.19, 20.47, 12.19, 24.59), ("Metal3", 18.63, 11.72, 18.63, 20.47)],
+        "vias": [("Metal2", 12.19, 20.47), ("Metal2", 12.19, 24.59), ("Metal2", 18.63, 11.72), ("Metal2", 18.63, 20.47)],
+        "patches": [("Metal2", 18.37, 11.575, 18.485, 11.865), ("Metal2", 18.775, 11.575, 18.97, 11.62), ("Metal2", 18.775, 11.82, 18.97, 11.865), ("Metal2", 18.81, 11.62, 18.97, 11.82)],
+    },
+}
 
-def metal_by_net():
-    metal = {}
-    for name in ("Metal2", "Metal3", "Metal4"):
-        known = {net: region.merged() for (layer_name, net), region in drawn.items() if layer_name == name}
-        everything = region(name)
-        for shapes in known.values():
-            everything -= shapes
-        known[""] = everything
-        metal[name] = known
-    cuts = {name: region(name) for name in ("Via2", "Via3")}
-    return metal, cuts
-
-
-router = Router(PITCH, *metal_by_net())
-switching = db.Region()
-for net in ("out", "sel", "sh", "sh_b", "range5", "hrst", "vhr", "vinj"):
-    for name in ("Metal2", "Metal3", "Metal4"):
-        switching += drawn.get((name, net), db.Region())
-router.connect("in", PINS["in"], {name: switching.sized(um(0.5)) for name in ("Metal2", "Metal3", "Metal4")})
-in_metal = {name: router.metal[name].get("in", db.Region()) for name in ("Metal2", "Metal3", "Metal4")}
-keep_out = {name: shapes.sized(um(0.4)) for name, shapes in in_metal.items()}
-# Every net is tried, so that one run reports all that cannot be routed
-failures = []
-for net in ORDER:
-    try:
-        if net in dict(LINES):
-            router.line(net, "x", near(dict(LINES)[net]), PINS[net], HORIZONTAL, keep_out)
-        else:
-            router.connect(net, PINS[net])
-    except RouteError as error:
-        failures.append(str(error))
-try:
-    router.attach("vss", ("Metal2", posts[2][0], posts[2][1]))
-except RouteError as error:
-    failures.append(str(error))
-if failures:
-    sys.exit("routing failed: " + "; ".join(failures))
-
-for name, net, shapes in router.drawn:
-    top.shapes(layer(name)).insert(shapes)
-    if name.startswith("Metal"):
-        drawn.setdefault((name, net), db.Region()).insert(shapes)
+tile = db.Region(db.Box(0, 0, um(PITCH), um(PITCH)))
+for net, route in ROUTES.items():
+    shapes = {name: db.Region() for name in ("Metal2", "Metal3", "Metal4")}
+    for name, x0, y0, x1, y1 in route["runs"]:
+        shapes[name].insert(db.Box(um(min(x0, x1) - 0.1), um(min(y0, y1) - 0.1), um(max(x0, x1) + 0.1), um(max(y0, y1) + 0.1)))
+    for lower, x, y in route["vias"]:
+        upper = {"Metal2": "Metal3", "Metal3": "Metal4"}[lower]
+        cut = {"Metal2": "Via2", "Metal3": "Via3"}[lower]
+        top.shapes(layer(cut)).insert(db.Box(um(x - 0.095), um(y - 0.095), um(x + 0.095), um(y + 0.095)))
+        for name in (lower, upper):
+            shapes[name].insert(db.Box(um(x - 0.145), um(y - 0.145), um(x + 0.145), um(y + 0.145)))
+    for name, x0, y0, x1, y1 in route["patches"]:
+        shapes[name].insert(db.Box(um(x0), um(y0), um(x1), um(y1)))
+    for name, wiring in shapes.items():
+        wiring = wiring.merged() & tile
+        top.shapes(layer(name)).insert(wiring)
+        drawn.setdefault((name, net), db.Region()).insert(wiring)
 
 # Metal fill. Hold fingers take the lower part of the tile on every layer and, on Metal5, the
 # middle as well, and keep one finger pitch from other nets' metal and 2.5 um from the input node's.
@@ -824,7 +909,7 @@ for net in ("out", "intrst", "intrst_b", "vref"):
 edge = db.Region(db.Box(0, 0, um(0.4), um(PITCH)))
 for net, _ in LINES:
     for name in ("Metal4", "Metal2", "Metal3"):
-        ends = list((router.metal[name].get(net, db.Region()) & edge).each())
+        ends = list((drawn.get((name, net), db.Region()) & edge).each())
         if ends:
             label(name, 0.2, ends[0].bbox().center().y / 1000, net)
             break
