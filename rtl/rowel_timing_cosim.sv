@@ -4,7 +4,7 @@
 
 module rowel_timing_cosim (
     input  logic [4:0] inputs,
-    output logic [2:0] outputs
+    output logic [4:0] outputs
 );
 
   rowel_timing timing (
@@ -13,9 +13,11 @@ module rowel_timing_cosim (
       .RST_P(inputs[2]),
       .NDR(inputs[1]),
       .TEST(inputs[0]),
-      .INTRST(outputs[2]),
-      .SH(outputs[1]),
-      .INJ(outputs[0])
+      .INTRST(outputs[4]),
+      .SH(outputs[3]),
+      .INJ(outputs[2]),
+      .BOOST(outputs[1]),
+      .HRST(outputs[0])
   );
 
 endmodule

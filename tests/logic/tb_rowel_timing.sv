@@ -7,10 +7,9 @@ module tb_rowel_timing;
   localparam real CLOCK_NS = 4000.0;
   localparam real LAUNCH_NS = 20.0;
   localparam real FIRST_LAUNCH_NS = 82000.0;
-  localparam int FRAME_CLOCKS = 215;
-  localparam real INT_HIGH_CLOCKS = 40.5;
-  localparam int FRAMES = 14;
-  localparam int CLOCKS = 3100;
+  localparam real INT_LOW_CLOCKS = 174.5;
+  localparam int FRAMES = 28;
+  localparam int CLOCKS = 8700;
   localparam int ROWS = 256;
   localparam real ROW_NS = 2000.0;
 
@@ -22,24 +21,51 @@ module tb_rowel_timing;
   // the reset release synchroniser.
   localparam real RESTART_NS = 3 * CLOCK_NS;
 
-  localparam int MAX_EDGES = 256;
+  // The generator keeps INT high in half clocks on 11 bits and treats 2047 as
+  // an overflow, so an INT high of 1023.5 clocks or more predicts nothing.
+  localparam real OVERFLOW_CLOCKS = 1023.5;
+  localparam real RELEASE_LEAD_CLOCKS = 4.0;
+  localparam real RESET_START_CLOCKS = 33.5;
+
+  localparam int MAX_EDGES = 1024;
+  localparam int OUTPUTS = 5;
   localparam int INTRST_ID = 0;
   localparam int SH_ID = 1;
   localparam int INJ_ID = 2;
+  localparam int BOOST_ID = 3;
+  localparam int HRST_ID = 4;
   localparam int FROM_INT_RISE = 0;
   localparam int FROM_INT_FALL = 1;
   localparam int FROM_RST_P = 2;
 
+  // INT high of each frame in clocks. Frames 14 to 27 step it down by half and
+  // whole clocks, through the lengths of the column group's output modes, and
+  // over the generator's range.
+  function automatic real int_high_clocks(input int frame);
+    case (frame)
+      15: return 40.0;
+      16: return 39.0;
+      17: return 38.5;
+      18: return 38.0;
+      19: return 37.5;
+      21: return 1002.5;
+      22: return 490.5;
+      23: return 234.5;
+      25: return 1030.0;
+      default: return 40.5;
+    endcase
+  endfunction
+
   // Frames planned to reset, and to fire the test step
-  localparam logic [FRAMES-1:0] RESET_PLAN = 14'b11_0101_0100_1111;
-  localparam logic [FRAMES-1:0] INJECT_PLAN = 14'b00_0001_0000_1010;
+  localparam logic [FRAMES-1:0] RESET_PLAN = {14'h3fff, 14'b11_0101_0100_1111};
+  localparam logic [FRAMES-1:0] INJECT_PLAN = {14'h0000, 14'b00_0001_0000_1010};
 
   logic INT = 0;
   logic CLK = 0;
   logic RST_P = 0;
   logic NDR = 0;
   logic TEST = 0;
-  wire  INTRST, SH, INJ;
+  wire  INTRST, SH, INJ, BOOST, HRST;
 
   rowel_timing dut (.*);
 
@@ -52,7 +78,9 @@ module tb_rowel_timing;
     case (signal)
       INTRST_ID: return "INTRST";
       SH_ID: return "SH";
-      default: return "INJ";
+      INJ_ID: return "INJ";
+      BOOST_ID: return "BOOST";
+      default: return "HRST";
     endcase
   endfunction
 
@@ -72,8 +100,16 @@ module tb_rowel_timing;
     if (time_ns > $realtime) #(time_ns - $realtime);
   endtask
 
+  // A frame lasts its INT high and 174.5 clocks of INT low, rounded up to
+  // whole clocks so that every INT rise follows a rising CLK edge.
+  function automatic real frame_clocks(input int frame);
+    return $ceil(int_high_clocks(frame) + INT_LOW_CLOCKS);
+  endfunction
+
   function automatic real launch_ns(input int frame);
-    return FIRST_LAUNCH_NS + frame * FRAME_CLOCKS * CLOCK_NS;
+    real start = FIRST_LAUNCH_NS;
+    for (int index = 0; index < frame; index++) start += frame_clocks(index) * CLOCK_NS;
+    return start;
   endfunction
 
   // Control changes sit 1 us after a rising CLK edge, away from every edge
@@ -92,7 +128,7 @@ module tb_rowel_timing;
       wait_until(launch_ns(frame) + LAUNCH_NS);
       INT = 1;
       int_rise_ns[frame] = $realtime;
-      wait_until(launch_ns(frame) + INT_HIGH_CLOCKS * CLOCK_NS + LAUNCH_NS);
+      wait_until(launch_ns(frame) + int_high_clocks(frame) * CLOCK_NS + LAUNCH_NS);
       INT = 0;
     end
   end
@@ -158,7 +194,7 @@ module tb_rowel_timing;
     wait_until(control_ns(12, 38));
     RST_P = 0;
 
-    wait_until(control_ns(13, 100));
+    wait_until(control_ns(FRAMES - 1, 150));
     finish_checks();
     $finish;
   end
@@ -182,6 +218,24 @@ module tb_rowel_timing;
   bit  reference_intrst = 0;
   bit  reference_sh = 0;
   bit  reference_inj = 0;
+  bit  reference_hrst = 0;
+  bit  reference_track = 0;
+  bit  reference_release = 0;
+
+  // INT high of the last frame, negative while none has been measured
+  real reference_high_clocks = -1.0;
+
+  function automatic bit reference_boost();
+    return reference_track || reference_release;
+  endfunction
+
+  task automatic set_boost(input bit track, input bit release_boost, input int origin,
+                           input real origin_ns);
+    bit was_high = reference_boost();
+    reference_track = track;
+    reference_release = release_boost;
+    if (reference_boost() != was_high) expect_edge(BOOST_ID, reference_boost(), origin, origin_ns);
+  endtask
 
   task automatic expect_edge(input int signal, input bit value, input int origin, input real origin_ns);
     if (expected_count == MAX_EDGES) begin
@@ -198,9 +252,22 @@ module tb_rowel_timing;
   endtask
 
   task automatic reference_high_phase(input int generation, input real rise_ns);
-    bit resets;
+    bit  resets;
+    real predicted_clocks;
 
-    wait_until(rise_ns + 1.0 * CLOCK_NS - LAUNCH_NS);
+    // hold reset and tracking boost, then the sample
+    wait_until(rise_ns + 12.0 * CLOCK_NS - LAUNCH_NS);
+    if (generation != reference_generation) return;
+    reference_hrst = 1;
+    expect_edge(HRST_ID, 1, FROM_INT_RISE, rise_ns);
+    set_boost(1, reference_release, FROM_INT_RISE, rise_ns);
+
+    wait_until(rise_ns + 12.5 * CLOCK_NS - LAUNCH_NS);
+    if (generation != reference_generation) return;
+    reference_hrst = 0;
+    expect_edge(HRST_ID, 0, FROM_INT_RISE, rise_ns);
+
+    wait_until(rise_ns + 13.0 * CLOCK_NS - LAUNCH_NS);
     if (generation != reference_generation) return;
     reference_sh = 1;
     expect_edge(SH_ID, 1, FROM_INT_RISE, rise_ns);
@@ -210,7 +277,11 @@ module tb_rowel_timing;
     reference_sh = 0;
     expect_edge(SH_ID, 0, FROM_INT_RISE, rise_ns);
 
-    wait_until(rise_ns + 33.5 * CLOCK_NS - LAUNCH_NS);
+    wait_until(rise_ns + 26.5 * CLOCK_NS - LAUNCH_NS);
+    if (generation != reference_generation) return;
+    set_boost(0, reference_release, FROM_INT_RISE, rise_ns);
+
+    wait_until(rise_ns + RESET_START_CLOCKS * CLOCK_NS - LAUNCH_NS);
     if (generation != reference_generation || !INT) return;
     resets = reference_restarted || reference_ndr_low_seen;
     if (!resets) return;
@@ -221,6 +292,19 @@ module tb_rowel_timing;
       reference_inj = 0;
       expect_edge(INJ_ID, 0, FROM_INT_RISE, rise_ns);
     end
+
+    // Release boost: RELEASE_LEAD_CLOCKS before the INTRST fall that the last
+    // INT high predicts, or with INTRST when there is no usable prediction.
+    // It never comes once INT has fallen.
+    predicted_clocks = reference_high_clocks + 0.5 - RELEASE_LEAD_CLOCKS;
+    if (reference_high_clocks < 0.0 || reference_high_clocks >= OVERFLOW_CLOCKS
+        || predicted_clocks <= RESET_START_CLOCKS) begin
+      set_boost(reference_track, 1, FROM_INT_RISE, rise_ns);
+      return;
+    end
+    wait_until(rise_ns + predicted_clocks * CLOCK_NS - LAUNCH_NS);
+    if (generation != reference_generation || !INT || !reference_intrst) return;
+    set_boost(reference_track, 1, FROM_INT_RISE, rise_ns);
   endtask
 
   task automatic reference_low_phase(input int generation, input real fall_ns, input bit test);
@@ -231,6 +315,10 @@ module tb_rowel_timing;
     reference_intrst = 0;
     expect_edge(INTRST_ID, 0, FROM_INT_FALL, fall_ns);
     if (NDR) reference_ndr_low_seen = 0;
+
+    wait_until(fall_ns + 1.0 * CLOCK_NS - LAUNCH_NS);
+    if (generation != reference_generation) return;
+    set_boost(reference_track, 0, FROM_INT_FALL, fall_ns);
     if (!test) return;
 
     wait_until(fall_ns + 10.5 * CLOCK_NS - LAUNCH_NS);
@@ -246,9 +334,15 @@ module tb_rowel_timing;
     if (reference_intrst) expect_edge(INTRST_ID, 0, FROM_RST_P, $realtime);
     if (reference_sh) expect_edge(SH_ID, 0, FROM_RST_P, $realtime);
     if (reference_inj) expect_edge(INJ_ID, 0, FROM_RST_P, $realtime);
+    if (reference_boost()) expect_edge(BOOST_ID, 0, FROM_RST_P, $realtime);
+    if (reference_hrst) expect_edge(HRST_ID, 0, FROM_RST_P, $realtime);
     reference_intrst = 0;
     reference_sh = 0;
     reference_inj = 0;
+    reference_track = 0;
+    reference_release = 0;
+    reference_hrst = 0;
+    reference_high_clocks = -1.0;
   end
 
   always @(negedge RST_P) begin
@@ -268,11 +362,17 @@ module tb_rowel_timing;
       join_none
     end
 
+  real reference_rise_ns = 0.0;
+
+  always @(posedge INT) reference_rise_ns = $realtime;
+
   always @(negedge INT)
-    if (reference_in_frame)
+    if (reference_in_frame) begin
       fork
         reference_low_phase(reference_generation, $realtime, TEST);
       join_none
+      reference_high_clocks = ($realtime - reference_rise_ns) / CLOCK_NS;
+    end
 
   // Output monitor
 
@@ -281,7 +381,7 @@ module tb_rowel_timing;
   bit  actual_value[MAX_EDGES];
   real actual_ns[MAX_EDGES];
   bit  actual_matched[MAX_EDGES];
-  logic [2:0] previous_outputs = 3'bxxx;
+  logic [OUTPUTS-1:0] previous_outputs = 'x;
 
   task automatic record_edge(input int signal, input bit value);
     if (actual_count == MAX_EDGES) begin
@@ -296,23 +396,30 @@ module tb_rowel_timing;
     actual_count++;
   endtask
 
+  // Outputs in signal order, INTRST in the top bit
+  function automatic logic [OUTPUTS-1:0] output_word();
+    return {INTRST, SH, INJ, BOOST, HRST};
+  endfunction
+
   task automatic count_unknown(input string when);
-    logic [2:0] outputs;
-    outputs = {INTRST, SH, INJ};
-    for (int signal = 0; signal < 3; signal++)
-      if (outputs[2-signal] !== 1'b0 && outputs[2-signal] !== 1'b1) begin
-        $display("UNKNOWN: %s is %b at %0.3f ns (%s)", signal_name(signal), outputs[2-signal],
-                 $realtime, when);
+    logic [OUTPUTS-1:0] outputs;
+    outputs = output_word();
+    for (int signal = 0; signal < OUTPUTS; signal++)
+      if (outputs[OUTPUTS-1-signal] !== 1'b0 && outputs[OUTPUTS-1-signal] !== 1'b1) begin
+        $display("UNKNOWN: %s is %b at %0.3f ns (%s)", signal_name(signal),
+                 outputs[OUTPUTS-1-signal], $realtime, when);
         unknown_outputs++;
       end
   endtask
 
-  always @(INTRST or SH or INJ) begin
-    logic [2:0] outputs;
-    outputs = {INTRST, SH, INJ};
-    for (int signal = 0; signal < 3; signal++) begin
-      if (previous_outputs[2-signal] === 1'b0 && outputs[2-signal] === 1'b1) record_edge(signal, 1);
-      if (previous_outputs[2-signal] === 1'b1 && outputs[2-signal] === 1'b0) record_edge(signal, 0);
+  always @(INTRST or SH or INJ or BOOST or HRST) begin
+    logic [OUTPUTS-1:0] outputs;
+    outputs = output_word();
+    for (int signal = 0; signal < OUTPUTS; signal++) begin
+      if (previous_outputs[OUTPUTS-1-signal] === 1'b0 && outputs[OUTPUTS-1-signal] === 1'b1)
+        record_edge(signal, 1);
+      if (previous_outputs[OUTPUTS-1-signal] === 1'b1 && outputs[OUTPUTS-1-signal] === 1'b0)
+        record_edge(signal, 0);
     end
     previous_outputs = outputs;
     if (reset_acted) count_unknown("output change");
@@ -326,15 +433,15 @@ module tb_rowel_timing;
     #(TOLERANCE_NS);
     reset_acted = 1;
     count_unknown("RST_P");
-    if ({INTRST, SH, INJ} !== 3'b000) begin
-      $display("FAIL: outputs %b %0.3f ns after RST_P rose", {INTRST, SH, INJ}, TOLERANCE_NS);
+    if (output_word() !== '0) begin
+      $display("FAIL: outputs %b %0.3f ns after RST_P rose", output_word(), TOLERANCE_NS);
       failures++;
     end
   end
 
   always @(CLK)
-    if (reset_acted && RST_P && {INTRST, SH, INJ} !== 3'b000) begin
-      $display("FAIL: outputs %b under RST_P at %0.3f ns", {INTRST, SH, INJ}, $realtime);
+    if (reset_acted && RST_P && output_word() !== '0) begin
+      $display("FAIL: outputs %b under RST_P at %0.3f ns", output_word(), $realtime);
       failures++;
     end
 
@@ -415,7 +522,8 @@ module tb_rowel_timing;
       if (frame >= 0 && actual_value[index] && actual_signal[index] == INJ_ID) injects[frame] = 1;
     end
     if (resets !== RESET_PLAN) begin
-      $display("FAIL: frames that reset %b, planned %b (frame 0 on the right)", resets, RESET_PLAN);
+      $display("FAIL: frames that reset %b, planned %b (frame 0 on the right)", resets,
+               RESET_PLAN);
       failures++;
     end
     if (injects !== INJECT_PLAN) begin
