@@ -7,16 +7,21 @@ RX2 x2_src x2 1k
 VX4 x4_src 0 0
 RX4 x4_src x4 1k
 
-XBIAS iref x2 x4 vbp vbpc vbnc vbn vbcol vbbuf vdd 0 rowel_bias
+* BOOST high: the currents are those of the high state
+VBOOST boost_src 0 {vdd}
+RBOOST boost_src boost 1k
+VBOOSTB boostb_src 0 0
+RBOOSTB boostb_src boost_b 1k
+XBIAS iref x2 x4 boost boost_b vbp vbpc vbnc vbn vbcol vbbuf vdd 0 rowel_bias
 
 * Loads copied from their blocks, drains held near their working levels. The
 * OTA's tail and sinks are taken as one unit of their replica (6/4 um and
-* 3/18 um at 1 uA), since the OTA sizes them as multiples of it. The PMOS
+* 2.25/13.5 um at 1 uA), since the OTA sizes them as multiples of it. The PMOS
 * loads' drains are held from vdd, so a supply step changes the generator
 * alone.
 XTAIL dtail vbp vdd vdd sg13_hv_pmos w=6u l=4u
 VTAIL vdd dtail 0.7
-XSINK dsink vbn 0 0 sg13_hv_nmos w=3u l=18u
+XSINK dsink vbn 0 0 sg13_hv_nmos w=2.25u l=13.5u
 VSINK dsink 0 0.8
 XCOLS dcol vbcol 0 0 sg13_hv_nmos w=20u l=10u
 VCOLS dcol 0 0.5
@@ -55,6 +60,7 @@ foreach code 1 2 4
 
     * code pins at the supply in use
     alter vdd dc = $&supply
+    alter vboost dc = $&supply
     alter vx2 dc = 0
     alter vx4 dc = 0
     if $code eq 2

@@ -23,7 +23,7 @@ VTEST test_src 0 {test*vdd_core}
 RTEST test_src test 1k
 
 * timing generator RTL
-XLOGIC int clk rst_p ndr test intrst_l sh_l inj_l vdd_core 0 rowel_timing_logic
+XLOGIC int clk rst_p ndr test intrst_l sh_l inj_l boost_l hrst_l vdd_core 0 rowel_timing_logic
 
 * bias code and tester pins
 VX2 x2_src 0 {(code == 2) ? vdd : 0}
@@ -36,6 +36,11 @@ VTESTL vtestl_src 0 {vtestl}
 RTESTL vtestl_src vtestl 1k
 VREF vref_src 0 1.45
 RREF vref_src vref 1k
+
+* hold reset level, with the drains of 255 hold-reset switches and the wire
+VHR vhr_src 0 1.45
+RHR vhr_src vhr 1k
+CLINE_VHR vhr 0 1.6p
 
 * detector: 500 fF || 1.5 Tohm at zero bias, photocurrent out of the input node
 .subckt rowel_detector in vref iph=0

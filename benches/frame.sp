@@ -8,7 +8,7 @@ ROWEL frame: six pixels at 0 to 10 pA on one column, with the timing RTL, over a
 
 * column periphery, reference current from the bench, 2 pF on the output
 IREF vdd iref 1u
-XCHAN intrst_l sh_l inj_l iref x2 x4 vtestl vtesth intrst intrst_b sh sh_b vinj
+XCHAN intrst_l sh_l inj_l boost_l hrst_l iref x2 x4 vtestl vtesth intrst intrst_b sh sh_b hrst vinj
 + vbp vbpc vbnc vbn col out vdd vdd_core 0 rowel_channel
 COUT out 0 2p
 
@@ -21,12 +21,12 @@ XDET3 in3 vref rowel_detector iph=4p
 XDET4 in4 vref rowel_detector iph=6p
 XDET5 in5 vref rowel_detector iph=8p
 XDET6 in6 vref rowel_detector iph=10p
-XPIX1 in1 col vref vinj intrst intrst_b sh sh_b sel1 range5 vbp vbpc vbnc vbn vdd 0 rowel_pixel
-XPIX2 in2 col vref vinj intrst intrst_b sh sh_b sel2 range5 vbp vbpc vbnc vbn vdd 0 rowel_pixel
-XPIX3 in3 col vref vinj intrst intrst_b sh sh_b sel3 range5 vbp vbpc vbnc vbn vdd 0 rowel_pixel
-XPIX4 in4 col vref vinj intrst intrst_b sh sh_b sel4 range5 vbp vbpc vbnc vbn vdd 0 rowel_pixel
-XPIX5 in5 col vref vinj intrst intrst_b sh sh_b sel5 range5 vbp vbpc vbnc vbn vdd 0 rowel_pixel
-XPIX6 in6 col vref vinj intrst intrst_b sh sh_b sel6 range5 vbp vbpc vbnc vbn vdd 0 rowel_pixel
+XPIX1 in1 col vref vinj intrst intrst_b sh sh_b hrst vhr sel1 range5 vbp vbpc vbnc vbn vdd 0 rowel_pixel
+XPIX2 in2 col vref vinj intrst intrst_b sh sh_b hrst vhr sel2 range5 vbp vbpc vbnc vbn vdd 0 rowel_pixel
+XPIX3 in3 col vref vinj intrst intrst_b sh sh_b hrst vhr sel3 range5 vbp vbpc vbnc vbn vdd 0 rowel_pixel
+XPIX4 in4 col vref vinj intrst intrst_b sh sh_b hrst vhr sel4 range5 vbp vbpc vbnc vbn vdd 0 rowel_pixel
+XPIX5 in5 col vref vinj intrst intrst_b sh sh_b hrst vhr sel5 range5 vbp vbpc vbnc vbn vdd 0 rowel_pixel
+XPIX6 in6 col vref vinj intrst intrst_b sh sh_b hrst vhr sel6 range5 vbp vbpc vbnc vbn vdd 0 rowel_pixel
 
 * The reset is open under RST_P at power-up, so the input, CTIA and hold nodes
 * have no DC path and the operating point fails. We start them at VREF instead.

@@ -7,7 +7,7 @@ ROWEL lag: ghost of the previous frame in the next sample, full scale to dark an
 .include benches/row_line.spice
 
 IREF vdd iref 1u
-XCHAN intrst_l sh_l inj_l iref x2 x4 vtestl vtesth intrst intrst_b sh sh_b vinj
+XCHAN intrst_l sh_l inj_l boost_l hrst_l iref x2 x4 vtestl vtesth intrst intrst_b sh sh_b hrst vinj
 + vbp vbpc vbnc vbn col out vdd vdd_core 0 rowel_channel
 COUT out 0 2p
 
@@ -31,10 +31,10 @@ XDETA ina vref rowel_lag_detector first={full} second=0
 XDETB inb vref rowel_lag_detector first=0 second=0
 XDETC inc vref rowel_lag_detector first=0 second={full}
 XDETD ind vref rowel_lag_detector first={full} second={full}
-XPIXA ina col vref vinj intrst intrst_b sh sh_b sel range5 vbp vbpc vbnc vbn vdd 0 rowel_pixel
-XPIXB inb col vref vinj intrst intrst_b sh sh_b sel range5 vbp vbpc vbnc vbn vdd 0 rowel_pixel
-XPIXC inc col vref vinj intrst intrst_b sh sh_b sel range5 vbp vbpc vbnc vbn vdd 0 rowel_pixel
-XPIXD ind col vref vinj intrst intrst_b sh sh_b sel range5 vbp vbpc vbnc vbn vdd 0 rowel_pixel
+XPIXA ina col vref vinj intrst intrst_b sh sh_b hrst vhr sel range5 vbp vbpc vbnc vbn vdd 0 rowel_pixel
+XPIXB inb col vref vinj intrst intrst_b sh sh_b hrst vhr sel range5 vbp vbpc vbnc vbn vdd 0 rowel_pixel
+XPIXC inc col vref vinj intrst intrst_b sh sh_b hrst vhr sel range5 vbp vbpc vbnc vbn vdd 0 rowel_pixel
+XPIXD ind col vref vinj intrst intrst_b sh sh_b hrst vhr sel range5 vbp vbpc vbnc vbn vdd 0 rowel_pixel
 .ic v(ina)=1.45 v(xpixa.ctia)=1.45 v(xpixa.hold)=1.45
 .ic v(inb)=1.45 v(xpixb.ctia)=1.45 v(xpixb.hold)=1.45
 .ic v(inc)=1.45 v(xpixc.ctia)=1.45 v(xpixc.hold)=1.45

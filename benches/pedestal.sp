@@ -7,7 +7,7 @@ ROWEL pedestal: CTIA output step across the fall of INTRST, 10 fF range, no phot
 .include benches/row_line.spice
 
 IREF vdd iref 1u
-XCHAN intrst_l sh_l inj_l iref x2 x4 vtestl vtesth intrst intrst_b sh sh_b vinj
+XCHAN intrst_l sh_l inj_l boost_l hrst_l iref x2 x4 vtestl vtesth intrst intrst_b sh sh_b hrst vinj
 + vbp vbpc vbnc vbn col out vdd vdd_core 0 rowel_channel
 COUT out 0 2p
 
@@ -16,7 +16,7 @@ RRANGE5 range5_src range5 1k
 VSEL sel_drive 0 0
 XROW sel_drive sel rowel_row_line
 XDET in vref rowel_detector iph=0
-XPIX in col vref vinj intrst intrst_b sh sh_b sel range5 vbp vbpc vbnc vbn vdd 0 rowel_pixel
+XPIX in col vref vinj intrst intrst_b sh sh_b hrst vhr sel range5 vbp vbpc vbnc vbn vdd 0 rowel_pixel
 .ic v(in)=1.45 v(xpix.ctia)=1.45 v(xpix.hold)=1.45
 
 .control

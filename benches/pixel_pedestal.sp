@@ -5,7 +5,7 @@ ROWEL pixel pedestal: the pixel alone, CTIA output step across the fall of INTRS
 vsup vdd 0 {vdd}
 xrp vbp vbp vdd vdd sg13_hv_pmos w=6u l=4u      $ tail replica, as in rowel_bias
 ibp vbp 0 1u
-xrn vbn vbn 0 0 sg13_hv_nmos w=3u l=18u         $ sink replica
+xrn vbn vbn 0 0 sg13_hv_nmos w=2.25u l=13.5u     $ sink replica
 ibn vdd vbn 1u
 xrnc vbnc vbnc 0 0 sg13_hv_nmos w=1u l=30u      $ NMOS cascode gate diode
 ibnc vdd vbnc 0.5u
@@ -22,6 +22,10 @@ rsel sel_drive sel 2k
 csel sel 0 1.5p
 vrange range_drive 0 0
 rrange range_drive range5 1k
+vhrst hrst_drive 0 0
+rhrst hrst_drive hrst 1k
+vhr vhr_drive 0 1.45
+rhr vhr_drive vhr 1k
 vsh sh_drive 0 0
 rsh sh_drive sh 1k
 csh sh 0 1.5p
@@ -42,7 +46,7 @@ crstb intrst_b 0 1.5p
 cdet in vref 500f
 rdet in vref 1.5T
 ccol col 0 1.3p
-xpix in col vref vinj intrst intrst_b sh sh_b sel range5 vbp vbpc vbnc vbn vdd 0 rowel_pixel
+xpix in col vref vinj intrst intrst_b sh sh_b hrst vhr sel range5 vbp vbpc vbnc vbn vdd 0 rowel_pixel
 .ic v(in)=1.45 v(xpix.ctia)=1.45 v(xpix.hold)=1.45
 
 .control

@@ -7,14 +7,14 @@ ROWEL power: one channel over a frame, code x1
 .include benches/row_line.spice
 
 IREF vdd iref 1u
-XCHAN intrst_l sh_l inj_l iref x2 x4 vtestl vtesth intrst intrst_b sh sh_b vinj
+XCHAN intrst_l sh_l inj_l boost_l hrst_l iref x2 x4 vtestl vtesth intrst intrst_b sh sh_b hrst vinj
 + vbp vbpc vbnc vbn col out vdd vdd_core 0 rowel_channel
 COUT out 0 2p
 
 VRANGE5 range5_src 0 0
 RRANGE5 range5_src range5 1k
 XDET in vref rowel_detector iph=5p
-XPIX in col vref vinj intrst intrst_b sh sh_b sel range5 vbp vbpc vbnc vbn vdd 0 rowel_pixel
+XPIX in col vref vinj intrst intrst_b sh sh_b hrst vhr sel range5 vbp vbpc vbnc vbn vdd 0 rowel_pixel
 .ic v(in)=1.45 v(xpix.ctia)=1.45 v(xpix.hold)=1.45
 
 * the row is selected for 2 us in each clock, as in readout

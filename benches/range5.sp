@@ -7,7 +7,7 @@ ROWEL range5: 5 fF range, a dark pixel and one at 5 pA on one column, over a fra
 .include benches/row_line.spice
 
 IREF vdd iref 1u
-XCHAN intrst_l sh_l inj_l iref x2 x4 vtestl vtesth intrst intrst_b sh sh_b vinj
+XCHAN intrst_l sh_l inj_l boost_l hrst_l iref x2 x4 vtestl vtesth intrst intrst_b sh sh_b hrst vinj
 + vbp vbpc vbnc vbn col out vdd vdd_core 0 rowel_channel
 COUT out 0 2p
 
@@ -16,8 +16,8 @@ VRANGE5 range5_src 0 {vdd}
 RRANGE5 range5_src range5 1k
 XDET1 in1 vref rowel_detector iph=0
 XDET2 in2 vref rowel_detector iph=5p
-XPIX1 in1 col vref vinj intrst intrst_b sh sh_b sel1 range5 vbp vbpc vbnc vbn vdd 0 rowel_pixel
-XPIX2 in2 col vref vinj intrst intrst_b sh sh_b sel2 range5 vbp vbpc vbnc vbn vdd 0 rowel_pixel
+XPIX1 in1 col vref vinj intrst intrst_b sh sh_b hrst vhr sel1 range5 vbp vbpc vbnc vbn vdd 0 rowel_pixel
+XPIX2 in2 col vref vinj intrst intrst_b sh sh_b hrst vhr sel2 range5 vbp vbpc vbnc vbn vdd 0 rowel_pixel
 
 * The reset is open under RST_P at power-up, so these nodes start at VREF.
 .ic v(in1)=1.45 v(xpix1.ctia)=1.45 v(xpix1.hold)=1.45

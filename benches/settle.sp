@@ -8,13 +8,17 @@ VCORE vdd_core 0 {vdd_core}
 IREF vdd iref 1u
 VREF vref_src 0 1.45
 RREF vref_src vref 1k
+VHR vhr_src 0 1.45
+RHR vhr_src vhr 1k
 
 * controls idle: reset and S/H open, as during readout
 VLOGIC idle_src 0 0
 RLOGIC idle_src idle 1k
+VBOOST boost_src 0 {vdd_core}
+RBOOST boost_src boost_on 1k
 VX x_src 0 0
 RX x_src xcode 1k
-XCHAN idle idle idle iref xcode xcode vref vref intrst intrst_b sh sh_b vinj
+XCHAN idle idle idle boost_on idle iref xcode xcode vref vref intrst intrst_b sh sh_b hrst vinj
 + vbp vbpc vbnc vbn col out vdd vdd_core 0 rowel_channel
 COUT out 0 2p
 
@@ -23,8 +27,8 @@ VRANGE5 range5_src 0 0
 RRANGE5 range5_src range5 1k
 CDET1 in1 vref 500f
 CDET2 in2 vref 500f
-XPIX1 in1 col vref vinj intrst intrst_b sh sh_b sel1 range5 vbp vbpc vbnc vbn vdd 0 rowel_pixel
-XPIX2 in2 col vref vinj intrst intrst_b sh sh_b sel2 range5 vbp vbpc vbnc vbn vdd 0 rowel_pixel
+XPIX1 in1 col vref vinj intrst intrst_b sh sh_b hrst vhr sel1 range5 vbp vbpc vbnc vbn vdd 0 rowel_pixel
+XPIX2 in2 col vref vinj intrst intrst_b sh sh_b hrst vhr sel2 range5 vbp vbpc vbnc vbn vdd 0 rowel_pixel
 .ic v(in1)=1.45 v(xpix1.ctia)=1.45 v(xpix1.hold)=1.45
 .ic v(in2)=1.45 v(xpix2.ctia)=1.45 v(xpix2.hold)=2.25
 

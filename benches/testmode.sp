@@ -8,33 +8,33 @@ ROWEL testmode: CTIA step from the test capacitor in each range, TEST set, no li
 
 * 10 fF channel: VTESTL at 0.8 V from the shared stimulus, a 1.6 V step
 IREF10 vdd iref10 1u
-XCHAN10 intrst_l sh_l inj_l iref10 x2 x4 vtestl vtesth intrst10 intrst_b10 sh10 sh_b10 vinj10
+XCHAN10 intrst_l sh_l inj_l boost_l hrst_l iref10 x2 x4 vtestl vtesth intrst10 intrst_b10 sh10 sh_b10 hrst10 vinj10
 + vbp10 vbpc10 vbnc10 vbn10 col10 out10 vdd vdd_core 0 rowel_channel
 COUT10 out10 0 2p
 VRANGE10 range10_src 0 0
 RRANGE10 range10_src range10 1k
 XDET10 in10 vref rowel_detector iph=0
-XPIX10 in10 col10 vref vinj10 intrst10 intrst_b10 sh10 sh_b10 sel range10 vbp10 vbpc10 vbnc10 vbn10 vdd 0 rowel_pixel
+XPIX10 in10 col10 vref vinj10 intrst10 intrst_b10 sh10 sh_b10 hrst10 vhr sel range10 vbp10 vbpc10 vbnc10 vbn10 vdd 0 rowel_pixel
 
 * 5 fF channel: VTESTL at 1.6 V, a 0.8 V step
 VTESTL5 vtestl5_src 0 1.6
 RTESTL5 vtestl5_src vtestl5 1k
 IREF5 vdd iref5 1u
-XCHAN5 intrst_l sh_l inj_l iref5 x2 x4 vtestl5 vtesth intrst5 intrst_b5 sh5 sh_b5 vinj5
+XCHAN5 intrst_l sh_l inj_l boost_l hrst_l iref5 x2 x4 vtestl5 vtesth intrst5 intrst_b5 sh5 sh_b5 hrst5 vinj5
 + vbp5 vbpc5 vbnc5 vbn5 col5 out5 vdd vdd_core 0 rowel_channel
 COUT5 out5 0 2p
 VRANGE5 range5_src 0 {vdd}
 RRANGE5 range5_src range5 1k
 XDET5 in5 vref rowel_detector iph=0
-XPIX5 in5 col5 vref vinj5 intrst5 intrst_b5 sh5 sh_b5 sel range5 vbp5 vbpc5 vbnc5 vbn5 vdd 0 rowel_pixel
+XPIX5 in5 col5 vref vinj5 intrst5 intrst_b5 sh5 sh_b5 hrst5 vhr sel range5 vbp5 vbpc5 vbnc5 vbn5 vdd 0 rowel_pixel
 
 * dark reference column: VTESTL tied to VTESTH, so its step is zero
 IREFD vdd irefd 1u
-XCHAND intrst_l sh_l inj_l irefd x2 x4 vtesth vtesth intrstd intrst_bd shd sh_bd vinjd
+XCHAND intrst_l sh_l inj_l boost_l hrst_l irefd x2 x4 vtesth vtesth intrstd intrst_bd shd sh_bd hrstd vinjd
 + vbpd vbpcd vbncd vbnd cold outd vdd vdd_core 0 rowel_channel
 COUTD outd 0 2p
 XDETD ind vref rowel_detector iph=0
-XPIXD ind cold vref vinjd intrstd intrst_bd shd sh_bd sel range10 vbpd vbpcd vbncd vbnd vdd 0 rowel_pixel
+XPIXD ind cold vref vinjd intrstd intrst_bd shd sh_bd hrstd vhr sel range10 vbpd vbpcd vbncd vbnd vdd 0 rowel_pixel
 
 .ic v(in10)=1.45 v(xpix10.ctia)=1.45 v(xpix10.hold)=1.45
 .ic v(in5)=1.45 v(xpix5.ctia)=1.45 v(xpix5.hold)=1.45

@@ -21,7 +21,7 @@ XM1 fold1 inp tail vdd sg13_hv_pmos w=40u l=1u ng=4    $ 40 um2 for 1/f noise, W
 XM2 fold2 inn tail vdd sg13_hv_pmos w=40u l=1u ng=4
 
 * folding sinks, 1.33 uA each
-XMN1 fold1 vbn vss vss sg13_hv_nmos w=3u l=13.5u       $ 4/3 of the 3/18 replica in W/L, strong inversion; 4/18 is 1 um too tall for the pixel's 30 um pitch
+XMN1 fold1 vbn vss vss sg13_hv_nmos w=3u l=13.5u       $ 4/3 of the 2.25/13.5 replica, strong inversion
 XMN2 fold2 vbn vss vss sg13_hv_nmos w=3u l=13.5u
 
 * NMOS cascodes, 0.33 uA each

@@ -1,5 +1,5 @@
-* rowel_pixel: CTIA pixel with reset T-switch, two ranges, test capacitor, S/H and follower
-.subckt rowel_pixel in out vref vinj intrst intrst_b sh sh_b sel range5 vbp vbpc vbnc vbn vdd vss
+* rowel_pixel: CTIA pixel with reset T-switch, two ranges, test capacitor, S/H with hold reset and follower
+.subckt rowel_pixel in out vref vinj intrst intrst_b sh sh_b hrst vhr sel range5 vbp vbpc vbnc vbn vdd vss
 
 * amplifier
 XOTA vref in ctia vbp vbpc vbnc vbn vdd vss rowel_ota
@@ -44,6 +44,9 @@ XCSH vss hold cap_cmim w=23.55u l=22.54u                 $ 800 fF MIM over the d
 * so their channels stay inverted and vary by 3 % over the swing.
 XCM1 vss hold vss vss sg13_hv_nmos w=10u l=10u
 XCM2 vss hold vss vss sg13_hv_nmos w=10u l=10u
+
+* hold reset onto its own line, so that the dumped hold charge stays off VREF
+XHR hold hrst vhr vss sg13_hv_nmos w=0.3u l=0.6u         $ settles the hold in 0.1 us, and leaks fA at 105 C when off
 
 * pixel follower and row select
 XSF vdd hold source vss sg13_hv_nmos w=4u l=1u           $ 2 uA from the column sink, wide enough to keep the dark column level near 0.35 V cold

@@ -2,7 +2,10 @@ ROWEL model block: CTIA drift with no photocurrent after a reset, detector at ze
 
 vsup vdd 0 {vdd}
 iref vdd iref 1u
-xbias iref 0 0 vbp vbpc vbnc vbn vbcol vbbuf vdd 0 rowel_bias
+* BOOST held high, which gives the sample's own bias
+vboost boost_drive 0 {vdd}
+rboost boost_drive boost 1k
+xbias iref 0 0 boost 0 vbp vbpc vbnc vbn vbcol vbbuf vdd 0 rowel_bias
 
 * reset for the first 20 us, then integrating with the S/H open and the row off
 vrst rst_drive 0 pwl(0 {vdd} 20u {vdd} 20.01u 0)
@@ -14,6 +17,10 @@ rsh sh_drive sh 1k
 vshb shb_drive 0 {vdd}
 rshb shb_drive sh_b 1k
 vsel sel_drive 0 0
+vhrst hrst_drive 0 0
+rhrst hrst_drive hrst 1k
+vhr vhr_drive 0 1.45
+rhr vhr_drive vhr 1k
 rsel sel_drive sel 1k
 vrange range_drive 0 0
 rrange range_drive range5 1k
@@ -25,7 +32,7 @@ rinj vinj_drive vinj 1k
 cdet in vref 500f
 rdet in vref 1.5T
 
-xpix in col vref vinj intrst intrst_b sh sh_b sel range5 vbp vbpc vbnc vbn vdd 0 rowel_pixel
+xpix in col vref vinj intrst intrst_b sh sh_b hrst vhr sel range5 vbp vbpc vbnc vbn vdd 0 rowel_pixel
 xcol col out vbcol vbbuf vdd 0 rowel_column
 cline col 0 1.3p
 cout out 0 2p
