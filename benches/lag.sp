@@ -35,10 +35,32 @@ XPIXA ina col vref vinj intrst intrst_b sh sh_b hrst vhr sel range5 vbp vbpc vbn
 XPIXB inb col vref vinj intrst intrst_b sh sh_b hrst vhr sel range5 vbp vbpc vbnc vbn vdd 0 rowel_pixel
 XPIXC inc col vref vinj intrst intrst_b sh sh_b hrst vhr sel range5 vbp vbpc vbnc vbn vdd 0 rowel_pixel
 XPIXD ind col vref vinj intrst intrst_b sh sh_b hrst vhr sel range5 vbp vbpc vbnc vbn vdd 0 rowel_pixel
+
+* The hold reset dumps every hold of the column into its line. Pixel e is dark
+* in both frames, as b is, but its line also carries the other 255 holds of a
+* column that was at full scale in the first frame, while b's carries those
+* of a dark column. Each set of 255 is one scaled S/H switch, hold capacitance
+* and hold-reset switch, fed from its CTIAs as one source.
+.subckt rowel_lag_column vhr hrst sh sh_b vdd vss level=1.45 first=1.45
+VCTIA ctia_src vss pwl(0 {level} 900u {level} 901u {first} 1000u {first} 1001u {level})
+RCTIA ctia_src ctia 10
+XSN ctia sh hold vss sg13_hv_nmos w=153u l=0.6u ng=255
+XSP ctia sh_b hold vdd sg13_hv_pmos w=153u l=0.5u ng=255
+CHOLD hold vss 421p
+XHR hold hrst vhr vss sg13_hv_nmos w=76.5u l=0.6u ng=255
+.ends rowel_lag_column
+XCOLUMN vhr hrst sh sh_b vdd 0 rowel_lag_column level=1.45 first=1.45
+VHRE vhre_src 0 1.45
+RHRE vhre_src vhre 1k
+CLINE_VHRE vhre 0 1.6p
+XCOLUMNE vhre hrst sh sh_b vdd 0 rowel_lag_column level=1.45 first=2.25
+XDETE ine vref rowel_lag_detector first=0 second=0
+XPIXE ine col vref vinj intrst intrst_b sh sh_b hrst vhre sel range5 vbp vbpc vbnc vbn vdd 0 rowel_pixel
 .ic v(ina)=1.45 v(xpixa.ctia)=1.45 v(xpixa.hold)=1.45
 .ic v(inb)=1.45 v(xpixb.ctia)=1.45 v(xpixb.hold)=1.45
 .ic v(inc)=1.45 v(xpixc.ctia)=1.45 v(xpixc.hold)=1.45
 .ic v(ind)=1.45 v(xpixd.ctia)=1.45 v(xpixd.hold)=1.45
+.ic v(ine)=1.45 v(xpixe.ctia)=1.45 v(xpixe.hold)=1.45 v(xcolumn.hold)=1.45 v(xcolumne.hold)=1.45
 
 * The lag row is 0.05 %, about 0.4 mV on the hold node. Two pixels with the
 * same history differ here by 0.1 to 0.2 mV of solver error after 800 us of
@@ -47,7 +69,7 @@ XPIXD ind col vref vinj intrst intrst_b sh sh_b hrst vhr sel range5 vbp vbpc vbn
 
 .control
 set num_threads=1
-save v(xpixa.hold) v(xpixb.hold) v(xpixc.hold) v(xpixd.hold) v(sh)
+save v(xpixa.hold) v(xpixb.hold) v(xpixc.hold) v(xpixd.hold) v(xpixe.hold) v(sh)
 tran 0.5u 1870u
 
 * held samples after SH falls at 996 us and at 1856 us
@@ -61,14 +83,18 @@ meas tran a2 find v(xpixa.hold) at=1860u
 meas tran b2 find v(xpixb.hold) at=1860u
 meas tran c2 find v(xpixc.hold) at=1860u
 meas tran d2 find v(xpixd.hold) at=1860u
+meas tran e2 find v(xpixe.hold) at=1860u
 
 * lag as a share of the previous frame's signal, positive for a ghost of it
 let lag_to_dark_signed_pct = 100*(a2 - b2)/(a1 - b1)
 let lag_to_full_signed_pct = 100*(d2 - c2)/(d1 - c1)
 let lag_to_dark_pct = abs(lag_to_dark_signed_pct)
 let lag_to_full_pct = abs(lag_to_full_signed_pct)
-let lag_pct = max(lag_to_dark_pct, lag_to_full_pct)
+let lag_column_signed_pct = 100*(e2 - b2)/(a1 - b1)
+let lag_column_pct = abs(lag_column_signed_pct)
+let lag_column_mv = 1000*(e2 - b2)
+let lag_pct = max(max(lag_to_dark_pct, lag_to_full_pct), lag_column_pct)
 let signal_1_v = a1 - b1
-print lag_to_dark_signed_pct lag_to_full_signed_pct lag_pct signal_1_v
+print lag_to_dark_signed_pct lag_to_full_signed_pct lag_column_signed_pct lag_column_mv lag_pct signal_1_v
 .endc
 .end

@@ -1,4 +1,4 @@
-ROWEL CTIA loop phase margin, reset and integrate configurations, codes x1 x2 x4
+ROWEL CTIA loop phase margin, reset and integrate configurations, codes x1 x2 x4, BOOST high and low
 
 .include benches/pixel_static.spice
 
@@ -25,6 +25,7 @@ lhold xpix.hold xpix.ctia 1e15
 set num_threads=1
 
 set code_tag = _x
+set under = _
 set deg_tag = _deg
 set khz_tag = _khz
 
@@ -46,7 +47,18 @@ let pm_integrate_worst = 1e3
 let reset_valid = 1
 let integrate_valid = 1
 
-foreach code 1 2 4
+* BOOST low leaves the cascode lines where they are and takes the tail and
+* sinks to 1/64, which is the state that integrates.
+foreach state high low
+ strcmp not_high $state high
+ if $not_high eq 0
+   alter vboost dc = $&vdd_level
+   alter vboostb dc = 0
+ else
+   alter vboost dc = 0
+   alter vboostb dc = $&vdd_level
+ end
+ foreach code 1 2 4
   if $code eq 1
     alter vx2 dc = 0
     alter vx4 dc = 0
@@ -138,10 +150,10 @@ foreach code 1 2 4
 
     let const.ugf = ugf/1e3
     if valid eq 1
-      echo pm_$config$code_tag$code$deg_tag = $&pm
-      echo ugf_$config$code_tag$code$khz_tag = $&ugf
+      echo pm_$config$under$state$code_tag$code$deg_tag = $&pm
+      echo ugf_$config$under$state$code_tag$code$khz_tag = $&ugf
     else
-      echo note: pm_$config$code_tag$code is void because its operating point or loop gain is out of bounds
+      echo note: pm_$config$under$state$code_tag$code is void because its operating point or loop gain is out of bounds
     end
 
     if $not_reset eq 0
@@ -160,6 +172,7 @@ foreach code 1 2 4
       end
     end
   end
+ end
 end
 
 echo ctia_op_v = $&op_worst

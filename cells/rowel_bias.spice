@@ -43,8 +43,8 @@ XPMNC nmaster master pmn vdd sg13_hv_pmos w=20u l=2u ng=2
 XPMN pmn master vdd vdd sg13_hv_pmos w=12u l=24u
 XPCNC vbnc master pcn vdd sg13_hv_pmos w=10u l=2u       $ half unit, 0.85 V across it with vbnc at 1.75 V (x4 cold)
 XPCN pcn master vdd vdd sg13_hv_pmos w=6u l=24u
-XPCNCA vbnc master pcna vdd sg13_hv_pmos w=30u l=2u ng=3 $ three more half units for the 4x cascode replica
-XPCNA pcna master vdd vdd sg13_hv_pmos w=18u l=24u ng=3
+XPCNCA vbnc master pcna vdd sg13_hv_pmos w=70u l=2u ng=7 $ seven more half units for the 8x cascode replica
+XPCNA pcna master vdd vdd sg13_hv_pmos w=42u l=24u ng=7
 
 * NMOS master
 XNMC nmaster nmaster nm vss sg13_hv_nmos w=40u l=4u ng=4
@@ -87,7 +87,7 @@ XRBUF vbbuf vbbuf vdd vdd sg13_hv_pmos w=10u l=5u
 
 * OTA NMOS cascode gate, 0.5 uA
 XRNC vbnc vbnc vss vss sg13_hv_nmos w=1u l=30u          $ long diode, puts the folding nodes near 0.5 V at x1 and 0.85 V at x4
-XRNCA vbnc vbnc vss vss sg13_hv_nmos w=3u l=30u ng=3     $ 4x in all, to take back the kick of 255 cascode sources at each BOOST edge
+XRNCA vbnc vbnc vss vss sg13_hv_nmos w=7u l=30u ng=7     $ 8x in all, to take back the kick of 255 cascode sources at each BOOST edge
 
 * OTA PMOS cascode gate, 0.5 uA
 XRPC vbpc vbpc vdd vdd sg13_hv_pmos w=2u l=4u           $ sets the OTA's mirror drains about 0.2 V from vdd at x1 and 0.3 V at x4
