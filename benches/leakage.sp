@@ -25,11 +25,12 @@ save v(xpix.ctia) v(intrst)
 tran 0.5u 1700u
 
 * NDR is held, so only the first frame resets (INTRST falls at 196 us). The slope
-* is taken in the second frame after SH has fallen at 996 us, from 1000 us to 1700 us.
+* is taken in the second frame from 1100 us to 1700 us, in the low state that
+* integrates, once the bias lines have settled from BOOST's fall at 998 us.
 meas tran intrst_max_v max v(intrst) from=860u to=1700u
-meas tran ctia_start_v find v(xpix.ctia) at=1000u
+meas tran ctia_start_v find v(xpix.ctia) at=1100u
 meas tran ctia_end_v find v(xpix.ctia) at=1700u
-let leakage_signed_pa = 10e-15*(ctia_end_v - ctia_start_v)/700e-6*1e12
+let leakage_signed_pa = 10e-15*(ctia_end_v - ctia_start_v)/600e-6*1e12
 let leakage_pa = abs(leakage_signed_pa)
 
 * a reset in the second frame would spoil the slope, so the figure is left out

@@ -24,10 +24,12 @@ set num_threads=1
 save v(xpix.ctia) v(intrst) v(vref)
 tran 0.1u 206u
 
-* INTRST falls at 196 us; the step is taken 10 us later, after the loop has settled
+* INTRST falls at 196 us, and BOOST falls half a clock later. The step is
+* taken just before that, so that both levels come from the high state, as
+* the release and the sample do.
 meas tran intrst_fall when v(intrst)=1.5 fall=1
 meas tran ctia_reset_v find v(xpix.ctia) at=195.5u
-meas tran ctia_open_v find v(xpix.ctia) at=206u
+meas tran ctia_open_v find v(xpix.ctia) at=197.8u
 let pedestal_signed_mv = (ctia_open_v - ctia_reset_v)*1e3
 let pedestal_mv = abs(pedestal_signed_mv)
 print pedestal_signed_mv pedestal_mv
