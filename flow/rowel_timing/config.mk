@@ -18,9 +18,10 @@ export HOLD_SLACK_MARGIN = 0.1
 export SETUP_SLACK_MARGIN = 0
 
 # Floorplan
-# The core ring takes 17.5 um on each side, so the die is mostly margin.
-export DIE_AREA = 0 0 110 110
-export CORE_AREA = 17.5 17.5 92.5 92.5
+# The core ring takes 17.5 um on each side. The INT-high register and the
+# wider count take the cells to about 7,700 um2, 42 % of the core.
+export DIE_AREA = 0 0 170 170
+export CORE_AREA = 17.5 17.5 152.5 152.5
 export PLACE_DENSITY = 0.4
 export MAKE_TRACKS = $(ROWEL_FLOW_DIR)/make_tracks.tcl
 
