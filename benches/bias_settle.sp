@@ -7,6 +7,7 @@ VCORE vdd_core 0 {vdd_core}
 IREF vdd iref 1u
 VREF vref_src 0 1.45
 RREF vref_src vref 1k
+CLINE_VREF vref 0 1.5p
 VX x_src 0 0
 RX x_src xcode 1k
 

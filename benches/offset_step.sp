@@ -16,6 +16,7 @@ VCORE vdd_core 0 {vdd_core}
 IREF vdd iref 1u
 VREF vref_src 0 1.45
 RREF vref_src vref 1k
+CLINE_VREF vref 0 1.5p
 VHR vhr_src 0 1.45
 RHR vhr_src vhr 1k
 CLINE_VHR vhr 0 1.6p
