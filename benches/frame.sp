@@ -8,7 +8,7 @@ ROWEL frame: six pixels at 0 to 10 pA on one column, with the timing RTL, over a
 
 * column periphery, reference current from the bench, 2 pF on the output
 IREF vdd iref 1u
-XCHAN intrst_l sh_l inj_l iref x2 x4 vtestl vtesth intrst intrst_b sh sh_b vinj
+XCHAN intrst_l sh_l inj_l boost_l hrst_l iref x2 x4 vtestl vtesth intrst intrst_b sh sh_b hrst vinj
 + vbp vbpc vbnc vbn col out vdd vdd_core 0 rowel_channel
 COUT out 0 2p
 

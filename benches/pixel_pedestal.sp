@@ -5,7 +5,7 @@ ROWEL pixel pedestal: the pixel alone, CTIA output step across the fall of INTRS
 vsup vdd 0 {vdd}
 xrp vbp vbp vdd vdd sg13_hv_pmos w=6u l=4u      $ tail replica, as in rowel_bias
 ibp vbp 0 1u
-xrn vbn vbn 0 0 sg13_hv_nmos w=3u l=18u         $ sink replica
+xrn vbn vbn 0 0 sg13_hv_nmos w=2.25u l=13.5u     $ sink replica
 ibn vdd vbn 1u
 xrnc vbnc vbnc 0 0 sg13_hv_nmos w=1u l=30u      $ NMOS cascode gate diode
 ibnc vdd vbnc 0.5u
@@ -15,12 +15,6 @@ ibpc vbpc 0 0.5u
 * reference, test plate line and static controls through source resistance
 vref vref_drive 0 1.45
 rref vref_drive vref 1k
-
-* hold reset held off, and its own line at the reset level
-VHRST hrst_src 0 0
-RHRST hrst_src hrst 1k
-VVHR vhr_src 0 1.45
-RVHR vhr_src vhr 1k
 vinj vinj_drive 0 2.4
 rinj vinj_drive vinj 1k
 vsel sel_drive 0 0
@@ -28,6 +22,10 @@ rsel sel_drive sel 2k
 csel sel 0 1.5p
 vrange range_drive 0 0
 rrange range_drive range5 1k
+vhrst hrst_drive 0 0
+rhrst hrst_drive hrst 1k
+vhr vhr_drive 0 1.45
+rhr vhr_drive vhr 1k
 vsh sh_drive 0 0
 rsh sh_drive sh 1k
 csh sh 0 1.5p

@@ -8,19 +8,17 @@ VCORE vdd_core 0 {vdd_core}
 IREF vdd iref 1u
 VREF vref_src 0 1.45
 RREF vref_src vref 1k
-
-* hold reset held off, and its own line at the reset level
-VHRST hrst_src 0 0
-RHRST hrst_src hrst 1k
-VVHR vhr_src 0 1.45
-RVHR vhr_src vhr 1k
+VHR vhr_src 0 1.45
+RHR vhr_src vhr 1k
 
 * controls idle: reset and S/H open, as during readout
 VLOGIC idle_src 0 0
 RLOGIC idle_src idle 1k
+VBOOST boost_src 0 {vdd_core}
+RBOOST boost_src boost_on 1k
 VX x_src 0 0
 RX x_src xcode 1k
-XCHAN idle idle idle iref xcode xcode vref vref intrst intrst_b sh sh_b vinj
+XCHAN idle idle idle boost_on idle iref xcode xcode vref vref intrst intrst_b sh sh_b hrst vinj
 + vbp vbpc vbnc vbn col out vdd vdd_core 0 rowel_channel
 COUT out 0 2p
 

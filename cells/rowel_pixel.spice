@@ -1,4 +1,4 @@
-* rowel_pixel: CTIA pixel with reset T-switch, two ranges, test capacitor, S/H and follower
+* rowel_pixel: CTIA pixel with reset T-switch, two ranges, test capacitor, S/H with hold reset and follower
 .subckt rowel_pixel in out vref vinj intrst intrst_b sh sh_b hrst vhr sel range5 vbp vbpc vbnc vbn vdd vss
 
 * amplifier

@@ -7,7 +7,7 @@ ROWEL model reference: 5 fF range, a dark pixel and one at 5 pA over a frame and
 .include benches/row_line.spice
 
 IREF vdd iref 1u
-XCHAN intrst_l sh_l inj_l iref x2 x4 vtestl vtesth intrst intrst_b sh sh_b vinj
+XCHAN intrst_l sh_l inj_l boost_l hrst_l iref x2 x4 vtestl vtesth intrst intrst_b sh sh_b hrst vinj
 + vbp vbpc vbnc vbn col out vdd vdd_core 0 rowel_channel
 COUT out 0 2p
 
