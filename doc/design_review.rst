@@ -13,6 +13,14 @@ R18 to R20 are its faults. A second change, more OTA current for the
 sample-and-hold's tracking, was reviewed the same way; R21 to R25 are its
 faults. No limit was eased for any of them.
 
+The pixel was then redrawn for the array. R26 to R31 are faults of the landed
+channel found at a later review of it, and P1 to P10 are the faults of the
+change that made the pixel fit an array (a bias that follows the frame, a
+hold reset on a line of its own, and the hold capacitance moved from MIM to
+metal fingers and one gate capacitor). That change was reviewed before it was
+built by one reviewer who had no part in it and read only the specification
+and the changed plan.
+
 .. list-table::
    :header-rows: 1
    :widths: 5 35 8 30 22
@@ -279,3 +287,59 @@ faults. No limit was eased for any of them.
        MOS gates only (124.3 e- at ss, 3.0 V, 105 C). No chip-level MIM area
        check is run, so the item stays in signoff/pending.
 
+   * - R26
+     - ``make frame`` in a fresh clone stopped with "there is no file
+       build/gds/rowel_pixel.gds", because the frame bench simulates the
+       extracted pixel and the target did not build the layout.
+     - medium
+     - ``make frame`` and ``make crossings`` depend on ``make layout``.
+     - ``make frame`` in a fresh clone of the release commit.
+   * - R27
+     - The layout script ended with its own metal spacing check, a check
+       that the sign-off DRC makes.
+     - low
+     - Removed. DRC alone judges the layout.
+     - ``signoff run signoff/pixel.toml`` (drc).
+   * - R28
+     - The input pair was drawn as one row, M1's four fingers beside M2's
+       four, so a gradient across its 40 um of gate went wholly into the
+       OTA's offset. The sinks and the mirror had the same fault.
+     - medium
+     - The pair is drawn A A B B B B A A, the sinks as four half rows
+       A B B A and the mirror as a crossed quad of half devices.
+     - LVS of the tile (the halves merge into the schematic's devices).
+       Gradients are not simulated; the common centroids were checked by
+       reading the layout script and the layout picture.
+   * - R29
+     - The reset pedestal grew with the supply: 29.4 mV at ss, 3.6 V,
+       -40 C against 5.5 mV at ss_cold, 33.1 mV with 30 mismatch samples,
+       and 44.0 mV at fs, 3.6 V, -40 C. The half-size dummies balanced the
+       NMOS channel charge, which grows with vdd, against the PMOS charge,
+       which does not, so the balance held at one supply only.
+     - medium
+     - Each dummy cancels the charge of its own polarity (D1N 0.35/0.6 um,
+       D1P 0.65/0.5 um). Design target 40 mV with mismatch at every
+       process corner at both supply and temperature ends.
+     - Rows ``pedestal_high_supply`` and ``pedestal_high_supply_mismatch``
+       (ss_cold at 3.6 V, 30 samples), and ``make crossings`` with the
+       pedestal under 30 samples at 20 crossings (doc/crossings.md).
+   * - R30
+     - Test-mode error of 5.6 % at tt, mostly layout: 0.41 fF from the
+       input to VINJ beside Ctest's 2.5 fF and 1.03 fF to the integration
+       units' bottom plates beside Cint's 10 fF.
+     - low
+     - The VINJ lead leaves the Ctest unit downward, under the row. The
+       extracted tile puts 0.224 fF beside Ctest (9.0 %) and 1.063 fF
+       beside Cint (10.6 %), so the error they leave is about -1.6 %
+       (10 fF) and -1.1 % (5 fF).
+     - ``test_5ff``, ``test_10ff`` and their mismatch rows on the
+       extracted tile.
+   * - R31
+     - Image lag of 0.082 % at ff_hot in the 5 fF range against our own
+       0.05 % row, from 3.1 aF between the input and hold nets.
+     - medium
+     - The hold fingers keep 2.5 um (1.2 um on Metal5, with vss fill on
+       Metal2 to Metal4 between) from the input node, which puts the
+       coupling under the extractor's 1 aF. The hold reset before SH
+       (P1) removes the tracking residual as well.
+     - Row ``lag`` in both ranges at every corner, on the extracted tile.
