@@ -840,8 +840,8 @@ Metal3 and TopMetal2. Three probes were made on copies, and none was kept:
 
 Meeting the density rules is therefore a third layout with smaller hold
 capacitors, and a change of the read-noise budget by about 10 e- at the
-worst point. It is not made, and the density item is open in
-signoff/pending with the drawn figures.
+worst point. The tile described under "Pixel as a tile of the array" is that
+layout, and it meets every density rule.
 
 The kit also recommends at most 174,800 um2 of MIM on a chip (MIM.gR). A
 pixel holds 542 um2 of MIM (the hold capacitor, five 1.24 um units and two
@@ -852,6 +852,900 @@ on MOS gates, the Activ maximum leaves about 130 um2 of gate (two 10/6.5 um
 devices), and the same ``noise`` run read 124.3 e- against the 120 e- row.
 So at this pitch an array of more than one column can meet the MIM
 recommendation only with a hold capacitance that misses the read-noise row.
+
+
+Pixel for the array
+-------------------
+
+The pixel was sized as one channel's and failed three ways once tiled: its
+OTA drew 2.67 uA at all times, it missed eight of the kit's density rules as
+a finished tile, and its 542 um2 of MIM put one 256-row column near the kit's
+recommended MIM total for a chip. The sections below keep the redesign: a bias that
+follows the frame, the pedestal's supply slope, and the tile with its hold
+capacitance on a gate capacitor and metal fingers. The figures in the first
+two parts came from the schematic and from the earlier drawn pixel, before the
+tile was merged with them. The sign-off run's figures are in the README.
+
+Frame-following bias
+--------------------
+
+Probes before the plan
+~~~~~~~~~~~~~~~~~~~~~~
+
+All probes ran on the schematic, one bench at one corner, through a scratch
+configuration that includes signoff/rowel.toml. None of them is part of the
+project.
+
+Tracking loop against bias current. A copy of the stability bench's loop gain
+with IREF stepped from 1 uA to 50 nA gave the tracking time constant
+1 / (2 pi f_u) with SH closed:
+
+============  ==========  ==========  ==========
+IREF          ss_cold     tt          ff_hot
+============  ==========  ==========  ==========
+1 uA, 10 fF   3.35 us     4.21 us     5.33 us
+1 uA, 5 fF    6.58 us     8.29 us     10.49 us
+0.1 uA, 5 fF  52.8 us     69.1 us     88.8 us
+============  ==========  ==========  ==========
+
+The reset loop's margin at x1 was 65.3 to 67.0 deg at 1 uA and 75 to 76 deg at
+50 nA, and the integrate loop's 91 to 93 deg throughout. The pair is near weak
+inversion, so tau times current is almost fixed (19.35 us at 0.5 uA against
+2 x 10.49 us at ff_hot). A tracking residual of 0.01 % needs 9.2 tau, 97 us at
+ff_hot in the 5 fF range, and 2.67 uA for 97 us alone is 0.30 uA over a
+215-clock frame. We therefore reset the hold node to VREF before SH, which
+turns the residual into a gain error. With SH at 13 clocks the gain error in
+the 5 fF range is 0.04 % (ss_cold), 0.19 % (tt) and 0.7 % (ff_hot), and below
+0.01 % in the 10 fF range.
+
+Line loads. An AC current into each line of a one-pixel bench, with and
+without the pixel, gave at tt: vbp 246 fF (high state) and 116 fF (1/32), vbn
+311 fF and 225 fF, vbnc 18 fF, vbpc 25 fF a pixel. For 255 pixels that is
+63 pF on vbp and 79 pF on vbn.
+
+Switched generator. The probe generator fed 32 replica units on each of vbn
+and vbp from an always-on unit plus 31 switched units, from boost masters of
+their own, and the line load was one OTA scaled by 255 in unity gain plus
+1.5 pF of wire on each line.
+
+* Release lead of 2 us (BOOST on INT's own fall, 0.5 clock before INTRST
+  falls): the dark sample differed from that of an always-high frame by
+  -142 mV (tt) and +828 mV (ff_hot). At ff_hot vbn was still 69 mV low at the
+  release and the OTA's branch starved.
+* Lead of 8 us: -28 mV at ff_hot. vbn and vbp had settled, but vbnc had been
+  kicked 60 mV by the cascode sources of 255 OTAs and recovered through its
+  0.5 uA diode with a time constant near 2.6 us.
+* Cascode-line replicas 4x stronger: +4.3 mV (8 us lead) and +5.1 mV (16 us
+  lead) at ff_hot.
+* 64 replica units and 63 switched units: slower (8.5 us to 1 mV), because the
+  boost masters were kicked by the larger feed's gate through the source
+  switch.
+* Low state at 1/64 (half-unit always-on feed), 32 units, cascode lines 4x,
+  8 us lead: offset step -0.17 mV (tt), +0.67 mV (ss_cold), -2.0 mV (ff_hot).
+  30 mismatch samples: mean -0.03 mV and sigma 0.41 mV at tt (4 runs stopped
+  with "timestep too small" on vbn at the BOOST edge), mean +0.70 mV and sigma
+  2.8 mV at ff_hot. The low state moves the CTIA output by 160 mV (sigma
+  97 mV) at tt and 205 mV (sigma 105 mV) at ff_hot in the 5 fF range, and the
+  sample takes it back.
+* vbn and vbp came within 1 mV of their high-state level 3.8 and 3.5 us
+  (ss_cold), 4.3 and 3.9 us (tt), 5.1 and 4.6 us (ff_hot) after BOOST rose.
+* OTA current: 2.50, 2.54 and 2.56 uA high, 0.041 uA low (ss_cold, tt,
+  ff_hot).
+
+A note on resolution: in the 5 fF range an input-node error of 100 uV, within
+reltol 1e-4, is 11 mV at the CTIA output, so probe differences of a few mV at
+ff_hot are near the solver's floor.
+
+Hold reset against lag. At ff_hot, 5 fF, 25 pA, 52 us of tracking: with the
+reset, a previous hold level of 3.0 V against 1.45 V moved the sample by
+1.0 mV. Without the reset it moved it by 19.7 mV (1.3 % of the 1.55 V
+difference). Tracking windows of 32 and 20 us left 37 mV and 123 mV of a
+0.78 V step, close to exp(-T / tau) with tau = 10.5 us.
+
+The noise bench on the schematic at ff_hot reads 81.06 e- with today's bias,
+which is the high state.
+
+The four tt samples that stopped at the BOOST edge ran once the shifter's
+outputs carried 0.5 pF each, which slows the switch edges in the generator.
+All 30 ran, and the offset step was -0.7 to +3.5 mV (sigma 0.8 mV).
+
+Build after the review
+~~~~~~~~~~~~~~~~~~~~~~
+
+The approved plan changed four things: the hold reset goes to a line of its
+own (vhr) rather than VREF, the release BOOST leads the predicted INTRST fall
+by 4 clocks rather than 2, the high state must give 2.67 uA within 5 % with
+replica units at the pixel's own lengths, and the settling row covers all four
+OTA lines after both BOOST edges.
+
+Timing generator. The state gains an 11-bit half-clock count (it was 7 bits),
+an 11-bit register for the last INT high, and bits for HRST, the tracking
+BOOST and the release BOOST. The release BOOST rises when the count equals
+the stored INT high less 8 half clocks, while INTRST is high. With no stored
+length (first frame after RST_P), with an overflowed one (INT high of 1023.5
+clocks or more), or with one too short to lead the reset start, it rises with
+INTRST. The testbench now runs 28 frames, the last 14 with INT high of 40.5,
+40, 39, 38.5, 38, 37.5, 40.5, 1002.5, 490.5, 234.5, 40.5, 1030, 40.5 and 40.5
+clocks, and checks 252 edges: 0 failures, 0 unknown outputs. The planted
+fault logic_ndr_sampled_at_int still applies (offset 26 lines) and gives 12
+failures. Icarus refused an unpacked real array parameter ("sorry: unpacked
+array parameters are not supported yet") and the name ``before`` (a
+SystemVerilog keyword), so the INT high table is a function and the variable
+is ``was_high``.
+
+Frames whose release cannot be made in the high state: a frame whose INT high
+is more than 4 clocks shorter than the last one's (the 490.5 frame after a
+1002.5 one, and the 234.5 and 40.5 frames after it in the testbench) gets no
+release BOOST, and its release is made in the low state. A frame whose INT
+high is 0.5 to 4 clocks shorter gets a lead of 4 clocks less the shortening.
+The first frame after RST_P and the frame after an INT high of 1023.5 clocks
+or more hold BOOST from INTRST's rise.
+
+Bias generator, first build. The first high state read 2.50 to 2.56 uA in
+the probes. With replica units at the sink's own length (2.25/13.5 um) and
+cascoded boost masters, the bias bench read x1 -6.7 % on the tail at tt
+(x2 7.7 %, x4 9.2 %), because each feed's source switch drops about 6 mV at
+31.5 uA and its master had none. Cause and fix: an always-on copy of the
+switch, 1/31.5 of its width, in each boost master's source gave -4.3 % (tail)
+and +2.6 % (sink), and 8.8 % worst of 30 samples. The rest was the width of
+the fingers: the masters had one finger twice as wide as the feed's. With
+masters of two fingers as wide as the feed's, the bias bench at tt reads
+0.86 % (x1), 0.66 % (x2), 0.74 % (x4) and 3.16 % worst of 30 samples. The
+OTA draws 2.696 (tt), 2.691 (ss_cold) and 2.693 uA (ff_hot) in the high state
+and 43 nA in the low state; the old generator gave 2.654 to 2.656 uA.
+
+Bias lines. With the vbnc and vbpc replicas at 4x, vbnc came back from the
+cascode sources' kick in 7.5 us at tt after BOOST rose. At 8x (4 uA) it takes
+5.1 us. The rise row then reads 4.65 us (ss_cold), 5.15 us (tt) and 5.99 us
+(ff_hot).
+
+Pedestal and leakage benches. Both read the CTIA output at fixed times. The
+pedestal bench took its open level 10 us after INTRST fell, which is now in
+the low state, 100 to 200 mV away. It now takes it at 197.8 us, 1.8 us after
+the release and 0.2 us before BOOST falls, so both levels come from the high
+state, as the sample does. The leakage bench took its slope from 1000 us, 2 us
+after BOOST falls, while the lines and the output are still moving. It now
+takes it from 1100 us to 1700 us.
+
+Timing generator through the flow. The first run failed in global placement:
+451 instances of 7,671 um2 against a core of 5,343 um2 ("Utilization
+154.538 % exceeds 100%"). The die is now 170 x 170 um with the same 17.5 um
+ring, and the flow reads: setup slack 997.19 ns (slow) and 998.74 ns (fast),
+hold slack 0.437 ns (slow) and 0.154 ns (fast), 5 % derate, 0 routing
+violations, and the testbench on the routed netlist 0 failures in 252 edges,
+0 unknown outputs. The routed netlist holds 525 cells.
+
+Pixel current. The ``pixel_current`` bench drives the channel's shifters from
+bench sources at the generator's edges, because with the timing RTL in
+d_cosim three frames took 2 min 1 s at tt, and four frames now take 47 s.
+The RTL version read the same figures to 0.1 % (0.2832 uA steady, 0.3251 uA
+first frame, at tt), which checks the sources against the RTL.
+
+=========  ===================  ==========================
+Corner     Steady frame (uA)    First frame after RST_P (uA)
+=========  ===================  ==========================
+tt         0.2834               0.3253
+ss_cold    0.2837               0.3254
+ff_hot     0.2836               0.3254
+=========  ===================  ==========================
+
+The steady frame has 19 clocks high (14.5 for tracking, 4.5 around the
+release): 2.69 uA x 19 / 215 = 0.238 uA, the low state 0.043 uA x 196 / 215 =
+0.039 uA, and the follower's 2 uA for one 2 us row read 0.005 uA. The first
+frame holds BOOST from INTRST's rise, 8 clocks around the release.
+
+Bias lines (``bias_settle``, 255 OTAs as one scaled OTA and 1.5 pF of wire on
+each line, schematic):
+
+=========  ================  ================
+Corner     After the rise    After the fall
+=========  ================  ================
+tt         5.15 us (vbnc)    20.5 us (vbn)
+ss_cold    4.65 us (vbnc)    18.2 us (vbn)
+ff_hot     5.99 us (vbnc)    24.4 us (vbn)
+=========  ================  ================
+
+The fall row (6 us) is missed. After BOOST falls, vbn and vbp return to the
+low state only through the replica diodes, and near the end the line's time
+constant is C / gm with gm set by the low state's total feed (0.5 uA in weak
+inversion, about 11 uA/V at 105 C, 7 us on 80 pF), whatever the number of
+units. Attempts:
+
+1. vbnc and vbpc replicas at 4x: fall 20.5 us at tt (rise 7.5 us).
+2. vbnc at 8x: fall 20.5 us at tt, now set by vbn alone (rise 5.15 us).
+3. A whole unit rather than half a unit in the low state's feeds (1/32
+   rather than 1/64), which doubles the low state's gm and adds about
+   0.04 uA to the pixel: see the figure below.
+
+Nothing waits on the low state's level. The offset step is set by the two
+high states, and the low state only has to hold the loop, which the
+stability and swing figures below show it does.
+
+   With it the fall took 16.4 us at ff_hot (24.4 us with half a unit), and
+   the rise 5.85 us. It stays out, because it would not meet the row either
+   and costs the pixel row its margin.
+
+Bias generator (``bias``, schematic, high state, worst load):
+
+=========  ======  ======  ======  ==============
+Corner     x1 %    x2 %    x4 %    30 samples %
+=========  ======  ======  ======  ==============
+tt         0.86    0.66    0.74    3.16
+ss_cold    0.48    0.67    0.99    3.01
+ff_hot     1.40    0.98    0.73    3.46
+=========  ======  ======  ======  ==============
+
+Low state. The ``stability`` bench now runs both BOOST states. At ss_cold the
+low state gives 79.0 to 81.2 deg in reset and 84.7 to 91.0 deg in integrate
+(codes x1 to x4), against 60.7 and 74.3 deg for the high state, which stay
+the worst. A copy of ``ota_dc`` with BOOST low read a swing of 1.370 V with
+at least 92.7 dB at ss_cold (3.0 V) and 1.818 V with 86.9 dB at ff_hot, so the
+range holds in the low state with the cascode lines static.
+
+Offset step (``offset_step``, full 215-clock frames, one dark pixel in the
+5 fF range, controls from bench sources at the generator's edges through the
+shifters, the 255 other OTAs on the lines, schematic). The figure is the
+sample of an integration made with BOOST low against the sample of one made
+with BOOST held high from its release lead on.
+
+=========  ==========  =========================================
+Corner     Nominal     30 samples: mean, sigma, range
+=========  ==========  =========================================
+tt         +3.33 mV    +2.56, 2.19 mV, -1.82 to +8.24 mV
+ss_cold    +0.90 mV    +1.89, 2.48 mV, -3.57 to +9.12 mV
+ff_hot     +2.24 mV    +4.59, 2.08 mV, -0.64 to +8.14 mV (29 ran)
+=========  ==========  =========================================
+
+The ``offset_step`` row (5 mV) is met at the three corners. The
+``offset_step_mismatch`` row (2 mV sigma, tt and ff_hot) is missed. At ff_hot
+one sample stopped with "timestep too small" at the first BOOST edge, on vref.
+The bench now has the VREF line's 1.5 pF of wire, and ff_hot was rerun (see
+below). At reltol 1e-5 the first four tt samples moved by 0.6 to 1.1 mV
+against reltol 1e-4, and the nominal tt figure from 3.33 to 2.49 mV, so about
+1 mV of the spread is the solver's and the rest is the circuit's. Nominal and
+mismatch mean agree at tt (3.33 against 2.56 +/- 0.40 mV) but not at ff_hot
+(2.24 against 4.59 +/- 0.39 mV). The samples lean positive, and the spread
+grows with the time spent in the low state (0.41 mV sigma with 100 us of it
+in the probe, 2.2 mV with 690 us). It correlates only weakly (r = 0.29) with
+the low state's own shift of the output. Not shown yet: our guess is charge
+through the reset T-switch while the input node leaves virtual ground at the
+BOOST edges, whose subthreshold conduction rectifies at 105 C. Attempts:
+
+1. Compressed 190 us frame, 8 us lead, 1/64 low state: sigma 0.41 mV at tt
+   (26 of 30 ran) and 2.8 mV at ff_hot.
+2. The same with 0.5 pF on the BOOST lines: all 30 ran, sigma 0.80 mV at tt.
+3. Full frame, 16 us lead, cascode lines at 4x and 8x, masters with matched
+   fingers: 2.19 mV (tt) and 2.08 mV (ff_hot, 29 ran). This is the best
+   figure on the row's own bench.
+
+Lag (``lag``, schematic, ff_hot, 5 fF). Full to dark 0.017 %, dark to full
+0.0055 %, and the column's hold reset 0.022 % (0.186 mV, against 0.4 mV): a
+dark pixel on a vhr line that also carries a scaled set of 255 holds at full
+scale, against one whose 255 holds are dark. The old bench read 0.019 % and
+0.013 % on the same corner. The bench now takes 143 s of CPU against 59 s
+before: 24,042 time points against 19,152, a fifth pixel, two scaled columns,
+and the channel's two more shifters and generator devices. That breaks the
+limit of a third more. The column check could move to a bench of its own.
+
+Other rows on the changed channel (schematic, one corner each):
+
+* ``power`` at tt: 99.4 uW (30.1 uA), against 65.8 uW before and 130 uW.
+  The generator's cascode replicas and boost masters add about 7 uA static,
+  and its boost feeds 63 uA for 19 clocks of 215.
+* ``range5`` at ss_cold, 5 pA in the 5 fF range through the whole BOOST
+  sequence with the timing RTL: 0.589 V (row 0.5 V).
+* ``leakage`` at ff_hot, slope from 1100 us to 1700 us in the low state:
+  0.022 pA.
+* ``stability`` at ff_hot: 62.1 deg (reset, high state, x4) and 75.6 deg
+  (integrate), and 75.8 to 78.9 deg (reset) and 83.1 to 91.1 deg (integrate)
+  in the low state.
+* ``noise`` at ff_hot: 81.27 e- (81.06 e- with the old generator). The pixel
+  here still has today's hold; the figures that count come from the extracted
+  tile with the new division.
+* ``bias_settle``, ``pixel_current``, ``bias`` and ``offset_step`` at tt,
+  ss_cold and ff_hot as above. ``logic``: 0 failures, 252 edges, 0 unknown.
+  ``make pytest``: 266 passed.
+
+Not run: ``pedestal`` and ``testmode`` (each run at any corner also runs
+their 30-sample rows, which did not fit), ``frame`` at ss_cold and ff_hot,
+``lag`` at tt and ss_cold and in the 10 fF range, ``settle``, ``follower``,
+``model``, and every bench on the extracted pixel, whose layout in this tree
+has neither hrst nor vhr.
+
+Power for the datasheet (tt, 3.3 V, x1, 215-clock frame, schematic):
+
+* a pixel: 0.283 uA, 0.94 uW (2.65 uA and 8.8 uW before);
+* a 256-row column: 256 pixels and the channel's 29.8 uA, 102 uA, 0.34 mW;
+* a 640 x 512 array read as 1,280 column halves: 92.9 mA of pixels and
+  38.1 mA of column peripheries, 131 mA, 0.43 W (2.9 W of pixels before).
+
+``frame`` at tt with the timing RTL: signal 0.652 V, nonlinearity 0.176 %
+(x1), and 0.648 V, 0.200 % at code x4, all six pixels through the BOOST
+sequence.
+
+Rerun of ``offset_step`` at ff_hot with the VREF line's wire: nominal
+2.61 mV, and over 30 samples sample 25 stopped again at the first BOOST edge
+(58 us), now on the scaled load's tail node ("timestep too small"). The 29
+that ran gave a mean of 4.53 mV and a sigma of 1.96 mV (0.31 to 8.85 mV).
+The row counts the stopped sample as a failure, so it stays unmet at ff_hot;
+the stop is still open. ``bias_settle`` at ff_hot with the same wire: rise
+5.995 us, fall 24.4 us.
+
+Reset pedestal against the supply
+---------------------------------
+
+The reset pedestal moved with the supply by about 25 mV between 3.0 and
+3.6 V, and the crossings at 3.6 V and -40 C, which no sign-off corner reaches,
+were the worst. On the extracted pixel the ``pedestal`` bench read 29.4 mV at
+ss, 3.6 V, -40 C and 39.7 mV at fs, 3.6 V, -40 C, and 30 mismatch samples at
+fs, 3.6 V, -40 C reached 44.0 mV against the 40 mV that we design to (the
+50 mV limit less 20 %).
+
+The cause is the charge balance of the reset T-switch. The input-side dummies
+were half size, and the NMOS and PMOS gates were sized against each other so
+that their channel charges cancelled on the input node. The NMOS charge grows
+with the gate overdrive, vdd - VREF - Vt, by about 1.9 times from 3.0 to
+3.6 V cold, while the PMOS gates turn on from 0 V and carry the same charge at
+any supply. A balance of NMOS against PMOS therefore holds at one supply, and
+at one process corner too, since sf and fs move the two polarities apart.
+
+We now size each dummy against the charge of its own polarity. The NMOS dummy
+takes up the NMOS charge, which follows the supply in the same way, and the
+PMOS dummy the PMOS charge. Both dummies come out larger than half size,
+because the input node is the low-impedance side of the input gate and also
+takes most of the output gate's charge, which reaches it through the input
+gate while that still conducts. The topology and every gate connection stay
+as they were.
+
+=======  ======================  ======================
+Device   Before (W/L, um)        Now (W/L, um)
+=======  ======================  ======================
+D1N      0.15/0.6                0.35/0.6
+D1P      0.25/0.5                0.65/0.5
+=======  ======================  ======================
+
+The old NMOS dummy, 0.15 um wide, was also below the 0.3 um lower width
+limit of the kit's HV model.
+
+How the sizes were found
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+A probe deck (not in the project) placed the channel periphery and one pixel
+with its reset switch widths as parameters, drove INTRST through the real
+shifter from a PWL source with 3 ns edges, and read the CTIA step 10 us after
+INTRST's fall, as the ``pedestal`` bench does. It ran in 6 s against 11 s for
+the bench and agreed with it to 1 mV on both the schematic and the extracted
+pixel. Widening each device by 0.1 um from the old sizes moved the extracted
+pedestal as follows (mV per um, tt):
+
+=======  ============  ============  ============  ============
+Device   3.0 V, -40 C  3.6 V, -40 C  3.0 V, 105 C  3.6 V, 105 C
+=======  ============  ============  ============  ============
+R1N      +165          +315          +170          +297
+R1P      -96           -104          -113          -120
+D1N      -241          -393          -241          -390
+D1P      +128          +132          +141          +146
+R2N      +52           +116          +63           +113
+R2P      -16           -12           -22           -18
+KN       -8            -14           -10           -15
+KP       +2            +3            +2            +3
+=======  ============  ============  ============  ============
+
+Only the NMOS devices carry the supply, so only the NMOS dummy can take out
+the slope, and the PMOS dummy then sets the level without adding a slope of
+its own. A linear model built from these figures at eight crossings (tt, sf
+and fs at both ends) gave D1N 0.35 um and D1P 0.65 um, and a map of all 20
+crossings on the probe confirmed it.
+
+Three attempts were recorded on the probe, extracted pixel, no mismatch:
+
+1. The half-size dummies as built: -14.1 to +40.4 mV, worst at fs, 3.6 V,
+   -40 C, with a slope of about +25 mV from 3.0 to 3.6 V at every corner.
+2. D1N 0.35 um and D1P 0.65 um: -9.4 to +10.0 mV over the 20 crossings, and
+   -3.5 to +22.2 mV on the schematic. Kept.
+3. As 2 with the clamp KN widened to 0.6 um, which a fit over eight crossings
+   preferred for the schematic: -14.7 to +7.5 mV on the extracted pixel (ff,
+   3.6 V, 105 C is the low end), -15.5 to +13.4 mV on the schematic. The
+   extracted figure is the one signed off, so this was not kept.
+
+A linear search over D1N, D1P, R2P, KN and KP found no set better than about
+10 mV extracted, 16 mV schematic. What is left is the spread between sf and
+fs, which the two polarities' own mismatch of speed and charge leaves.
+
+The edges matter as well. With 3 pF in place of 1.5 pF on both reset lines the
+pedestal at fs, 3.6 V, -40 C went from 10.0 to 19.6 mV, and with 0.5 pF to
+-1.8 mV. Unequal loads are far worse: 1.8 pF on INTRST against 1.2 pF on
+INTRST_B moved it by 12 to 30 mV at five crossings. The two lines must
+therefore be drawn and loaded alike.
+
+Schematic against extracted pixel
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The extracted pixel reads up to 30 mV away from the schematic (ff, 3.0 V,
+105 C: -38.4 mV schematic, -9.9 mV extracted, with the old dummies). Most of
+that is the models' ``pre_layout`` switch, which the extracted netlist sets
+to 0. It cuts the NMOS overlap length by 10 nm and the PMOS one by 24 nm and
+changes the PMOS charge length, so every reset device moves the pedestal by
+about 30 to 55 % less. Run on the schematic with ``pre_layout=0`` on the
+reset devices only, D1N's sensitivity fell from -549 to -433 mV/um (extracted
+-393 mV/um). The sizes are balanced for the extracted pixel, which is what
+the sign-off simulates, and the schematic now reads 1 to 14 mV higher at
+every crossing.
+
+Figures
+~~~~~~~
+
+``pedestal`` bench, signed CTIA step in mV, no mismatch, run through
+``signoff sim crossings/crossings.toml pedestal --corner ... --samples 0``
+(extracted pixel, other cells schematic), and with ``--schematic``:
+
+================  =========  =========  =========  =========
+Crossing          Schematic  Extracted  Schematic  Extracted
+                  before     before     now        now
+================  =========  =========  =========  =========
+tt_cold_3v0       -14.1      2.7        10.7       5.4
+tt_hot_3v0        -26.4      -4.8       5.7        3.1
+tt_cold_3v6       20.6       28.4       15.5       2.3
+tt_hot_3v6        3.2        16.9       6.2        -3.2
+ss_cold           -6.5       5.5        13.2       7.1
+ss_hot_3v0        -17.4      -0.9       8.8        5.5
+ss_cold_3v6       25.5       29.4       18.8       5.5
+ss_hot_3v6        11.7       20.5       12.2       1.9
+ff_cold_3v0       -24.7      -1.3       6.5        2.7
+ff_hot_3v0        -38.4      -9.9       1.0        0.0
+ff_cold_3v6       10.7       25.2       7.7        -3.5
+ff_hot            -7.9       12.8       -1.8       -9.2
+sf_cold_3v0       -23.5      -4.7       8.0        2.7
+sf_hot_3v0        -36.2      -13.0      2.4        -0.4
+sf_cold_3v6       5.7        16.4       8.1        -4.3
+sf_hot_3v6        -10.7      5.3        -0.3       -9.5
+fs_cold_3v0       -5.1       9.7        13.2       7.7
+fs_hot_3v0        -16.8      3.2        8.8        6.5
+fs_cold_3v6       34.6       39.7       22.0       8.2
+fs_hot_3v6        17.2       28.5       12.9       3.0
+ss_cold_bcs       -8.0       6.4        15.6       8.3
+ff_hot_wcs        -6.3       10.9       -1.2       -7.7
+================  =========  =========  =========  =========
+
+With 30 fixed-seed mismatch samples (same bench), as magnitudes:
+
+=====================  =========  ============  ================
+Crossing               Netlist    Nominal, mV   Worst of 30, mV
+=====================  =========  ============  ================
+fs_cold_3v6, before    extracted  39.7          44.0
+ss_cold_3v6, before    extracted  29.4          33.1
+ss_cold_3v6, before    schematic  25.5          33.1
+fs_cold_3v6            extracted  8.2           14.2
+sf_hot_3v6             extracted  9.5           13.6
+ff_hot                 extracted  9.2           14.0
+ff_hot_wcs             extracted  7.7           11.8
+ss_cold_3v6            extracted  5.5           10.6
+ss_cold                extracted  7.1           10.4
+ss_cold_bcs            extracted  8.3           12.2
+fs_cold_3v0            extracted  7.7           11.9
+tt                     extracted  0.2           4.4
+tt at 3.6 V            extracted  0.3           5.3
+fs_cold_3v6            schematic  22.0          31.6
+ss_cold_3v6            schematic  18.8          27.1
+=====================  =========  ============  ================
+
+The mismatch spread is 1.6 to 2.8 mV (one sigma) on the extracted pixel and
+3.3 to 3.9 mV on the schematic. The worst pedestal with mismatch over the
+crossings run is 14.2 mV on the extracted pixel and 31.6 mV on the schematic,
+both inside 40 mV. The crossings not run with mismatch read 6.5 mV or less
+without it.
+
+Rows of the sign-off configuration
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``pedestal_high_supply`` and ``pedestal_high_supply_mismatch`` (30 samples)
+hold the pedestal at ss_cold moved to 3.6 V, where the supply slope was worst
+among the three processes that a row can reach. The skewed processes are
+covered by the crossings. Both rows add 31 runs of about 11 s to the sign-off
+run. The 3.0 V cold case with mismatch was left out of the rows, since it is
+not the worst at any process (ss_cold reads 10.4 mV with mismatch).
+
+Other rows that the reset touches
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+One corner each, extracted pixel, other cells schematic, against the CI run
+of 398e537 in the README:
+
+================  ========  =============  =============
+Row               Corner    Now            Before (CI)
+================  ========  =============  =============
+leakage           ff_hot    0.134 pA       0.026 pA
+pm_reset          ss_cold   58.9 deg       59.0 deg
+pm_integrate      ss_cold   79.0 deg       79.1 deg
+test_5ff          ff_hot    5.43 %         5.40 %
+test_10ff         ff_hot    6.09 %         6.08 %
+test_out_gain     ff_hot    0.816          not run there
+signal            tt        0.5897 V       0.5902 V
+nonlinearity      tt        0.162 %        0.134 %
+signal_x4         tt        0.5868 V       0.5866 V
+nonlinearity_x4   tt        0.157 %        0.170 %
+================  ========  =============  =============
+
+A frame run of the old design at tt gave the CI figures again (0.134 % and
+0.170 %), so the nonlinearity moved with the new dummies, by 0.03 points up
+at code x1 and down at x4. The sampled levels moved by 0.3 mV or less against
+each other. Both figures stay far inside 0.5 %.
+
+The pixel configuration's own row (``pixel_pedestal``, the extracted pixel
+alone with 3 ns reset edges from the bench) reads 0.4 mV at tt, 5.3 mV at
+ss_cold and -4.2 mV at ff_hot, against 9.8, 3.7 and 18.7 mV with the old
+dummies. The project's tests (pytest) pass, and every planted fault still
+applies.
+
+The leakage row is still met, but the stretch row (0.1 pA) now reads
+0.134 pA on the extracted pixel. The extracted netlist gives D1N a source
+junction of 1.79 pm2 with 22.3 um of perimeter, where the drawn source and
+drain strips are 0.119 pm2 each. The old extraction put the same extra area
+(1.67 pm2) on D1P, which sits in the VREF well with no bias across its
+junction, and gave D1N none. On D1N the junction goes to the substrate with
+1.45 V across it. With D1N's source set to its drawn area in a copy of the run
+the bench read 0.030 pA, and the schematic reads 0.029 pA. We did not find
+where the extra junction area comes from. The redrawn pixel should be checked
+for it.
+
+Crossings
+~~~~~~~~~
+
+``make crossings`` now runs every process corner at both supply ends and both
+temperature ends (20 crossings, two of them the sign-off corners ss_cold and
+ff_hot), and the two crossings that set the passives against the transistors
+(ss_cold_bcs, ff_hot_wcs). The blocks' benches run without mismatch as
+before. The ``pedestal`` bench runs separately with 30 samples, with its
+supply pinned to the crossing's by ``--at``, so that the rows moved to 3.6 V
+are taken at the crossing itself and no crossing runs twice. From single
+runs (``testmode`` and ``leakage`` at ff_hot, ``stability`` at ss_cold,
+``frame`` at tt, the rest at fs_cold_3v6), one crossing takes about 7.3 CPU
+minutes for the blocks' benches and 5.7 for the pedestal, so the 22 crossings take about 5 CPU hours, about
+40 minutes on 8 cores. The whole target was not run here. Its
+pedestal part was run at fs_cold_3v6, sf_hot_3v6 (through a 3.6 V run of
+sf_hot_3v0), ss_cold_3v6, ff_hot, ff_hot_wcs, fs_cold_3v0 and ss_cold_bcs,
+and the blocks' shortest benches other than ``testmode``, ``frame``,
+``leakage`` and ``stability`` at fs_cold_3v6, where every row was met.
+
+Pixel as a tile of the array
+----------------------------
+
+Hold division probes
+~~~~~~~~~~~~~~~~~~~~
+
+Trial finger fields of 10 x 10 um, extracted with ``signoff extract`` on a
+throw-away configuration (two nets, no devices), gave these capacitances
+between the two nets:
+
+===========================================  ========  =========
+Field                                        C (fF)    fF/um2
+===========================================  ========  =========
+Metal1, 0.16/0.18 um                         56.3      0.57
+Metal2, 0.20/0.21 um                         47.4      0.48
+Metal3, 0.20/0.21 um                         46.2      0.47
+Metal4, 0.20/0.21 um                         49.2      0.50
+Metal5, 0.20/0.21 um                         48.2      0.49
+Metal2, 0.30/0.21 um                         37.3      0.38
+Metal1 to Metal4, same net stacked           180       1.83
+Metal1 to Metal4, nets alternating by layer  189       1.92
+Metal1 to Metal5, same net stacked           228       2.32
+Metal1 to Metal5, nets alternating by layer  241       2.45
+===========================================  ========  =========
+
+Almost all of it is lateral, so the layers add and the stacking order
+hardly matters. Magic's substrate term was 1 to 7 fF for each net.
+
+The ``noise`` bench on the schematic, with the MOM as a plain capacitor from
+hold to vss beside one NMOS gate capacitor and no MIM in the hold
+(``--schematic``, electrons rms, estimates from .noise):
+
+=========================  ==========  =========  ========  ========
+Hold                       Corner      CTIA th.   Flicker   Total
+=========================  ==========  =========  ========  ========
+today's (2 x 10/10 + 0.8)  ss_hot_3v0  62.1       --        88.4
+today's (2 x 10/10 + 0.8)  ff_hot      54.2       --        80.1
+10/11 + 0.6 pF             ss_hot_3v0  76.7       51.7      99.9
+10/11 + 0.8 pF             ss_hot_3v0  70.5       51.2      94.9
+10/11 + 1.0 pF             ss_hot_3v0  65.6       50.7      91.0
+10/11 + 1.2 pF             ss_hot_3v0  61.6       50.3      87.9
+10/11 + 1.0 pF             ff_hot      57.7       46.2      82.6
+1/1 + 1.4 pF               ss_hot_3v0  66.6       50.8      91.7
+10/12 + 0.7 pF             ss_hot_3v0  72.1       51.3      96.2
+10/12 + 0.8 pF             ss_hot_3v0  69.4       51.1      94.0
+10/12 + 0.9 pF             ss_hot_3v0  66.9       50.9      92.1
+10/12 + 0.7 pF             ff_hot      63.2       46.7      86.9
+10/12 + 0.8 pF             ff_hot      60.9       46.5      85.1
+10/12 + 0.9 pF             ff_hot      58.8       46.3      83.5
+=========================  ==========  =========  ========  ========
+
+(The first two rows put an ideal 0.8 pF capacitor in place of the hold MIM,
+which the wcs cap corner of ss_hot_3v0 would have made 0.88 pF; the bench
+read 87.3 e- with the MIM.) By the thermal figures a 10/12 um gate gives
+about 0.52 pF. At 10/11 um plus 1.0 pF at ss_hot_3v0 the largest single
+terms were the pair's thermal noise (37.0 and 35.9 e-), the pair's flicker
+(29.8 and 28.7 e-), the sinks' thermal (22.1, 21.5 e-) and flicker (17.9,
+17.3 e-) and the mirror's thermal noise (17.6 e- each).
+
+Metal fill
+~~~~~~~~~~
+
+The layout script fills Metal1 to Metal4 with fingers at minimum width and
+space, horizontal on Metal1 and Metal3 and vertical on Metal2 and Metal4.
+Each finger keeps 0.25 um from drawn metal (0.65 um from metal wider than
+10 um), is tied to a finger of its net on the next layer where they cross,
+or to the net's drawn wiring, and is dropped when no chain of vias reaches
+the net. With the fill on vss alone (hold MIM still in place) the densities
+were Metal1 35.7 %, Metal2 42.0 %, Metal3 42.2 %, Metal4 53.0 %, and
+``signoff extract`` read 1.3 aF from in to hold (3.1 aF before), 0.40 fF to
+ctia, 0.43 fF to cb and 0.39 fF to vinj, with the input node's total wiring
+capacitance up from 15.2 to 21.1 fF.
+
+DRC on the way: fill vias at every crossing formed via arrays, which need
+0.29 um of space (V2.b1 to V4.b1), so the vias are now placed one by one,
+only where a finger still has to be reached, at least 0.3 um apart. Via
+centres taken from crossings with drawn wiring fell off the 5 nm grid until
+they were rounded. Fingers of 0.6 um failed the minimum area of Metal2 and
+Metal3 (0.144 um2).
+
+Approved division and what was drawn
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The plan was approved with the hold division as proposed (no MIM in the hold,
+one 10/12 um gate capacitor and metal fingers on Metal1 to Metal5), with
+input-to-hold coupling held to 1.5 aF (2 aF at most), hold fingers kept one
+finger pitch from the bias lines, hrst and vhr, and a new device XHR (hold,
+hrst, vhr) with its own array line vhr. The gate capacitor is drawn 9 um
+tall and 13.3 um long (119.7 um2, the gate area of a 10/12 um device),
+because a 10 um tall device and its gate contact do not fit under the four
+sink rows; the schematic says w=9u l=13.3u.
+
+The tile was redrawn rather than patched. The right column keeps its switch
+rows, but the follower and the select device moved below the PMOS band
+(the follower above the tail's well, the select device turned above it), the
+NMOS switch column moved 0.48 um left and the PMOS column 0.2 um left, so that
+the intrst_b and intrst lines (Metal3, edge to edge) run between the columns
+and every gate taps its line directly. intrst_b sits nearer the NMOS column
+and intrst nearer the PMOS column, so that no two gate bars of a row cross.
+Every other line and the local nets (ctia, cb, hold, vref, mid, tail, fold1,
+fold2, mirror and the input node) run on Metal2 to Metal4, on a 0.46 um track
+grid or on a pin's own x or y. A line runs as a trunk from one edge to the
+other on one track, changing layer where it must, with a branch to each pin.
+The wiring was first found by a small track-search script that checked every
+step and via against the drawn metal of other nets and of the neighbouring
+tiles. The layout script contains no such search: it draws the result as
+explicit runs, vias and patches for each net (``ROUTES``), which gives the
+same GDS. The input node is routed first, with the switching lines' metal
+kept 0.5 um further away. The column line out runs over the pair's
+reference-side fingers at the left edge, so that the input node's wiring
+never crosses it.
+
+Lines and their layers:
+
+==========================================  =======================
+Lines                                       Direction, layer
+==========================================  =======================
+out, intrst, intrst_b, vref                 vertical, Metal3
+sel, vinj, sh, sh_b, range5, hrst, vhr,      horizontal, Metal4 or
+vbp, vbpc, vbnc, vbn, vdd, vss              Metal2 (trunks)
+vss                                         also TopMetal1 and
+                                            TopMetal2 planes
+==========================================  =======================
+
+In the three by three array the row and column lines of one net are joined
+by straps on Metal5 outside the array, as a periphery would; with those the
+array's LVS matches its nine-pixel schematic and its DRC is clean.
+
+Hold fingers: hold and vss fingers alternate in the lower part of the tile on
+Metal1 to Metal4 and over the lower two thirds on Metal5, tied by vias where
+fingers of one net cross and to three hold spines (vertical hold wires on
+Metal2 and Metal4 from the gate capacitor's contact). Fingers keep one finger
+pitch from other nets' metal and 2.5 um from the input node (1.2 um on
+Metal5, where Metal2 to Metal4 carry vss fill between). Outside the hold field
+every finger is vss and 0.1 um wider. Pieces that no via reaches stay as
+floating fill on Metal1, Metal3 and Metal4, the layers that need them for
+their density minimum.
+
+DRC on the way: gate bars reaching sideways shorted the middle node's
+Metal1 column and the hold join (LVS found intrst and intrst_b shorted, and
+sh on hold), so those joins went to the Metal2 to Metal4 wiring. Vias at the tile edge
+and stacked vias left pads under the minimum area, so the wiring keeps vias
+0.8 um from the edges and never stacks two. Fill at the tile edge
+met the neighbouring tile's fill; it now keeps 0.15 um from the edges. Fill
+pieces with stepped ends were drawn as their bounding boxes and broke the
+spacing rules; they are now split into boxes of the finger's full width. Hold
+vias lost every crossing to the denser vss lattice until the hold lattice was
+given its vias first. The first hold field had no anchor: a via stack's pads
+on every layer keep the fill away from itself, so the hold lattice is tied
+to spines that exist on Metal2 and Metal4 only.
+
+Extracted tile
+~~~~~~~~~~~~~~
+
+``signoff extract signoff/pixel.toml rowel_pixel``, sums of the C elements
+between two nets (fF; couplings under about 1 aF are left out by the
+extractor):
+
+==================  ========  ==================  ========
+hold to             C (fF)    in to               C (fF)
+==================  ========  ==================  ========
+vss                 792.9     vss                 9.08
+vbn                 4.45      vdd                 4.06
+vdd                 4.34      xota_fold2          1.29
+vbp                 3.91      xota_tail           1.25
+sh                  2.39      vbpc                1.12
+vbnc                2.26      cb                  0.548
+xota_tail           2.06      ctia                0.502
+hrst                1.66      intrst_b            0.384
+out                 1.29      vref                0.377
+vhr                 1.09      mid                 0.269
+sh_b                0.85      vinj                0.229
+range5              0.82      intrst              0.186
+intrst_b, intrst    0.62, 0.55  sel               0.085
+ctia                0.46      out                 0.015
+vbpc                below 1 aF  hold              below 1 aF
+all nets            855.5     all nets            20.2
+==================  ========  ==================  ========
+
+The hold node's wiring capacitance is 855 fF (793 fF of it to vss), beside
+the 9/13.3 um gate capacitor. The noise bench's sampled CTIA noise on the
+extracted tile matches F kT / (beta C_L) with C_L of about 1.38 pF, which
+is what the bench's hand figure now takes. The input-to-hold coupling is
+below the extractor's 1 aF. A pixel holds 10.76 um2 of MIM (five units and
+two dummies of 1.24 um), so 63 columns of 256 rows (173,600 um2) stay inside
+the kit's recommended 174,800 um2 (MIM.gR).
+
+Test-mode ratio: the parasitics beside the capacitors are now 0.229 fF on
+Ctest (9.2 % of 2.5 fF) and 0.502 + 0.548 fF on Cint (10.5 % of 10 fF in the
+10 fF range, 10.0 % of 5 fF in the 5 fF range), so they stay nearly in the
+capacitors' ratio: the share of the test-mode error they leave is about
+-1.2 % (10 fF) and -0.7 % (5 fF), against +6.7 % and +5.0 % before (0.41 fF
+on Ctest against 1.03 fF on Cint). The vinj line now leaves the Ctest unit
+downward and runs under the capacitor row, away from the input plate's
+landing.
+
+The column line out couples 15 aF to the input node, from its run over the
+pair's reference-side fingers (23 aF while its Metal2 leg ran under the
+pair's input fingers, 51 aF in the first routing).
+
+The reset lines are not balanced at the input node: 0.384 fF to intrst_b
+against 0.186 fF to intrst, from intrst_b's gate bars of D1N and R1P, which
+reach across the columns beside the input node's strips and under its
+Metal2 route. The pedestal part's figure is 3.6 mV at 3.6 V for each 0.01 fF
+of difference.
+
+Read noise on the extracted tile
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff sim crossings/crossings.toml noise --corner C`` with the drawn
+tile (extracted), electrons rms, estimates from .noise; the leakage term is
+the 0.2 pA budget (32.8 e-), larger than the simulated junction figure at
+every point:
+
+============  ==========  =======  =======  ===========
+Point         Read noise  CTIA     CTIA     Leakage
+                          thermal  flicker  (simulated)
+============  ==========  =======  =======  ===========
+tt            81.6        59.2     42.8     4.5
+ss_cold       75.9        54.5     38.8
+ff_hot        86.9        63.2     46.5     26.3
+ss_hot_3v0    95.7        71.5     51.1     28.7
+ff_hot_3v0    87.7
+============  ==========  =======  =======  ===========
+
+The 96 e- design target holds everywhere, with 0.35 e- to spare at ss, 3.0 V,
+105 C. The 80 e- stretch row is met at ss_cold only. The earlier layout read
+82.9 e- at ff_hot and 89.0 e- at ss_hot_3v0 with its 1.65 pF hold.
+
+Attempts on the last electrons and on the hold's size:
+
+1. Hold fingers on Metal1 to Metal4 in the lower part and Metal5 below the
+   row, fingers kept 0.65 um from other nets and 2.5 um from the input node:
+   717 fF from hold to vss.
+2. Metal5 hold fingers over the pair (1.2 um from the input node, vss fill on
+   Metal2 to Metal4 between): 735 fF, input-to-hold still below 1 aF.
+3. Fill vias 0.23 um apart instead of 0.3 um, so that more fingers reach
+   their net, and loose fill bridged to tied vss fingers: 794 fF to vss,
+   822 fF of wiring in all. With the gate capacitor, C_L is about 1.32 pF
+   (the bench's thermal figures agree), against the plan's 1.40 pF, so the
+   Metal fingers stay under the 0.85 pF the approval asks for by about
+   0.06 pF; three more hold spines on Metal4 cost more fingers than they
+   tied (554 fF) and were taken out.
+
+Pedestal, test mode, lag
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff sim signoff/pixel.toml pixel_pedestal`` on the extracted tile:
+-35.5 mV at tt and 43.6 mV at ff_hot (limit 50 mV; the earlier layout read
+8.4 and 12.7 mV). The shift comes from the uneven coupling of the input node
+to intrst_b (0.384 fF) and intrst (0.186 fF). One attempt to even them, a
+strip of the input node under the intrst line between its taps, added
+0.13 fF to intrst but 0.12 fF to intrst_b as well and broke a spacing rule,
+so it was taken out.
+
+``testmode`` at tt on the extracted tile (``--samples 0``): error -1.66 %
+(10 fF) and -1.23 % (5 fF), against 5.6 % and 5.0 % on the earlier layout.
+``test_out_gain`` at tt read 0.813.
+
+``lag`` at ff_hot on the extracted tile (``--samples 0``): 0.0124 % (5 fF)
+and 0.0069 % (10 fF), against 0.082 % on the earlier layout; the row is
+0.05 %. The input-to-hold coupling is below the extractor's 1 aF, and the
+lag bench resolves about 0.02 %.
+
+Devices drawn for common centroid
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+* Input pair: eight fingers A A B B B B A A (M1, the reference side, on the
+  outer four), so the two devices share one centroid along the row.
+* Folding sinks: four rows of 1.5/13.5 um, A B B A from the bottom (MN1,
+  MN2, MN2, MN1); LVS merges the halves into 3/13.5 um.
+* Mirror: a crossed quad of 2.25/3 um halves (MP1 MP2 in the lower row,
+  MP2 MP1 in the upper), common-centroid in both directions. The plan named
+  four fingers in one row; that row is 14 um long and does not fit beside
+  the pair, so the quad takes its place.
+
+``frame`` on the extracted tile (six pixels, ``--samples 0``): signal
+0.588 V and nonlinearity 0.166 % at tt (0.585 V and 0.155 % at code x4),
+0.643 V and 0.188 % at ff_hot (0.639 V and 0.199 % at code x4).
+
+The full ``signoff run signoff/pixel.toml`` passed pex, lvs (tile and
+array), spec (pedestal -35.4 mV at tt, -27.7 mV at ss_cold, -43.6 mV at
+ff_hot, extracted) and the planted layout fault; drc passed every rule of
+both cells and reported only that the pending row
+pixel:drc:rowel_pixel/density no longer covers a failure.
+
+The benches above ran on the layout of commit 793ec5d; the fill's bridges
+were then taken in a fixed order (the tile had differed by a few square
+microns of fill between runs with different hash seeds), which changed the
+hold's wiring capacitance by under 0.01 fF. The extraction table is of the
+final tile.
+
+Reset balance, second attempt
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The input-side PMOS R1P now takes its gate bar below the device, so the bar
+that reaches across to the intrst_b line no longer runs under the input
+node's Metal2 route. The input node's coupling to intrst_b fell from 0.384 to
+0.246 fF, beside 0.188 fF to intrst (difference 0.06 fF, from 0.20 fF), and
+``pixel_pedestal`` on the extracted tile went from -35.4 to -11.4 mV at tt
+and from -43.6 to -19.4 mV at ff_hot. The channel's ``pedestal`` bench had
+read -37.7 mV (tt) and -48.2 mV (ff_hot) before the change.
+
+Final extraction (after this change): hold to vss 794.0 fF, 822.5 fF to all
+nets; hold to vbn 3.93, vbp 3.77, vbnc 2.28, hrst 1.70, vhr 1.14 fF, to vbpc
+below 1 aF. A 0.18 V step of vbn moves the held level by about 0.5 mV. Input
+node to ctia 0.500, cb 0.563, vinj 0.224, out 0.009, hold below 1 aF, 21.4 fF
+in all.
+
+Final benches on the extracted tile (commit with R1P's gate below)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+=========================  =====================  =====================
+Bench (``--samples 0``)    tt                     ff_hot
+=========================  =====================  =====================
+noise, read noise          81.6 e-                86.8 e-
+pedestal (channel)         -11.2 mV               -23.5 mV
+=========================  =====================  =====================
+
+Noise at the crossings: ss_cold 75.9 e-, ss_hot_3v0 95.6 e-, ff_hot_3v0
+87.7 e-.
+lag at ff_hot: 0.0052 % (5 fF) and 0.0051 % (10 fF), at the bench's
+resolution. testmode at tt: -1.61 % (10 fF) and -1.14 % (5 fF), the step at
+OUT 0.814 of the sampled step.
+
+=========================  =====================  =====================
+Bench (``--samples 0``)    tt                     ff_hot
+=========================  =====================  =====================
+frame signal               0.589 V                0.643 V
+frame nonlinearity         0.163 %                0.189 %
+frame at code x4           0.586 V, 0.157 %       0.640 V, 0.187 %
+testmode error 10 / 5 fF   -1.61 / -1.14 %        -1.72 / -1.16 %
+test_out_gain              0.814                  0.815
+lag 5 / 10 fF              0.0085 / 0.0097 %      0.0052 / 0.0051 %
+pixel_pedestal (pixel)     -11.4 mV               -19.4 mV (ss_cold -4.0)
+=========================  =====================  =====================
+
+Not run here: pedestal with mismatch, the pedestal at 3.6 V and -40 C, leakage,
+stability, settle, power, and any bench with the frame-following bias.
 
 Channel model
 -------------
