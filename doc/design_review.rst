@@ -343,3 +343,109 @@ and the changed plan.
        coupling under the extractor's 1 aF. The hold reset before SH
        (P1) removes the tracking residual as well.
      - Row ``lag`` in both ranges at every corner, on the extracted tile.
+   * - P1
+     - The hold reset (HRST) was to put every hold node on VREF, the
+       reference of every CTIA, while they integrate. A 256-row column dumps
+       up to 0.29 nC into VREF in one 2 us pulse, and in the 5 fF range the
+       CTIA output follows VREF 110 times, so the dark level of every pixel
+       on the line would carry the last frame's scene.
+     - high
+     - The hold reset switch XHR goes to a line of its own, VHR, which
+       nothing else uses.
+     - Row ``lag`` with a scaled column of 255 holds on each VHR line in the
+       lag bench (a full-scale frame before a dark one). At ff_hot in the
+       5 fF range it read 0.022 % (0.19 mV against 0.4 mV) on the schematic.
+   * - P2
+     - The release BOOST was to lead the INTRST fall by 2 clocks, predicted
+       from the last frame's INT high. A frame 2 clocks shorter leaves a
+       2 us lead, for which a probe read +828 mV of dark shift at ff_hot;
+       the compare, an overflow of the register and the longer INT highs of
+       the output modes were undefined.
+     - high
+     - A 4-clock lead, an equality compare before INT falls, a saturating
+       11-bit register, and BOOST from INTRST's rise when there is no
+       prediction (first frame after RST_P, overflow). A frame more than 4
+       clocks shorter than the last gets no release BOOST, and the
+       datasheet says to discard it.
+     - The logic testbench drives INT high of 40.5, 40, 39, 38.5, 38, 37.5,
+       40.5, 1002.5, 490.5, 234.5, 40.5 and 1030 clocks and checks every
+       BOOST edge (rows ``logic_failures``, ``logic_edges``). A transistor
+       run of a frame 2 clocks shorter than the last was not made.
+   * - P3
+     - The proposed spread row for the offset step (2 mV sigma) failed on
+       the plan's own figure (2.8 mV at ff_hot), the nominal and mismatch
+       figures disagreed, and four of 30 samples had not run.
+     - high
+     - Rows ``offset_step`` (5 mV) and ``offset_step_mismatch`` (2 mV
+       sigma, 30 samples, tt and ff_hot) on full frames. The spread is
+       2.19 mV at tt on the schematic, and one ff_hot sample stops with
+       "timestep too small", so the row is open in signoff/pending with
+       three recorded attempts. The reset-level spread row was not
+       tightened to the 4.67 mV that its own derivation gives.
+     - Rows ``offset_step`` and ``offset_step_mismatch``.
+   * - P4
+     - In the low state the OTA output moves by 160 to 205 mV (about 100 mV
+       sigma) until BOOST returns, and the cascode lines were left static,
+       so the swing, gain and phase margin in the real low state were not
+       shown.
+     - medium
+     - The cascode-line replicas are 8x (vbnc) and 4x (vbpc) stronger and
+       stay static. In the low state the swing is 1.37 V at 92.7 dB or more
+       (ss_cold) and the reset margin 75.8 deg or more.
+     - ``stability`` in both BOOST states at every corner (rows
+       ``pm_reset``, ``pm_integrate``), ``range5`` through the whole BOOST
+       sequence, and the frame rows.
+   * - P5
+     - At 0.0265 % per aF, 2 aF of input-to-hold coupling is 0.053 %, over
+       the lag row, and the lag bench resolved only about 0.02 %.
+     - medium
+     - The hold fingers keep away from the input node with vss fill
+       between; the extracted coupling is under the extractor's 1 aF. The
+       bench's resolution was not improved.
+     - Row ``lag`` in both ranges at every corner, extracted tile.
+   * - P6
+     - The metal fingers are wiring, so a schematic run of the pixel sees
+       only the 0.52 pF gate capacitor and reads up to 127 e-; the 96 e-
+       target had no margin.
+     - medium
+     - No figure of the design is taken from a schematic run of the pixel.
+       The noise bench's hand figure takes the drawn 1.32 pF. The fingers
+       reach 0.79 pF, short of the 0.85 pF asked, after three recorded
+       attempts.
+     - ``read_noise`` rows on the extracted tile, and ``make crossings``
+       (doc/crossings.md).
+   * - P7
+     - The high state gave 2.50 to 2.56 uA against 2.67 uA, and the
+       replica units were at another length than the pixel's sinks.
+     - medium
+     - Replica units at the pixel's own lengths, masters with matched source
+       switches and fingers: 2.69 to 2.70 uA in the high state.
+     - ``bias`` rows (the bench reads the high state), ``pixel_current``.
+   * - P8
+     - The plan's control table and power budget used different leads, and
+       the first frame after RST_P, with BOOST from INTRST's rise, is over
+       0.3 uA.
+     - low
+     - One lead (4 clocks). ``pixel_current`` is taken over the third of
+       four frames; the first frame (0.325 uA) is stated in the datasheet.
+     - Row ``pixel_current``.
+   * - P9
+     - A settling row on vbp and vbn alone would pass a slow cascode line.
+     - low
+     - ``bias_settle`` covers all four lines after both BOOST edges. The
+       rise is met; the fall, which only the low-state feed drives, takes
+       18 to 24 us against the 6 us row and is open in signoff/pending with
+       three attempts.
+     - Rows ``bias_settle_rise`` and ``bias_settle_fall``.
+   * - P10
+     - Hold fingers beside the bias lines, which now step four times a
+       frame, move the held level while rows are read, and the release
+       BOOST falls inside the read window.
+     - low
+     - Hold fingers keep one finger pitch from every line. Extracted hold
+       coupling: 3.93 fF to vbn, 3.77 to vbp, 2.28 to vbnc, 1.70 to hrst,
+       1.14 to vhr, under 1 aF to vbpc, so a 0.18 V step of vbn moves the
+       held level by about 0.5 mV. Reading is not paused across the release
+       window; that is left to the column group's scan logic and is open in
+       signoff/pending.
+     - Extraction of the tile (``signoff extract signoff/pixel.toml``).

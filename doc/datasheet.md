@@ -3,7 +3,7 @@
 ROWEL is one column channel of a capacitive-transimpedance (CTIA) pixel
 readout for short-wave infrared detectors on IHP SG13G2. Each pixel integrates
 0 to 10 pA of detector photocurrent for 800 us on a 10 fF (or 5 fF) MIM
-capacitor, samples the result onto a 1.65 pF hold node and drives its column
+capacitor, samples the result onto a 1.32 pF hold node and drives its column
 line through an NMOS follower. A PMOS buffer at the foot of the column drives
 2 pF at OUT. The analog blocks run from 3.0 to 3.6 V on the kit's sg13_hv
 devices over -40 to 105 C, and the timing generator runs on the 1.2 V logic
@@ -11,7 +11,9 @@ supply. A charge-injection test mode lets a tester check every pixel's gain
 with no light, and non-destructive readout (NDR) lets the integration run on
 over many frames, with the photocurrent taken from the slope of the samples.
 
-The pixel is drawn at 30 x 30 um (layout below). Every figure in this sheet
+The pixel is drawn at 30 x 30 um as a tile of an array (layout below). Its
+amplifier runs at full current only while the hold node tracks and around the
+reset release, so it draws 0.28 uA averaged over a frame. Every figure in this sheet
 names where it comes from: the extracted pixel (capacitance only) with the
 other blocks on their schematics, the schematics alone, or the Python model,
 whose parameters come from block simulations made at the same corner.
@@ -19,26 +21,29 @@ whose parameters come from block simulations made at the same corner.
 ## Block diagram
 
 ```
-            VREF        VINJ (test plate line)
-             |            |
- detector  +-+-+        Ctest 2.5 fF            Csh 1.65 pF  column line (1.3 pF)
- 500 fF || | OTA |--+---------+--[S/H TG]--+--||--+ NMOS SF --[SEL]--+--> column sink
- 1.5 Tohm  +-+-+    |  Cint_a 5 fF        |                          |
-   IN -------+------+--||-----------------+                          +--> PMOS buffer --> OUT (2 pF)
+            VREF        VINJ (test plate line)       VHR
+             |            |                         |
+             |            |                      [HRST]
+ detector  +-+-+        Ctest 2.5 fF                |   Chold 1.32 pF  column line (1.3 pF)
+ 500 fF || | OTA |--+---------+--[S/H TG]--+--------+--||--+ NMOS SF --[SEL]--+--> column sink
+ 1.5 Tohm  +-+-+    |  Cint_a 5 fF        |                                  |
+   IN -------+------+--||-----------------+                                  +--> PMOS buffer --> OUT (2 pF)
              |      +--||--[range]--------+
-             +-------[reset T-switch, TG + half dummies]--+
- global: rowel_bias (IREF, X2, X4) -> vbp vbpc vbnc vbn vbcol vbbuf
-         rowel_timing (RTL, 1.2 V) -> rowel_shifter -> INTRST, SH, INJ and complements
+             +-------[reset T-switch, TG + dummies]--+
+ global: rowel_bias (IREF, X2, X4, BOOST) -> vbp vbpc vbnc vbn vbcol vbbuf
+         rowel_timing (RTL, 1.2 V) -> rowel_shifter -> INTRST, SH, INJ, HRST, BOOST and complements
          rowel_inject: VINJ = VTESTH, or VTESTL while INJ
 ```
 
-The CTIA is a PMOS-input folded-cascode OTA (2 uA at code x1) with its input
-pair in weak inversion. Photocurrent flows out of the input node, so the CTIA
+The CTIA is a PMOS-input folded-cascode OTA (2.67 uA at code x1 while BOOST
+is high, 1/64 of that otherwise) with its input pair in weak inversion. Photocurrent flows out of the input node, so the CTIA
 output rises from VREF as charge is collected. The reset is a T-switch: a
-transmission gate with half-size dummies on the input side, a second gate to
-the output and a clamp of the middle node to VREF. The S/H tracks for 25
-clocks at the end of each integration and holds for the rest of the frame,
-while rows are read.
+transmission gate with dummies on the input side, each sized against the
+channel charge of its own polarity, a second gate to the output and a clamp of
+the middle node to VREF. The hold node is reset to VHR half a clock before
+the S/H tracks for 13 clocks at the end of each integration, and it holds for
+the rest of the frame, while rows are read. The hold capacitance is one gate
+capacitor and metal fingers between the hold node and ground, with no MIM.
 
 ## Pins
 
@@ -46,6 +51,7 @@ while rows are read.
 |---|---|---|---|
 | IN | analog input | VREF | Detector node, one a pixel |
 | VREF | analog input | 1.45 V | CTIA reset and reference level |
+| VHR | analog input | 1.45 V | Level the hold node is reset to before it tracks; a line of its own, never VREF |
 | OUT | analog output | 1.3 to 2.1 V | Column buffer output, 2 pF load |
 | SEL | digital input, one a row | 0 / 3.3 V | Row select from the row driver |
 | RANGE5 | digital input | 0 / VDD | High selects the 5 fF range |
@@ -69,23 +75,28 @@ the INT edge named.
 
 | Event | Time | Note |
 |---|---|---|
-| SH rises | 1 clock after INT rises | hold node tracks the CTIA |
+| BOOST rises | 12 clocks after INT rises | OTA bias to full current |
+| HRST high | 12 to 12.5 clocks after INT rises | hold node reset to VHR |
+| SH rises | 13 clocks after INT rises | hold node tracks the CTIA |
 | SH falls | 26 clocks after INT rises | integration ends, sample held |
+| BOOST falls | 26.5 clocks after INT rises | OTA bias back to 1/64 |
 | INTRST rises | 33.5 clocks after INT rises | reset starts |
-| INTRST falls | 0.5 clock after INT falls | integration starts |
+| BOOST rises | 4 clocks before INTRST falls, timed from the previous frame's INT high | the reset is released at full current |
+| INTRST falls | 0.5 clock after INT falls | integration starts; BOOST falls with it |
 | INJ rises | 10 clocks after INTRST falls, in a frame whose INT fell with TEST high | test step |
 | INJ falls | with the next INTRST rise | |
 
 ```
 CLK     _|‾|_|‾|_|‾|_ ... _|‾|_|‾|_ ... _|‾|_|‾|_ ... _|‾|_
 INT     __|‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾|_____________ (40.5 clocks high)
-SH      ____|‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾|_______________________________ (1 to 26 clocks)
+BOOST   _________|‾‾‾‾‾‾‾‾‾‾|_______________________|‾‾‾‾|__________ (12 to 26.5, 37 to 41 clocks)
+SH      __________|‾‾‾‾‾‾‾‾‾|___________________________________ (13 to 26 clocks)
 INTRST  ________________________________|‾‾‾‾‾‾‾‾‾|__________ (33.5 to 41 clocks)
 integration  ... ==========|                      |========== ... (800 us)
 ```
 
 The reset lasts 7.5 clocks and the integration exactly 200 clocks (800 us) in
-every frame. The hold lasts from SH's fall to the next SH rise, 190 clocks.
+every frame. The hold lasts from SH's fall to the next hold reset, 201 clocks.
 Rows are read 2 us each (SEL steps on every CLK edge), so 256 rows take 128
 clocks, and OUT settles to 2 mV within 0.64 us of a row change at every
 corner.
@@ -114,6 +125,20 @@ test charge back out of the integrator.
 
 **Bias codes.** X2 or X4 scale every bias current by 2 or 4, for faster
 settling at higher power. Each code's currents stay within 5 % of nominal.
+
+**Pixel power.** The timing generator's BOOST switches the pixels' OTA tail
+and sink lines between the code's full currents and 1/64 of them. BOOST is
+high while the hold node tracks and for 4 clocks before the reset release, so
+that the release and the sample see the OTA at the same currents and its
+offset change between the two states cancels on the input node. The release
+time is predicted from the previous frame's INT high, so INT high should stay
+the same from frame to frame. The first frame after RST_P, and a frame after
+an INT high of 1023.5 clocks or more, hold BOOST high from INTRST's rise,
+which is correct but costs about 0.33 uA in that frame. A frame whose INT high
+is more than 4 clocks shorter than the last one's gets no release BOOST, so
+its release is made at the low current and its dark level moves by 0.1 to
+0.3 V in the 5 fF range; discard that frame. A frame shortened by less than 4
+clocks keeps only the rest of the 4-clock lead, which was not simulated.
 
 ## Electrical characteristics
 
@@ -191,6 +216,18 @@ the follower chain's transfer and the input leakage at five temperatures, then
 checks the model's conversion gain at 5 pA in the 5 fF range against a frame
 on transistors (row model_gain).
 
+## Array figures
+
+| Figure | Value | Source |
+|---|---|---|
+| Pixel supply current, averaged over a frame, x1 | POWER_PIXEL | pixel_current row, extracted pixel, CI run below |
+| Power of a pixel at 3.3 V | POWER_UW | from the row above |
+| Power of a 256-row column (pixels, column sink and buffer, at 3.3 V, tt) | POWER_COLUMN | schematic bias generator, worked from the rows above |
+| Power of a 640 x 512 array read as 1,280 column halves (tt, 3.3 V) | POWER_ARRAY | worked from the rows above |
+| MIM of a pixel (integration, test and dummy units) | 10.76 um2 | drawn tile |
+| Largest 256-row array inside the kit's recommended MIM a chip (MIM.gR, 174,800 um2) | 63 columns (16,128 pixels, 173,600 um2) | drawn tile |
+| Hold capacitance | about 1.32 pF: a 9/13.3 um gate capacitor and 0.79 pF of metal fingers on Metal1 to Metal5 | extracted tile |
+
 ## Curves
 
 The transfer curve and its deviation from a straight line, from the model at
@@ -221,8 +258,10 @@ it:
 
 ![Up-the-ramp noise](datasheet_ramp.png)
 
-The drawn pixel (30 x 30 um), with the hold MIM over the devices and the
-integration and test capacitors in a common-centroid array:
+The drawn pixel (30 x 30 um), a tile of the array with its lines running edge
+to edge, the hold's metal fingers in its lower part, the integration and test
+capacitors in a common-centroid row, and vss planes on TopMetal1 and
+TopMetal2 over it as a glow shield:
 
 ![Pixel layout](rowel_pixel_layout.png)
 
