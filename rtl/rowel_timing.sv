@@ -33,6 +33,7 @@ module rowel_timing (
   localparam int unsigned TRACK_END = 52;
   localparam int unsigned RESET_START = 66;
   localparam int unsigned INJECT_START = 20;
+  localparam int unsigned INJECT_BOOST_END = 36;
 
   // The release BOOST rises this many half clocks before the edge that will
   // see INT fall, so that the bias lines settle before INTRST falls.
@@ -121,14 +122,17 @@ module rowel_timing (
   // With a measured INT high it rises RELEASE_LEAD half clocks before the
   // predicted fall. With none, with an overflowed one, or with one too short
   // to lead the reset start, it rises with INTRST. It holds through the edge
-  // that lowers INTRST and falls on the next one.
+  // that lowers INTRST and falls on the next one. In a test frame it holds
+  // until 8 clocks after INJ rises, so that the step is made and settles at
+  // full current, while the OTA's offset is still that of the release.
   logic predicted, release_start;
 
   assign predicted = high_length != COUNT_MAX && high_length > RESET_START + RELEASE_LEAD;
   assign release_start = predicted
       ? frame_high_next && intrst && count_next == high_length - RELEASE_LEAD
       : reset_start;
-  assign release_next = release_start || (release_boost && intrst);
+  assign release_next = release_start || (release_boost && intrst)
+      || (release_boost && inject_due && !frame_high_next && count_next < INJECT_BOOST_END);
 
   // Test step
   assign inject_due_next = fall ? intrst && TEST : inject_due;

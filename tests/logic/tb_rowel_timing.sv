@@ -316,15 +316,22 @@ module tb_rowel_timing;
     expect_edge(INTRST_ID, 0, FROM_INT_FALL, fall_ns);
     if (NDR) reference_ndr_low_seen = 0;
 
-    wait_until(fall_ns + 1.0 * CLOCK_NS - LAUNCH_NS);
-    if (generation != reference_generation) return;
-    set_boost(reference_track, 0, FROM_INT_FALL, fall_ns);
-    if (!test) return;
+    // In a test frame the release boost holds until 8 clocks after INJ rises.
+    if (!test) begin
+      wait_until(fall_ns + 1.0 * CLOCK_NS - LAUNCH_NS);
+      if (generation != reference_generation) return;
+      set_boost(reference_track, 0, FROM_INT_FALL, fall_ns);
+      return;
+    end
 
     wait_until(fall_ns + 10.5 * CLOCK_NS - LAUNCH_NS);
     if (generation != reference_generation) return;
     reference_inj = 1;
     expect_edge(INJ_ID, 1, FROM_INT_FALL, fall_ns);
+
+    wait_until(fall_ns + 18.5 * CLOCK_NS - LAUNCH_NS);
+    if (generation != reference_generation) return;
+    set_boost(reference_track, 0, FROM_INT_FALL, fall_ns);
   endtask
 
   always @(posedge RST_P) begin
