@@ -66,8 +66,9 @@ test: pytest signoff
 
 # shortest benches at the crossings of the ranges, and the pedestal with 30 mismatch
 # samples, outside CI (about 5 CPU hours, or 40 minutes on 8 cores)
+# CROSSINGS_ARGS can narrow it, for example --benches noise,pedestal --mismatch-at ff_hot
 crossings: rtl venv layout
-	$(PYTHON) scripts/crossings.py
+	$(PYTHON) scripts/crossings.py $(CROSSINGS_ARGS)
 
 # SOA run of the frame bench at ff_hot, outside CI; the log runs to about 1 GB.
 # It runs the schematics, so that every device keeps the name it has in its cell.

@@ -1,5 +1,10 @@
 ROWEL bias settle: OTA bias lines of a 256-row column after each BOOST edge, code x1
 
+* No first Newton pass at the operating point: with the switched bias generator
+* the full Newton pass ends on a bad pivot and ngspice falls back to its transient
+* operating point
+.options noopiter
+
 .include benches/bias_line_load.spice
 
 VDD vdd 0 {vdd}

@@ -1,5 +1,10 @@
 ROWEL offset step: a dark sample after an integration in the low state against one in the high state, 5 fF range
 
+* No first Newton pass at the operating point: with the switched bias generator
+* the full Newton pass ends on a bad pivot and ngspice falls back to its transient
+* operating point
+.options noopiter
+
 * Controls come from bench sources at the timing generator's edges (clocks
 * from INT's launching edge at 10 us + 860 us k), through their shifters and
 * lines, and the OTA lines carry the 255 other pixels. The integration that

@@ -1,5 +1,10 @@
 ROWEL testmode: CTIA step from the test capacitor in each range, TEST set, no light
 
+* No first Newton pass at the operating point: with the switched bias generator
+* the full Newton pass ends on a bad pivot and ngspice falls back to its transient
+* operating point, which stopped two of the 30 tt mismatch samples of this deck
+.options noopiter
+
 .param code=1 ndr=0 test=1 vtestl=0.8 readout=0
 .include benches/rowel_timing_logic.spice
 .include cells/rowel_channel.spice
