@@ -1747,6 +1747,46 @@ pixel_pedestal (pixel)     -11.4 mV               -19.4 mV (ss_cold -4.0)
 Not run here: pedestal with mismatch, the pedestal at 3.6 V and -40 C, leakage,
 stability, settle, power, and any bench with the frame-following bias.
 
+
+The merged pixel
+----------------
+
+The first sign-off run of the merged pixel (the tile, the frame-following
+bias and the new reset dummies together, ``signoff run signoff/rowel.toml``
+on commit 291050a) met every row but these:
+
+* ``test_5ff`` and ``test_10ff`` read 18.9 % and 10.1 % at ff_hot (4.2 and
+  2.5 % at ss_cold, 9.4 and 4.9 % at tt). The bench reads the CTIA step across
+  INJ, 10 clocks after the reset release. BOOST fell with INTRST, and the bias
+  lines take 18 to 24 us to settle after BOOST falls, so the OTA's offset was
+  still drifting while the step was read, and the CTIA output with it (the
+  low state moves it by up to 0.2 V in the 5 fF range). The held sample is
+  not affected, since charge is conserved on the input node, but the CTIA
+  step that the row defines is. Fix: in a test frame the timing generator
+  holds BOOST until 8 clocks after INJ rises, so the step is made and read at
+  full current, with the offset of the release. ``testmode`` at ff_hot then
+  reads 1.17 % (5 fF) and 1.72 % (10 fF). The logic testbench checks the new
+  edge, and it fails with 6 edge errors on the old generator.
+* Two of the 30 tt samples of ``testmode`` stopped at the operating point
+  ("Transient op failed, timestep too small"). Since the bias generator
+  gained BOOST, ``testmode``, ``offset_step`` and ``bias_settle`` reached
+  their operating point only through ngspice's transient fallback. Skipping
+  the first Newton pass (``.options noopiter`` in those three decks) lets
+  gmin stepping converge, and the sample that failed then ran (-6.3 % and
+  -8.1 % with the old generator).
+* ``pm_reset`` read 53.9 deg at ss_cold, code x4, BOOST high (56.6 deg at
+  ff_hot, 59.0 deg on the earlier drawn pixel). The tile's wiring adds about
+  14 fF on the OTA's mirror node, 13 fF on each folding node and 24 fF on the
+  tail. It is not yet redesigned and stays open in signoff/pending.
+* ``offset_step_mismatch`` (2.17 mV sigma at ff_hot) and
+  ``bias_settle_fall`` (24.4 us at ff_hot) missed as on the schematic, and
+  stay open with the attempts recorded under "Frame-following bias".
+
+The same run read the lag row at 0.038 % or less in both ranges (the
+coupling from the input to the hold node is under the extractor's 1 aF),
+read noise at 87.1 e- or less at the three corners, the pixel's current at
+0.264 to 0.270 uA, and the pedestal at 29.1 mV or less with mismatch.
+
 Channel model
 -------------
 

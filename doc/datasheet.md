@@ -82,7 +82,7 @@ the INT edge named.
 | BOOST falls | 26.5 clocks after INT rises | OTA bias back to 1/64 |
 | INTRST rises | 33.5 clocks after INT rises | reset starts |
 | BOOST rises | 4 clocks before INTRST falls, timed from the previous frame's INT high | the reset is released at full current |
-| INTRST falls | 0.5 clock after INT falls | integration starts; BOOST falls with it |
+| INTRST falls | 0.5 clock after INT falls | integration starts; BOOST falls with it, or in a test frame 18.5 clocks after INT falls |
 | INJ rises | 10 clocks after INTRST falls, in a frame whose INT fell with TEST high | test step |
 | INJ falls | with the next INTRST rise | |
 
@@ -119,7 +119,9 @@ Clearing NDR makes the next frame reset. The CTIA output must stay within its
 **Test mode.** With TEST high when INT falls, INJ rises 10 clocks into that
 frame's integration and lowers the test plate line from VTESTH to VTESTL, so
 Ctest (2.5 fF) puts Ctest x (VTESTH - VTESTL) on the input. The CTIA step is
-within 10 % of Ctest x Vstep / Cint in both ranges before any trim. INJ stays
+within 10 % of Ctest x Vstep / Cint in both ranges before any trim. In a
+test frame BOOST holds until 8 clocks after INJ rises, so the step is made
+and settles at full current and can be read at the CTIA. INJ stays
 high through frames without a reset, because lowering it then would take the
 test charge back out of the integrator.
 
@@ -278,14 +280,15 @@ recommend 3.3 V for continuous operation.
 
 ## Open items
 
-- Image lag in the 5 fF range is 0.082 % at ff_hot on the extracted pixel in
-  the run of the table above, over our own 0.05 % row. The hold node keeps 3.1 aF of coupling from the
-  input, and a hold reset before SH closes is not built.
-- Tiled into an array, the pixel misses the kit's density rules (Activ,
-  Metal5 and TopMetal1 over their maxima, Metal1 to Metal4 and TopMetal2
-  under their minima). Meeting them needs smaller hold capacitors and a third
-  layout. A schematic probe with such capacitors read 97.0 e- of read noise at
-  ss, 3.0 V, 105 C against 87.3 e- (design notes).
-- One channel of 256 rows holds 138,700 um2 of MIM, inside the kit's
-  recommended 174,800 um2 a chip. An array of more than one column is over
-  it.
+- The reset loop's phase margin is 53.9 deg at ss_cold and code x4 with
+  BOOST high, under the specification's 55 deg, on the pixel tile drawn for
+  the array (59.0 deg on the earlier drawn pixel). Codes x1 and x2 and the
+  low state keep 56.9 deg or more.
+- The offset step between the OTA's two bias states has a spread of 2.17 mV
+  (one sigma, 5 fF range) at ff_hot, against our own 2 mV row.
+- After BOOST falls the bias lines of a 256-row column settle to 1 mV in 18
+  to 24 us, against our own 6 us row. Nothing is sampled during the fall.
+- The release BOOST edges fall inside the row-read window and move a held
+  level by about 0.5 mV through the hold's coupling to the bias lines.
+- A 640-column array of 256-row columns is over the kit's recommended MIM
+  total for a chip (63 columns fit).
