@@ -952,7 +952,7 @@ All 30 ran, and the offset step was -0.7 to +3.5 mV (sigma 0.8 mV).
 Build after the review
 ~~~~~~~~~~~~~~~~~~~~~~
 
-The approved plan changed four things: the hold reset goes to a line of its
+The review changed the plan in four ways: the hold reset goes to a line of its
 own (vhr) rather than VREF, the release BOOST leads the predicted INTRST fall
 by 4 clocks rather than 2, the high state must give 2.67 uA within 5 % with
 replica units at the pixel's own lengths, and the settling row covers all four
@@ -1487,10 +1487,10 @@ centres taken from crossings with drawn wiring fell off the 5 nm grid until
 they were rounded. Fingers of 0.6 um failed the minimum area of Metal2 and
 Metal3 (0.144 um2).
 
-Approved division and what was drawn
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Division after the review and what was drawn
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The plan was approved with the hold division as proposed (no MIM in the hold,
+After the review the plan kept the hold division as proposed (no MIM in the hold,
 one 10/12 um gate capacitor and metal fingers on Metal1 to Metal5), with
 input-to-hold coupling held to 1.5 aF (2 aF at most), hold fingers kept one
 finger pitch from the bias lines, hrst and vhr, and a new device XHR (hold,
@@ -1580,9 +1580,10 @@ out                 1.29      vref                0.377
 vhr                 1.09      mid                 0.269
 sh_b                0.85      vinj                0.229
 range5              0.82      intrst              0.186
-intrst_b, intrst    0.62, 0.55  sel               0.085
+intrst_b            0.62      sel                 0.085
+intrst              0.55
 ctia                0.46      out                 0.015
-vbpc                below 1 aF  hold              below 1 aF
+vbpc                < 0.001   hold                < 0.001
 all nets            855.5     all nets            20.2
 ==================  ========  ==================  ========
 
@@ -1647,7 +1648,7 @@ Attempts on the last electrons and on the hold's size:
    their net, and loose fill bridged to tied vss fingers: 794 fF to vss,
    822 fF of wiring in all. With the gate capacitor, C_L is about 1.32 pF
    (the bench's thermal figures agree), against the plan's 1.40 pF, so the
-   Metal fingers stay under the 0.85 pF the approval asks for by about
+   Metal fingers stay under the 0.85 pF the plan asks for by about
    0.06 pF; three more hold spines on Metal4 cost more fingers than they
    tied (554 fF) and were taken out.
 
