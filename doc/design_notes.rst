@@ -1783,6 +1783,17 @@ on commit 291050a) met every row but these:
   ``bias_settle_fall`` (24.4 us at ff_hot) missed as on the schematic, and
   stay open with the attempts recorded under "Frame-following bias".
 
+``make crossings`` on the merged pixel (doc/crossings.md, commit c9492f9)
+ran noise and pedestal at the 22 crossings and the pedestal with 30 mismatch
+samples at the five 3.6 V, -40 C crossings. Read noise is at most 95.9 e-
+(ss, 3.0 V, 105 C), inside the 96 e- target by 0.1 e-. The pedestal is at
+most 23.6 mV (ff, 3.6 V, 105 C) and, with mismatch, 13.5 mV at tt, 8.2 mV at
+ss and 6.6 mV at fs. At ff and sf, 3.6 V, -40 C, 12 and 8 of the 30 samples
+stopped at the operating point, as two test-mode samples had, and those two
+crossings have no mismatch figure. The run was cut to these two benches to
+fit the session; the other blocks' benches were not run at the crossings on
+this pixel.
+
 The same run read the lag row at 0.038 % or less in both ranges (the
 coupling from the input to the hold node is under the extractor's 1 aF),
 read noise at 87.1 e- or less at the three corners, the pixel's current at
