@@ -1794,7 +1794,7 @@ crossings have no mismatch figure. The run was cut to these two benches to
 fit the session; the other blocks' benches were not run at the crossings on
 this pixel.
 
-The same run read the lag row at 0.038 % or less in both ranges (the
+The first sign-off run read the lag row at 0.038 % or less in both ranges (the
 coupling from the input to the hold node is under the extractor's 1 aF),
 read noise at 87.1 e- or less at the three corners, the pixel's current at
 0.264 to 0.270 uA, and the pedestal at 29.1 mV or less with mismatch.
