@@ -1774,7 +1774,10 @@ on commit 291050a) met every row but these:
   their operating point only through ngspice's transient fallback. Skipping
   the first Newton pass (``.options noopiter`` in those three decks) lets
   gmin stepping converge, and the sample that failed then ran (-6.3 % and
-  -8.1 % with the old generator).
+  -8.1 % with the old generator). In the CI run of 7be23e7 another tt sample
+  (18) still stopped at its operating point, so both test-mode mismatch rows
+  are open in signoff/pending, and ``offset_step`` and ``bias_settle`` still
+  reached theirs only through the transient fallback.
 * ``pm_reset`` read 53.9 deg at ss_cold, code x4, BOOST high (56.6 deg at
   ff_hot, 59.0 deg on the earlier drawn pixel). The tile's wiring adds about
   14 fF on the OTA's mirror node, 13 fF on each folding node and 24 fF on the

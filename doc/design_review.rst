@@ -377,10 +377,10 @@ and the changed plan.
        figures disagreed, and four of 30 samples had not run.
      - high
      - Rows ``offset_step`` (5 mV) and ``offset_step_mismatch`` (2 mV
-       sigma, 30 samples, tt and ff_hot) on full frames. The spread is
-       2.19 mV at tt on the schematic, and one ff_hot sample stops with
-       "timestep too small", so the row is open in signoff/pending with
-       three recorded attempts. The reset-level spread row was not
+       sigma, 30 samples, tt and ff_hot) on full frames. On the extracted
+       tile the spread is 2.17 mV at ff_hot and 1.99 mV at tt, and one tt
+       sample stops with "timestep too small", so the row is open in
+       signoff/pending with three recorded attempts. The reset-level spread row was not
        tightened to the 4.67 mV that its own derivation gives.
      - Rows ``offset_step`` and ``offset_step_mismatch``.
    * - P4
