@@ -1758,16 +1758,16 @@ on commit 291050a) met every row but these:
 
 * ``test_5ff`` and ``test_10ff`` read 18.9 % and 10.1 % at ff_hot (4.2 and
   2.5 % at ss_cold, 9.4 and 4.9 % at tt). The bench reads the CTIA step across
-  INJ, 10 clocks after the reset release. BOOST fell with INTRST, and the bias
-  lines take 18 to 24 us to settle after BOOST falls, so the OTA's offset was
-  still drifting while the step was read, and the CTIA output with it (the
-  low state moves it by up to 0.2 V in the 5 fF range). The held sample is
-  not affected, since charge is conserved on the input node, but the CTIA
-  step that the row defines is. Fix: in a test frame the timing generator
-  holds BOOST until 8 clocks after INJ rises, so the step is made and read at
-  full current, with the offset of the release. ``testmode`` at ff_hot then
-  reads 1.17 % (5 fF) and 1.72 % (10 fF). The logic testbench checks the new
-  edge, and it fails with 6 edge errors on the old generator.
+  INJ, 10 clocks after the reset release. BOOST fell half a clock after
+  INTRST, and the bias lines take 18 to 24 us to settle after BOOST falls, so
+  the OTA's offset was still drifting while the step was read, and the CTIA
+  output with it (the low state moves it by up to 0.2 V in the 5 fF range).
+  The held sample is not affected, since charge is conserved on the input
+  node, but the CTIA step that the row defines is. Fix: in a test frame the
+  timing generator holds BOOST until 8 clocks after INJ rises, so the step is
+  made and read at full current, with the offset of the release. ``testmode``
+  at ff_hot then reads 1.17 % (5 fF) and 1.72 % (10 fF). The logic testbench
+  checks the new edge, and it fails with 6 edge errors on the old generator.
 * Two of the 30 tt samples of ``testmode`` stopped at the operating point
   ("Transient op failed, timestep too small"). Since the bias generator
   gained BOOST, ``testmode``, ``offset_step`` and ``bias_settle`` reached

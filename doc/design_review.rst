@@ -13,7 +13,7 @@ R18 to R20 are its faults. A second change, more OTA current for the
 sample-and-hold's tracking, was reviewed the same way; R21 to R25 are its
 faults. No limit was eased for any of them.
 
-The pixel was then redrawn for the array. R26 to R31 are faults of the landed
+The pixel was then redrawn for the array. R26 to R32 are faults of the landed
 channel found at a later review of it, and P1 to P10 are the faults of the
 change that made the pixel fit an array (a bias that follows the frame, a
 hold reset on a line of its own, and the hold capacitance moved from MIM to
@@ -343,6 +343,13 @@ and the changed plan.
        coupling under the extractor's 1 aF. The hold reset before SH
        (P1) removes the tracking residual as well.
      - Row ``lag`` in both ranges at every corner, on the extracted tile.
+   * - R32
+     - Documents overstated the reset margin, gave the release BOOST's rise
+       0.5 mV, implied 3.3 V keeps gates in rating, and put BOOST's fall
+       with INTRST's.
+     - medium
+     - Datasheet, README and pending list corrected.
+     - Logic testbench (BOOST fall); row ``pm_reset``, open.
    * - P1
      - The hold reset (HRST) was to put every hold node on VREF, the
        reference of every CTIA, while they integrate. A 256-row column dumps
@@ -444,8 +451,11 @@ and the changed plan.
      - low
      - Hold fingers keep one finger pitch from every line. Extracted hold
        coupling: 3.93 fF to vbn, 3.77 to vbp, 2.28 to vbnc, 1.70 to hrst,
-       1.14 to vhr, under 1 aF to vbpc, so a 0.18 V step of vbn moves the
-       held level by about 0.5 mV. Reading is not paused across the release
-       window; that is left to the column group's scan logic and is open in
-       signoff/pending.
+       1.14 to vhr, under 1 aF to vbpc. The release BOOST's rise moves a
+       held level by several millivolts for a few microseconds, because the
+       OTA's folding and tail nodes jump at that edge and the hold's wiring
+       couples to them. Its fall moves it by about 0.5 mV. Rows read in that
+       time are off by that much, the same in every frame with a fixed INT
+       high. Reading is not paused across the release window; that is left
+       to the column group's scan logic and is open in signoff/pending.
      - Extraction of the tile (``signoff extract signoff/pixel.toml``).

@@ -82,14 +82,14 @@ the INT edge named.
 | BOOST falls | 26.5 clocks after INT rises | OTA bias back to 1/64 |
 | INTRST rises | 33.5 clocks after INT rises | reset starts |
 | BOOST rises | 4 clocks before INTRST falls, timed from the previous frame's INT high | the reset is released at full current |
-| INTRST falls | 0.5 clock after INT falls | integration starts; BOOST falls with it, or in a test frame 18.5 clocks after INT falls |
+| INTRST falls | 0.5 clock after INT falls | integration starts; BOOST falls half a clock later (1 clock after INT falls), or in a test frame 18.5 clocks after INT falls |
 | INJ rises | 10 clocks after INTRST falls, in a frame whose INT fell with TEST high | test step |
 | INJ falls | with the next INTRST rise | |
 
 ```
 CLK     _|‾|_|‾|_|‾|_ ... _|‾|_|‾|_ ... _|‾|_|‾|_ ... _|‾|_
 INT     __|‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾|_____________ (40.5 clocks high)
-BOOST   _________|‾‾‾‾‾‾‾‾‾‾|_______________________|‾‾‾‾|__________ (12 to 26.5, 37 to 41 clocks)
+BOOST   _________|‾‾‾‾‾‾‾‾‾‾|_______________________|‾‾‾‾|__________ (12 to 26.5, 37 to 41.5 clocks)
 SH      __________|‾‾‾‾‾‾‾‾‾|___________________________________ (13 to 26 clocks)
 INTRST  ________________________________|‾‾‾‾‾‾‾‾‾|__________ (33.5 to 41 clocks)
 integration  ... ==========|                      |========== ... (800 us)
@@ -99,7 +99,8 @@ The reset lasts 7.5 clocks and the integration exactly 200 clocks (800 us) in
 every frame. The hold lasts from SH's fall to the next hold reset, 201 clocks.
 Rows are read 2 us each (SEL steps on every CLK edge), so 256 rows take 128
 clocks, and OUT settles to 2 mV within 0.64 us of a row change at every
-corner.
+corner, except in rows read during the few microseconds after the release
+BOOST rises (see the open items).
 
 ## Operating modes
 
@@ -218,6 +219,9 @@ Figures of a run of .ci/run on a fresh clone of commit 212468a (29 minutes on 8 
 | flow_netlist | <= 0 | 0 |  |  |  | routed netlist, OpenROAD |
 <!-- end of results -->
 
+pm_reset is the closed-loop ratio, which reads above a break of the loop; the
+row is open (see the open items).
+
 Rows from the model are made by `signoff run signoff/rowel.toml` at each
 corner: the model bench simulates the CTIA's capacitances and open-loop gain,
 the follower chain's transfer and the input leakage at five temperatures, then
@@ -282,14 +286,18 @@ the schematics (doc/soa.rst) lists each device over its rating, and the level sh
 latch pull-ups see up to 3.82 V from a dip of the latch nodes below ground
 at each switching, held to 0.3 V or less at every corner.
 A supply above 3.3 V therefore shortens the gate-oxide lifetime, and we
-recommend 3.3 V for continuous operation.
+recommend 3.3 V for continuous operation. Even at 3.3 V the level shifters'
+latch pull-ups see the latch dip (row shifter_latch_min) above the rating at
+each switching.
 
 ## Open items
 
-- The reset loop's phase margin is 53.9 deg at ss_cold and code x4 with
-  BOOST high, under the specification's 55 deg, on the pixel tile drawn for
-  the array (59.0 deg on the earlier drawn pixel). Codes x1 and x2 and the
-  low state keep 56.9 deg or more.
+- The reset loop's phase margin is under the specification's 55 deg at
+  code x4 at every corner and crossing, and at code x2 at ss_cold, when the
+  loop is broken at the OTA output with the pixel on the channel's loaded
+  bias lines. Code x1 and the low state meet it. The table's pm_reset
+  figures come from the closed-loop ratio on the pixel with the bias
+  generator alone, which reads higher.
 - One of the 30 tt mismatch samples of the test-mode bench stops at its
   operating point, so the two test-mode mismatch rows are open although the
   other 29 samples and every nominal figure are met.
@@ -297,7 +305,10 @@ recommend 3.3 V for continuous operation.
   (one sigma, 5 fF range) at ff_hot, against our own 2 mV row.
 - After BOOST falls the bias lines of a 256-row column settle to 1 mV in 18
   to 24 us, against our own 6 us row. Nothing is sampled during the fall.
-- The release BOOST edges fall inside the row-read window and move a held
-  level by about 0.5 mV through the hold's coupling to the bias lines.
+- The release BOOST's rise moves a held level by several millivolts for a
+  few microseconds, because the OTA's folding and tail nodes jump at that
+  edge and the hold's wiring couples to them. Its fall moves it by about
+  0.5 mV. Rows read in that time are off by that much, the same in every
+  frame with a fixed INT high.
 - A 640-column array of 256-row columns is over the kit's recommended MIM
   total for a chip (63 columns fit).
