@@ -451,11 +451,9 @@ and the changed plan.
      - low
      - Hold fingers keep one finger pitch from every line. Extracted hold
        coupling: 3.93 fF to vbn, 3.77 to vbp, 2.28 to vbnc, 1.70 to hrst,
-       1.14 to vhr, under 1 aF to vbpc. The release BOOST's rise moves a
-       held level by several millivolts for a few microseconds, because the
-       OTA's folding and tail nodes jump at that edge and the hold's wiring
-       couples to them. Its fall moves it by about 0.5 mV. Rows read in that
-       time are off by that much, the same in every frame with a fixed INT
-       high. Reading is not paused across the release window; that is left
-       to the column group's scan logic and is open in signoff/pending.
+       1.14 to vhr, under 1 aF to vbpc. The release BOOST's fall moves a
+       held level by about 0.5 mV, but its rise by several millivolts for a
+       few microseconds, through the OTA's folding and tail nodes (datasheet,
+       open items). Reading is not paused across the release window; that is
+       left to the column group's scan logic and is open in signoff/pending.
      - Extraction of the tile (``signoff extract signoff/pixel.toml``).

@@ -297,7 +297,8 @@ each switching.
   loop is broken at the OTA output with the pixel on the channel's loaded
   bias lines. Code x1 and the low state meet it. The table's pm_reset
   figures come from the closed-loop ratio on the pixel with the bias
-  generator alone, which reads higher.
+  generator alone, which reads higher. (Extracted pixel, other cells
+  schematic, in a run outside CI whose deck is not in the repository.)
 - One of the 30 tt mismatch samples of the test-mode bench stops at its
   operating point, so the two test-mode mismatch rows are open although the
   other 29 samples and every nominal figure are met.
@@ -309,6 +310,8 @@ each switching.
   few microseconds, because the OTA's folding and tail nodes jump at that
   edge and the hold's wiring couples to them. Its fall moves it by about
   0.5 mV. Rows read in that time are off by that much, the same in every
-  frame with a fixed INT high.
+  frame with a fixed INT high. (The whole channel over three frames from
+  power-up, extracted pixels, other cells schematic, in a run outside CI
+  whose deck is not in the repository.)
 - A 640-column array of 256-row columns is over the kit's recommended MIM
   total for a chip (63 columns fit).
