@@ -385,10 +385,11 @@ and the changed plan.
      - high
      - Rows ``offset_step`` (5 mV) and ``offset_step_mismatch`` (2 mV
        sigma, 30 samples, tt and ff_hot) on full frames. On the extracted
-       tile the spread is 2.17 mV at ff_hot and 1.99 mV at tt, and one tt
-       sample stops with "timestep too small", so the row is open in
-       signoff/pending with three recorded attempts. The reset-level spread row was not
-       tightened to the 4.67 mV that its own derivation gives.
+       tile the spread is 2.10 mV at ff_hot and 1.95 mV at tt (worked from
+       each sample's figure in the CI run of 64d6d71), and one tt sample
+       stops with "timestep too small", so the row is open in
+       signoff/pending with three recorded attempts. The reset-level spread
+       row was not tightened to the 4.67 mV that its own derivation gives.
      - Rows ``offset_step`` and ``offset_step_mismatch``.
    * - P4
      - In the low state the OTA output moves by 160 to 205 mV (about 100 mV
@@ -398,7 +399,8 @@ and the changed plan.
      - medium
      - The cascode-line replicas are 8x (vbnc) and 4x (vbpc) stronger and
        stay static. In the low state the swing is 1.37 V at 92.7 dB or more
-       (ss_cold) and the reset margin 75.8 deg or more.
+       (ss_cold) and the reset margin 75.8 deg or more by the closed-loop
+       ratio, which reads above a break of the loop.
      - ``stability`` in both BOOST states at every corner (rows
        ``pm_reset``, ``pm_integrate``), ``range5`` through the whole BOOST
        sequence, and the frame rows.

@@ -13,10 +13,11 @@ over many frames, with the photocurrent taken from the slope of the samples.
 
 The pixel is drawn at 30 x 30 um as a tile of an array (layout below). Its
 amplifier runs at full current only while the hold node tracks and around the
-reset release, so it draws 0.28 uA averaged over a frame. Every figure in this sheet
-names where it comes from: the extracted pixel (capacitance only) with the
-other blocks on their schematics, the schematics alone, or the Python model,
-whose parameters come from block simulations made at the same corner.
+reset release, so it draws 0.27 uA averaged over a steady frame at tt (row
+pixel_current). Every figure in this sheet names where it comes from: the
+extracted pixel (capacitance only) with the other blocks on their schematics,
+the schematics alone, or the Python model, whose parameters come from block
+simulations made at the same corner.
 
 ## Block diagram
 
@@ -302,8 +303,9 @@ each switching.
 - One of the 30 tt mismatch samples of the test-mode bench stops at its
   operating point, so the two test-mode mismatch rows are open although the
   other 29 samples and every nominal figure are met.
-- The offset step between the OTA's two bias states has a spread of 2.17 mV
-  (one sigma, 5 fF range) at ff_hot, against our own 2 mV row.
+- The offset step between the OTA's two bias states has a spread of 2.10 mV
+  (one sigma, 5 fF range) at ff_hot, against our own 2 mV row (extracted
+  pixel, worked from the 30 samples' figures in the CI run of 64d6d71).
 - After BOOST falls the bias lines of a 256-row column settle to 1 mV in 18
   to 24 us, against our own 6 us row. Nothing is sampled during the fall.
 - The release BOOST's rise moves a held level by several millivolts for a
