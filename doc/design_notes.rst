@@ -478,7 +478,7 @@ A trial extraction with the input plate cut into separate 1.64 um pads put
 0.145 fF between each A unit's pad and ctia and 0.141 fF for each B unit, so
 0.57 fF of the ctia and cb figures is the four pads themselves. TM1.a
 (1.64 um) and MIM.c (0.6 um of Metal5 around a MIM) fix that overlap, and
-separate pads would need TM1.b (1.64 um) between them, which the 2.65 um unit
+separate pads would need TM1.b (1.64 um) between them, which the 2.69 um unit
 pitch does not have, so the input plate stays one bar. The rest came down
 when the ctia and cb leads to the units moved under the vss Metal5 line
 (ctia on Metal4, cb on Metal3) and the ctia riser left the input-side reset

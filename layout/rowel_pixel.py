@@ -597,15 +597,18 @@ via(SEL.strip(0), SEL.y + 0.3, "Metal1", "Metal2", "out")
 wire("Metal2", [(SEL.strip(0), SEL.y + 0.3), (SEL.strip(0), out_y), (out_x, out_y)], "out")
 via(out_x, out_y, "Metal2", "Metal3", "out")
 
-# Capacitor row: integration and test units crossed about Ctest, A B T B A on a pitch of 2.65 um,
-# with a shorted vss dummy at each end at the row's own spacing. The input plate is one
-# TopMetal1 bar over the row; it lands at its right end through a tab, an island of Metal5 and
-# a via to Metal4.
-unit_pitch = 2.65
+# Capacitor row: integration and test units crossed about Ctest, A B T B A on a pitch of 2.69 um,
+# with a shorted vss dummy at each end at the row's own spacing. Each unit's Metal5 plate is
+# 0.6 um larger than its MIM (MIM.c), 2.44 um wide, so the pitch leaves 0.25 um between plates,
+# which M5.e asks (0.24 um) beside lines wider than 0.39 um over a run of more than 1 um.
+# The input plate is one TopMetal1 bar over the row; it lands at its right end through a tab,
+# an island of Metal5 and a via to Metal4.
+unit_pitch = 2.69
 row_y = 26.14
 units = ["ctia", "cb", "vinj", "cb", "ctia"]
-row_x1 = 21.76
-row_x = row_x1 - (len(units) - 1) * unit_pitch - UNIT
+row_mid = 15.84     # the Ctest unit's centre, the row's axis of symmetry
+row_x = row_mid - UNIT / 2 - (len(units) - 1) / 2 * unit_pitch
+row_x1 = row_x + (len(units) - 1) * unit_pitch + UNIT
 unit_x = [row_x + k * unit_pitch for k in range(len(units))]
 plate_via = row_y - 0.35
 for x, net in zip(unit_x, units):
@@ -625,7 +628,7 @@ via(in_x + 0.62, landing_y + 0.31, "Metal4", "Metal5", "in")
 # dummies: MIM, Vmim at the outer side under a TopMetal1 pad that joins the vss plane, TopVia1
 # down to their own Metal5 plate
 dummy_pads = []
-for side, x in ((-1, row_x - 1.41 - UNIT), (1, row_x1 + 1.41)):
+for side, x in ((-1, row_x - unit_pitch), (1, row_x1 + unit_pitch - UNIT)):
     rect("MIM", x, row_y, x + UNIT, row_y + UNIT)
     vx = x + UNIT - 0.31 if side > 0 else x + 0.31
     rect("Vmim", vx - 0.21, row_y + 0.41, vx + 0.21, row_y + 0.83)
@@ -728,7 +731,7 @@ ROUTES = {
         "patches": [],
     },
     "cb": {
-        "runs": [("Metal3", 26.13, 17, 26.13, 25.07), ("Metal4", 13.19, 25.79, 14.03, 25.79), ("Metal4", 14.03, 25.53, 14.03, 25.79), ("Metal4", 14.03, 25.53, 14.95, 25.53), ("Metal4", 14.95, 25.07, 14.95, 25.53), ("Metal4", 14.95, 25.07, 26.13, 25.07), ("Metal4", 18.49, 25.07, 18.49, 25.79)],
+        "runs": [("Metal3", 26.13, 17, 26.13, 25.07), ("Metal4", 13.15, 25.79, 14.03, 25.79), ("Metal4", 14.03, 25.53, 14.03, 25.79), ("Metal4", 14.03, 25.53, 14.95, 25.53), ("Metal4", 14.95, 25.07, 14.95, 25.53), ("Metal4", 14.95, 25.07, 26.13, 25.07), ("Metal4", 18.53, 25.07, 18.53, 25.79)],
         "vias": [("Metal2", 26.13, 17), ("Metal3", 26.13, 25.07)],
         "patches": [("Metal2", 25.83, 16.855, 25.985, 17.145), ("Metal2", 26.275, 16.855, 26.43, 17.145)],
     },
@@ -768,7 +771,7 @@ ROUTES = {
         "patches": [],
     },
     "ctia": {
-        "runs": [("Metal2", 17.78, 25.27, 18.63, 25.27), ("Metal2", 18.71, 14.16, 21.85, 14.16), ("Metal2", 21.85, 14.16, 21.85, 15.41), ("Metal2", 21.85, 15.41, 23.23, 15.41), ("Metal2", 23.23, 15.41, 23.23, 15.87), ("Metal2", 23.23, 15.87, 23.69, 15.87), ("Metal2", 23.69, 15.87, 23.69, 17.25), ("Metal2", 23.69, 17.25, 25.15, 17.25), ("Metal2", 24.61, 17.25, 24.61, 18.63), ("Metal2", 24.61, 18.63, 25.15, 18.63), ("Metal2", 25.15, 16.33, 25.15, 17.25), ("Metal2", 25.15, 16.33, 26.91, 16.33), ("Metal2", 25.15, 18.63, 25.15, 19.75), ("Metal2", 26.13, 15.7, 26.13, 16.33), ("Metal2", 26.91, 16.33, 26.91, 17.3), ("Metal2", 26.91, 17.3, 28.95, 17.3), ("Metal2", 28.75, 20.1, 28.95, 20.1), ("Metal3", 18.63, 24.15, 18.63, 25.27), ("Metal3", 18.63, 24.15, 20.47, 24.15), ("Metal3", 20.47, 20.01, 20.47, 25.79), ("Metal3", 25.15, 19.75, 25.15, 20.01), ("Metal3", 28.75, 20.01, 28.75, 20.1), ("Metal4", 10.54, 24.15, 10.54, 25.79), ("Metal4", 10.54, 24.15, 18.63, 24.15), ("Metal4", 20.47, 20.01, 28.75, 20.01), ("Metal4", 20.47, 25.79, 21.14, 25.79)],
+        "runs": [("Metal2", 17.78, 25.27, 18.63, 25.27), ("Metal2", 18.71, 14.16, 21.85, 14.16), ("Metal2", 21.85, 14.16, 21.85, 15.41), ("Metal2", 21.85, 15.41, 23.23, 15.41), ("Metal2", 23.23, 15.41, 23.23, 15.87), ("Metal2", 23.23, 15.87, 23.69, 15.87), ("Metal2", 23.69, 15.87, 23.69, 17.25), ("Metal2", 23.69, 17.25, 25.15, 17.25), ("Metal2", 24.61, 17.25, 24.61, 18.63), ("Metal2", 24.61, 18.63, 25.15, 18.63), ("Metal2", 25.15, 16.33, 25.15, 17.25), ("Metal2", 25.15, 16.33, 26.91, 16.33), ("Metal2", 25.15, 18.63, 25.15, 19.75), ("Metal2", 26.13, 15.7, 26.13, 16.33), ("Metal2", 26.91, 16.33, 26.91, 17.3), ("Metal2", 26.91, 17.3, 28.95, 17.3), ("Metal2", 28.75, 20.1, 28.95, 20.1), ("Metal3", 18.63, 24.15, 18.63, 25.27), ("Metal3", 18.63, 24.15, 20.47, 24.15), ("Metal3", 20.47, 20.01, 20.47, 25.79), ("Metal3", 25.15, 19.75, 25.15, 20.01), ("Metal3", 28.75, 20.01, 28.75, 20.1), ("Metal4", 10.46, 24.15, 10.46, 25.79), ("Metal4", 10.46, 24.15, 18.63, 24.15), ("Metal4", 20.47, 20.01, 28.75, 20.01), ("Metal4", 20.47, 25.79, 21.22, 25.79)],
         "vias": [("Metal2", 18.63, 25.27), ("Metal2", 25.15, 19.75), ("Metal2", 28.75, 20.1), ("Metal3", 18.63, 24.15), ("Metal3", 20.47, 20.01), ("Metal3", 20.47, 25.79), ("Metal3", 25.15, 20.01), ("Metal3", 28.75, 20.01)],
         "patches": [("Metal2", 28.55, 19.955, 28.605, 20.245), ("Metal2", 28.895, 19.955, 29.15, 20), ("Metal2", 28.895, 20.2, 29.15, 20.245), ("Metal2", 29.05, 20, 29.15, 20.2), ("Metal3", 25.005, 19.58, 25.295, 19.605), ("Metal3", 25.005, 20.155, 25.295, 20.18), ("Metal3", 28.605, 19.755, 28.895, 19.865), ("Metal3", 28.605, 20.245, 28.895, 20.355)],
     },

@@ -41,7 +41,11 @@ from a run's spec/values.csv. `signoff run signoff/pixel.toml` ends SIGNOFF
 PASS: the drawn pixel passes DRC with the kit's density rules as a finished
 tile, LVS, extraction and its pedestal row, a 3 x 3 array of it passes DRC and
 LVS at the edges where neighbours meet, and the planted layout fault is
-caught.
+caught. The kit's deck, as the sign-off runs it, reports a space under M5.e
+(0.24 um beside a line wider than 0.39 um over a run of more than 1 um) only
+where the other line is narrow, not between two wide lines, and no check of
+our own runs in its place. The capacitor row's Metal5 plates, 2.44 um wide,
+stand 0.25 um apart on a 2.69 um pitch.
 
 Three locked rows and two of our own are open in the pending list, each with
 its figure: the reset-loop phase margin at code x4 at every corner, and at x2
