@@ -6,6 +6,12 @@ ROWEL pixel current: one pixel's supply current over a frame, code x1, 10 fF ran
 * edges. Frame 0 follows RST_P, so its release boost rises with INTRST. The
 * others lead the INTRST fall by 4 clocks.
 
+* Tighter tolerance than the project's 1e-4: after BOOST rises in a reset, the
+* pixel's tail and folding nodes fall from near vdd while vbn settles, and at
+* 1e-4 the time step collapsed there ("timestep too small") on the extracted
+* pixel at tt
+.options reltol=1e-5
+
 .include cells/rowel_channel.spice
 .include benches/row_line.spice
 
