@@ -385,10 +385,10 @@ and the changed plan.
      - high
      - Rows ``offset_step`` (5 mV) and ``offset_step_mismatch`` (2 mV
        sigma, 30 samples, tt and ff_hot) on full frames. On the extracted
-       tile the spread is 2.10 mV at ff_hot and 1.95 mV at tt (worked from
-       each sample's figure in the CI run of 64d6d71), and one tt sample
-       stops with "timestep too small", so the row is open in
-       signoff/pending with three recorded attempts. The reset-level spread
+       tile the spread is 1.60 mV at ff_hot and 1.77 mV at tt (worked from
+       the figures of the 29 and 28 samples that ran in the CI run of
+       9158503), and three samples stop with "timestep too small", so the
+       row is open in signoff/pending with three recorded attempts. The reset-level spread
        row was not tightened to the 4.67 mV that its own derivation gives.
      - Rows ``offset_step`` and ``offset_step_mismatch``.
    * - P4
