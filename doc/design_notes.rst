@@ -575,6 +575,12 @@ DRC and LVS on the way
   missing hold net. The row moved up 0.34 um to make room.
 * A vss TopMetal1 strip 0.66 um wide beside the hold plate failed TM1.a. It is
   now part of a plate carried over the whole right edge.
+* The capacitor row's Metal5 plates, 2.44 um wide (MIM.c), stood 0.21 um
+  apart on a 2.65 um pitch, under M5.e (0.24 um beside a line wider than
+  0.39 um over a run of more than 1 um): 6 spaces in the tile, 54 in the
+  3 x 3 array. The sign-off's DRC passed them, because the kit's deck
+  reports that rule only where the other line is narrow. The row now stands
+  on a 2.69 um pitch about the Ctest unit, 0.25 um between plates.
 
 Pedestal on the extracted pixel
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1020,6 +1026,14 @@ bench sources at the generator's edges, because with the timing RTL in
 d_cosim three frames took 2 min 1 s at tt, and four frames now take 47 s.
 The RTL version read the same figures to 0.1 % (0.2832 uA steady, 0.3251 uA
 first frame, at tt), which checks the sources against the RTL.
+On the tile with the capacitor row on a 2.69 um pitch the bench stopped at
+tt with "timestep too small", 2.8 us after the second frame's release BOOST
+rose, while the pixel's tail and folding nodes fell from near vdd as vbn
+settled. A slower BOOST edge, a capacitor on iref and maxord=2 did not cure
+it; the deck now runs at reltol 1e-5 instead of the project's 1e-4, and four
+frames take 3 min 13 s at tt in ``signoff sim``. It reads 0.2668 uA at tt
+in the CI run of 9158503, against 0.2667 uA at 1e-4 on the 2.65 um pitch in
+the CI run of b5ec99e (both extracted pixel, other cells schematic).
 
 =========  ===================  ==========================
 Corner     Steady frame (uA)    First frame after RST_P (uA)

@@ -384,12 +384,10 @@ and the changed plan.
        figures disagreed, and four of 30 samples had not run.
      - high
      - Rows ``offset_step`` (5 mV) and ``offset_step_mismatch`` (2 mV
-       sigma, 30 samples, tt and ff_hot) on full frames. On the extracted
-       tile the spread is 1.60 mV at ff_hot and 1.77 mV at tt (worked from
-       the figures of the 29 and 28 samples that ran in the CI run of
-       9158503), and three samples stop with "timestep too small", so the
-       row is open in signoff/pending with three recorded attempts. The reset-level spread
-       row was not tightened to the 4.67 mV that its own derivation gives.
+       sigma, 30 samples, tt and ff_hot) on full frames. Samples stop with
+       "timestep too small", so the row is open in signoff/pending, whose
+       row gives the spread of those that ran and the three recorded
+       attempts. The reset-level spread row was not tightened to the 4.67 mV that its own derivation gives.
      - Rows ``offset_step`` and ``offset_step_mismatch``.
    * - P4
      - In the low state the OTA output moves by 160 to 205 mV (about 100 mV
